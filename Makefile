@@ -1,0 +1,38 @@
+PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= /opt/eda/bin/python3
+export PDK_ROOT PYTHON_EXE
+
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+
+CELLS := dice_lat_1
+LAYOUT_SOURCES := $(wildcard pcell/*.tcl) cells/common/strips.tcl slice/spec.tcl tools/magic_run.tcl
+
+.PHONY: all layouts views test clean
+.DELETE_ON_ERROR:
+
+all: layouts
+
+layouts: $(CELLS:%=build/gds/%.gds)
+
+# LAYOUT AND LEF
+build/gds/%.gds: cells/%/layout.tcl $(LAYOUT_SOURCES)
+	@mkdir -p build/log
+	MAGIC_SCRIPT=$< $(MAGIC) tools/magic_run.tcl </dev/null >build/log/$*.layout.log 2>&1 \
+		|| { tail -n 20 build/log/$*.layout.log; exit 1; }
+	@test -s $@ && test -s build/lef/$*.lef
+
+build/lef/%.lef: build/gds/%.gds ;
+
+# COMMITTED VIEWS
+views: layouts
+	mkdir -p lef
+	cp $(CELLS:%=build/lef/%.lef) lef/
+
+test: all
+	tclsh tests/run.tcl
+
+clean:
+	rm -rf build
+
+include $(wildcard mk/*.mk)
