@@ -1,6 +1,7 @@
 # Run as: tclsh tests/run.tcl   (from the project's root, after make)
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
+source tests/lib/results.tcl
 file mkdir build/tests
 
 set magicrc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
@@ -44,18 +45,18 @@ proc run_tcltest {file command} {
     set handle [open $log]
     set output [read $handle]
     close $handle
-    if {![regexp {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $output -> total good skipped bad]} {
-        record $file 0 "(no tcltest totals; see $log)"
+    if {[catch {results::counts $output} counts]} {
+        record $file 0 "($counts; see $log)"
         return
     }
+    dict with counts {}
     if {$skipped > 0} {
         record $file 0 "($skipped skipped cases count as failures)"
     }
-    set names [lsort -unique [lmap {all name} [regexp -all -inline {==== (\S+) FAILED} $output] {set name}]]
-    for {set i 0} {$i < $good} {incr i} {record $file 1}
+    for {set i 0} {$i < $passed} {incr i} {record $file 1}
     foreach name $names {record $name 0 "(in $file)"}
-    for {set i [llength $names]} {$i < $bad} {incr i} {record $file 0 "(unnamed failure)"}
-    if {$status && $bad == 0} {
+    for {set i [llength $names]} {$i < $failed} {incr i} {record $file 0 "(unnamed failure)"}
+    if {$status && $failed == 0} {
         record $file 0 "(exited with an error: $message)"
     }
 }

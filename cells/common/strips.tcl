@@ -2,15 +2,16 @@
 
 namespace eval strips {}
 
-# nets: left, top gate, middle, bottom gate, right. The middle net's contact
-# is centred on its own column. Returns the y span each net needs on its bus.
-proc strips::two_finger {device w length y0 nets column} {
+# nets: left, top gate, middle, bottom gate, right, and lengths one per
+# finger, left first. The middle net's contact is centred on its own column.
+# Returns the y span each net needs on its bus.
+proc strips::two_finger {device w lengths y0 nets column} {
     lassign $nets left gate_top middle gate_bottom right
     set cut [pcell::r licon.1]
     set to_gate [pcell::r licon.11]
-    set offset [expr {[pcell::r licon.5a] + $cut + 2 * $to_gate + $length + $cut / 2.0}]
+    set offset [expr {[pcell::r licon.5a] + $cut + 2 * $to_gate + [lindex $lengths 0] + $cut / 2.0}]
     set x0 [pcell::snap [expr {[dict get $column $middle] - $offset}]]
-    set fet [pcell::fet -device $device -w $w -l $length -fingers 2 \
+    set fet [pcell::fet -device $device -w $w -l $lengths -fingers 2 \
         -gates separate -gate_side alternate -at [list $x0 $y0]]
 
     set reach [dict create]

@@ -9,8 +9,10 @@ set width [slice::spec bit_pitch]
 set rail [slice::spec rails width]
 
 # CHANNEL LENGTHS
-set ln 0.15         ;# every nfet_01v8
-set lp 0.35         ;# every pfet_01v8_hvt
+# The output PMOS is shorter than the other PMOS for drive.
+set ln 0.18         ;# every nfet_01v8
+set lp 0.35         ;# pfet_01v8_hvt in storage and the D complement
+set lp_out 0.18     ;# output pfet_01v8_hvt
 
 # BUS COLUMNS
 # Pins sit on their slice tracks; the internal nets take free tracks in the
@@ -41,7 +43,7 @@ set strips {
     {row B2 device nfet_01v8 nets {DB GATE n1 n2 VGND}}
     {row B3 device nfet_01v8 nets {DB D VGND n1 Q}}
     {row P1 device pfet_01v8_hvt nets {n2 n1 VPWR n2 n3}}
-    {row P2 device pfet_01v8_hvt nets {DB D VPWR n1 Q}}
+    {row P2 device pfet_01v8_hvt nets {DB D VPWR n1 Q} out 1}
     {row P3 device pfet_01v8_hvt nets {n0 n3 VPWR n0 n1}}
     {row A1 device nfet_01v8 nets {D GATE n0 n1 VGND}}
     {row A2 device nfet_01v8 nets {DB GATE n3 n0 VGND}}
@@ -76,9 +78,12 @@ set height [expr {ceil(($y + 0.0) / 0.34 - 1e-9) * 0.34}]
 set reach [dict create]
 foreach strip $strips {
     set device [dict get $strip device]
-    set length [expr {[string match nfet* $device] ? $ln : $lp}]
+    set lengths [expr {[string match nfet* $device] ? [list $ln $ln] : [list $lp $lp]}]
+    if {[dict exists $strip out]} {
+        lset lengths 1 $lp_out
+    }
     set y [dict get $row_y [dict get $strip row]]
-    set ends [strips::two_finger $device 0.42 $length $y [dict get $strip nets] $column]
+    set ends [strips::two_finger $device 0.42 $lengths $y [dict get $strip nets] $column]
     dict for {net span} $ends {
         if {[dict exists $reach $net]} {
             lassign [dict get $reach $net] low high

@@ -1,0 +1,4 @@
+# LENGTH STUDY
+.PHONY: length-study
+length-study:
+	tclsh tools/length_study.tcl

@@ -1,0 +1,50 @@
+# purlin-guard
+
+Soft-error-hardened storage cells for SKY130 (sky130A). Every layout is drawn
+by our own Tcl PCell procs in Magic 8.3 batch mode, and the cells are meant to
+tile by abutment into a pitch-matched triple-redundant register slice for
+always-on retention blocks. The figure of merit is hold-state leakage next to
+the kit's sky130_fd_sc_hd dlxtp_1, maj3_1 and dfrtp_1, and hardness is shown by
+current-pulse strike benches.
+
+## Set-up
+
+On a fresh machine, from the project's root:
+
+    make          # build every cell and view under build/
+    make test     # own tests, then signoff, then signoff/pending
+
+`make views` copies the built LEF into `lef/`; run it before committing a
+layout change, because sign-off compares the committed views with the ones just
+built. `make length-study` repeats the channel-length leakage study in
+doc/leakage.rst.
+
+## Tools
+
+| Tool | Used for |
+| --- | --- |
+| Magic 8.3 with the sky130A tech files under `$PDK_ROOT` | layout, GDS and LEF |
+| ngspice 45 | benches |
+| tclsh 8.6 with tcllib | generators and own tests |
+| `$PYTHON_EXE` with the klayout module | GDS audits |
+| netgen | LVS, run by signoff |
+| `signoff` | the project's sign-off |
+
+`signoff` is installed on the machine and is the project's sign-off. Its last
+line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
+that every failing item is listed in signoff/pending with its reason, and the
+release waits until that list is empty. `.ci/run` checks for each tool,
+installs what is missing, and runs both commands above.
+
+## Layout of the repository
+
+| Path | Contents |
+| --- | --- |
+| `pcell/` | PCell procs (`pcell::fet`, `tap`, `ring`, `via_stack`) and the rule values they use |
+| `slice/spec.tcl` | bit pitch, tracks, rails and rows of the slice |
+| `cells/CELL/` | layout generator and hand-written CDL of each cell |
+| `lef/` | committed LEF views |
+| `benches/` | ngspice decks |
+| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `tests/` | own tests, test cases and planted faults |
+| `doc/` | design notes |
