@@ -1,9 +1,7 @@
 pair strike on dice_lat_1, two storage nodes struck together while the latch holds
 
-* MODELS AND CELLS
-* signoff drops these two lines and supplies its own models and netlist
-.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../build/extracted/dice_lat_1.spice
+* Models and the extracted cell come from signoff:
+*   signoff sim signoff/purlin.toml pair_strike_dice_lat_1 --corner tt
 
 .param vdd=1.8
 .param stored=0

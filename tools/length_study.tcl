@@ -48,18 +48,6 @@ proc write_text {path text} {
     close $handle
 }
 
-if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
-    fail "PDK_ROOT is not set"
-}
-set library [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
-if {![file readable $library]} {
-    fail "cannot read $library"
-}
-if {[auto_execok ngspice] eq ""} {
-    fail "ngspice is not on PATH"
-}
-set deck [split [read_text $bench] \n]
-
 # PER-CORNER DECK
 proc corner_deck {deck corner temperature} {
     global command
@@ -249,6 +237,54 @@ proc read_log {path corner} {
     return $results
 }
 
+# TABLES
+# Flags: ! the BSIM4 check refuses the parameter set, * the check warns.
+proc table_rows {title key devices} {
+    global table corners lengths
+    set header [format "%-14s %5s  %-9s" device "L um" "bin L um"]
+    foreach {corner temperature} $corners {
+        append header [format "  %12s" "$corner $temperature C"]
+    }
+    set rows [list $title $header]
+    foreach device $devices {
+        foreach length $lengths {
+            set point [dict get $table tt $device $length]
+            set bin [format "%g-%g" [expr {[dict get $point lmin] * 1e6}] [expr {[dict get $point lmax] * 1e6}]]
+            set row [format "%-14s %5s  %-9s" $device $length $bin]
+            foreach {corner temperature} $corners {
+                set point [dict get $table $corner $device $length]
+                set flag " "
+                if {[dict get $point fatal]} {
+                    set flag "!"
+                } elseif {[llength [dict get $point remarks]]} {
+                    set flag "*"
+                }
+                append row [format "  %11s%s" [picoamps [dict get $point $key]] $flag]
+            }
+            lappend rows $row
+        }
+    }
+    return $rows
+}
+
+# Tests source this file for its procs and stop here, before anything needs
+# ngspice or the PDK.
+if {[file normalize [info script]] ne [file normalize $::argv0]} {
+    return
+}
+
+if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
+    fail "PDK_ROOT is not set"
+}
+set library [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+if {![file readable $library]} {
+    fail "cannot read $library"
+}
+if {[auto_execok ngspice] eq ""} {
+    fail "ngspice is not on PATH"
+}
+set deck [split [read_text $bench] \n]
+
 # RUN CORNERS
 file delete [file join $build table.txt]
 set table [dict create]
@@ -289,36 +325,6 @@ foreach {corner temperature} $corners {
     }
 
     dict set table $corner [read_log [file join $folder length_study.log] $corner]
-}
-
-# TABLES
-# Flags: ! the BSIM4 check refuses the parameter set, * the check warns.
-proc table_rows {title key devices} {
-    global table corners lengths
-    set header [format "%-14s %5s  %-9s" device "L um" "bin L um"]
-    foreach {corner temperature} $corners {
-        append header [format "  %12s" "$corner $temperature C"]
-    }
-    set rows [list $title $header]
-    foreach device $devices {
-        foreach length $lengths {
-            set point [dict get $table tt $device $length]
-            set bin [format "%g-%g" [expr {[dict get $point lmin] * 1e6}] [expr {[dict get $point lmax] * 1e6}]]
-            set row [format "%-14s %5s  %-9s" $device $length $bin]
-            foreach {corner temperature} $corners {
-                set point [dict get $table $corner $device $length]
-                set flag " "
-                if {[dict get $point fatal]} {
-                    set flag "!"
-                } elseif {[llength [dict get $point remarks]]} {
-                    set flag "*"
-                }
-                append row [format "  %11s%s" [picoamps [dict get $point $key]] $flag]
-            }
-            lappend rows $row
-        }
-    }
-    return $rows
 }
 
 set rows [table_rows "off-current (drain supply), pA, W $width um, |VDS| 1.8 V" amps $devices]
