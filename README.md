@@ -42,7 +42,7 @@ installs what is missing, and runs both commands above.
 | --- | --- |
 | `pcell/` | PCell procs (`pcell::fet`, `tap`, `ring`, `via_stack`) and the rule values they use |
 | `slice/spec.tcl` | bit pitch, tracks, rails and rows of the slice |
-| `cells/CELL/` | layout generator and hand-written CDL of each cell |
+| `cells/CELL/` | layout generator of each cell and its CDL, written apart from the layout |
 | `lef/` | committed LEF views |
 | `benches/` | ngspice decks |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
