@@ -25,13 +25,15 @@ proc is_number {text} {
     regexp -nocase {^[0-9]+(\.[0-9]*)?(e[-+]?[0-9]+)?$} $text
 }
 
-# 3 significant digits without an exponent
+# 3 significant digits without an exponent, whole picoamperes from 1000 up
 proc picoamps {amps} {
     if {$amps == 0} {
         return 0
     }
     set value [expr {$amps * 1e12}]
-    set decimals [expr {max(0, 2 - int(floor(log10($value))))}]
+    # the decade after rounding, so 9.996 prints as 10.0
+    set rounded [format %.2e $value]
+    set decimals [expr {max(0, 2 - int(floor(log10($rounded))))}]
     format "%.${decimals}f" $value
 }
 
@@ -86,12 +88,18 @@ proc read_checks {lines corner} {
             }
             set block [list $device $length]
             set model ""
+            set ran 0
             dict set checks $device $length [dict create fatal 0 remarks {}]
             continue
         }
         if {[regexp {^check end (\S+) (\S+)$} $line -> device length]} {
             if {$block ne [list $device $length]} {
                 fail "unmatched check end for $device L = $length at corner $corner"
+            }
+            # A passing check prints nothing, so only a finished op, or the
+            # refusal that stopped it, shows that the check ran.
+            if {!$ran && ![dict get $checks $device $length fatal]} {
+                fail "check block for $device L = $length at corner $corner ran no op"
             }
             set block ""
             continue
@@ -100,6 +108,9 @@ proc read_checks {lines corner} {
             continue
         }
         lassign $block device length
+        if {[string match "No. of Data Rows*" $line]} {
+            set ran 1
+        }
         if {[regexp {^Checking parameters for BSIM \S+ model ([^:\s]+):} $line -> owner]} {
             set model $owner
             if {$owner ne [dict get $instances $device]} {
