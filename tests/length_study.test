@@ -3,7 +3,7 @@ namespace import ::tcltest::*
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set tool [file join $root tools length_study.tcl]
-set cases [file join $root tests cases length_study]
+set cases [file join $root tests fixtures length_study]
 set scratch [file join $root build tests length_study]
 file mkdir $scratch
 
@@ -229,6 +229,14 @@ test check-6 {check block in which no op ran} -body {
         "check begin pfet_01v8_hvt 0.45\n"
     }
 } -returnCodes error -match glob -result {*pfet_01v8_hvt L = 0.45 at corner tt*}
+
+test check-7 {a second check block for one point} -body {
+    set text [case_text tt.log]
+    set first [string first "check begin pfet_01v8_hvt 0.45" $text]
+    set last [string first "check end pfet_01v8_hvt 0.45" $text]
+    set block [string range $text $first [expr {$last + [string length "check end pfet_01v8_hvt 0.45"]}]]
+    read_checks [split "$text$block" \n] tt
+} -returnCodes error -result {second check block for pfet_01v8_hvt L = 0.45 at corner tt}
 
 # NGSPICE ERRORS
 test problems-1 {clean, warned and refused logs have no problems} -body {

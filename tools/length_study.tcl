@@ -86,6 +86,9 @@ proc read_checks {lines corner} {
             if {$block ne ""} {
                 fail "check block for [lindex $block 0] L = [lindex $block 1] not closed at corner $corner"
             }
+            if {[dict exists $checks $device $length]} {
+                fail "second check block for $device L = $length at corner $corner"
+            }
             set block [list $device $length]
             set model ""
             set ran 0
