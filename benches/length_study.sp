@@ -33,7 +33,7 @@ set rndseed=1
 * therefore checked in its own op with the other parked at 0.25 um, a size that
 * draws no remarks, and the guards keep the device under check from following
 * itself after a fatal.
-foreach point 0.15 0.18 0.25 0.35 0.4 0.45 0.5
+foreach point 0.15 0.17 0.18 0.19 0.25 0.34 0.35 0.36 0.38 0.4 0.45 0.5 1.0
 
   * CHECK NFET
   unset ng_nomodcheck

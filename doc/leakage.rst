@@ -6,7 +6,7 @@ width the SKY130 periphery design rules allow outside a standard-cell area
 (difftap.2). The 0.36 um minimum applies only inside areaid.sc. With the width
 fixed, the channel length is the one free choice for hold leakage. We measured
 the off-current of a lone sky130_fd_pr__nfet_01v8 and a lone
-sky130_fd_pr__pfet_01v8_hvt over seven lengths and chose L for each device role
+sky130_fd_pr__pfet_01v8_hvt over thirteen lengths and chose L for each device role
 from the result.
 
 Bench
@@ -31,113 +31,70 @@ L, as the bin column shows.
 Results
 -------
 
-Off-current in pA. A mark (w) means the BSIM4 parameter check warns about the
-parameter set at that point, and (r) means the check refuses it (see below).
+The tables below are the runner's output of ``make length-study``, copied
+as printed. A star marks a point where the BSIM4 parameter check warns about
+the parameter set, and an exclamation mark a point where it refuses it (see
+below).
 
-.. list-table::
-   :header-rows: 1
+::
 
-   * - Device
-     - L (um)
-     - Model bin L (um)
-     - tt 25 C
-     - ss 100 C
-     - ff 125 C
-   * - nfet_01v8
-     - 0.15
-     - 0.15 to 0.18
-     - 0.0420
-     - 0.124 (w)
-     - 64.5 (w)
-   * - nfet_01v8
-     - 0.18
-     - 0.15 to 0.18
-     - 0.0146
-     - 0.0144 (w)
-     - 25.7
-   * - nfet_01v8
-     - 0.25
-     - 0.18 to 0.25
-     - 0.226
-     - 6.51
-     - 71.0
-   * - nfet_01v8
-     - 0.35
-     - 0.25 to 0.5
-     - 0.177
-     - 4.65
-     - 48.2
-   * - nfet_01v8
-     - 0.4
-     - 0.25 to 0.5
-     - 0.148
-     - 4.23
-     - 36.8
-   * - nfet_01v8
-     - 0.45
-     - 0.25 to 0.5
-     - 0.125
-     - 3.79
-     - 29.0
-   * - nfet_01v8
-     - 0.5
-     - 0.25 to 0.5
-     - 0.107
-     - 3.40
-     - 23.7
-   * - pfet_01v8_hvt
-     - 0.15
-     - 0.15 to 0.18
-     - 2.26
-     - 2.66
-     - 164
-   * - pfet_01v8_hvt
-     - 0.18
-     - 0.15 to 0.18
-     - 1.81
-     - 2.04
-     - 30.1
-   * - pfet_01v8_hvt
-     - 0.25
-     - 0.18 to 0.25
-     - 1.81
-     - 2.20
-     - 4.63
-   * - pfet_01v8_hvt
-     - 0.35
-     - 0.25 to 0.5
-     - 1.15
-     - 1.47 (w)
-     - 1.57
-   * - pfet_01v8_hvt
-     - 0.4
-     - 0.25 to 0.5
-     - 0.932
-     - 11344200 (w)
-     - 1.17
-   * - pfet_01v8_hvt
-     - 0.45
-     - 0.25 to 0.5
-     - 0.763
-     - 7368820 (r)
-     - 0.932
-   * - pfet_01v8_hvt
-     - 0.5
-     - 0.25 to 0.5
-     - 0.626
-     - 0.753 (r)
-     - 0.767
+    off-current (drain supply), pA, W 0.42 um, |VDS| 1.8 V
+    device          L um  bin L um        tt 25 C      ss 100 C      ff 125 C
+    nfet_01v8       0.15  0.15-0.18       0.0420         0.124*         64.5*
+    nfet_01v8       0.17  0.15-0.18       0.0179        0.0212*         34.3 
+    nfet_01v8       0.18  0.15-0.18       0.0146        0.0144*         25.7 
+    nfet_01v8       0.19  0.18-0.25       0.0205         0.219          17.7 
+    nfet_01v8       0.25  0.18-0.25        0.226          6.51          71.0 
+    nfet_01v8       0.34  0.25-0.5         0.184          4.72          51.1 
+    nfet_01v8       0.35  0.25-0.5         0.177          4.65          48.2 
+    nfet_01v8       0.36  0.25-0.5         0.171          4.57          45.6 
+    nfet_01v8       0.38  0.25-0.5         0.159          4.40          40.9 
+    nfet_01v8        0.4  0.25-0.5         0.148          4.23          36.8 
+    nfet_01v8       0.45  0.25-0.5         0.125          3.79          29.0 
+    nfet_01v8        0.5  0.25-0.5         0.107          3.40          23.7 
+    nfet_01v8        1.0  0.5-1           0.0986          3.35*         18.1 
+    pfet_01v8_hvt   0.15  0.15-0.18         2.26          2.66           164 
+    pfet_01v8_hvt   0.17  0.15-0.18         1.95          2.23          48.1 
+    pfet_01v8_hvt   0.18  0.15-0.18         1.81          2.04          30.1 
+    pfet_01v8_hvt   0.19  0.18-0.25         1.81          2.23          20.4 
+    pfet_01v8_hvt   0.25  0.18-0.25         1.81          2.20          4.63 
+    pfet_01v8_hvt   0.34  0.25-0.5          1.20          1.41*         1.69 
+    pfet_01v8_hvt   0.35  0.25-0.5          1.15          1.47*         1.57 
+    pfet_01v8_hvt   0.36  0.25-0.5          1.10          2.09*         1.47 
+    pfet_01v8_hvt   0.38  0.25-0.5          1.01           619*         1.30 
+    pfet_01v8_hvt    0.4  0.25-0.5         0.932      11344200*         1.17 
+    pfet_01v8_hvt   0.45  0.25-0.5         0.763       7368820!        0.932 
+    pfet_01v8_hvt    0.5  0.25-0.5         0.626         0.753!        0.767 
+    pfet_01v8_hvt    1.0  0.5-1            0.684         0.641         0.731 
+
+    GIDL part of the pfet current, pA
+    device          L um  bin L um        tt 25 C      ss 100 C      ff 125 C
+    pfet_01v8_hvt   0.15  0.15-0.18         2.25          2.58          1.89 
+    pfet_01v8_hvt   0.17  0.15-0.18         1.93          2.15          1.68 
+    pfet_01v8_hvt   0.18  0.15-0.18         1.80          1.97          1.59 
+    pfet_01v8_hvt   0.19  0.18-0.25         1.80          2.17          1.50 
+    pfet_01v8_hvt   0.25  0.18-0.25         1.80          2.17          1.50 
+    pfet_01v8_hvt   0.34  0.25-0.5          1.18          1.31*         1.08 
+    pfet_01v8_hvt   0.35  0.25-0.5          1.13          1.25*         1.03 
+    pfet_01v8_hvt   0.36  0.25-0.5          1.09          1.19*        0.996 
+    pfet_01v8_hvt   0.38  0.25-0.5          1.00          1.08*        0.925 
+    pfet_01v8_hvt    0.4  0.25-0.5         0.920         0.928*        0.860 
+    pfet_01v8_hvt   0.45  0.25-0.5         0.751         0.747!        0.724 
+    pfet_01v8_hvt    0.5  0.25-0.5         0.615         0.607!        0.614 
+    pfet_01v8_hvt    1.0  0.5-1            0.672         0.628         0.707 
 
 The nfet current is not monotonic in L. Inside the 0.18 to 0.25 um bin it
-rises about fifteen times from L 0.18 to L 0.25 at tt 25 C, and then falls
+rises about fifteen times from L 0.19 to L 0.25 at tt 25 C, and then falls
 again with length in the next bin. L 0.18 is the lowest point at both judged
-corners. About 12 fA of every nfet figure is a drain junction term that does
+corners, and it is the upper end of its bin: at L 0.19 the next bin gives
+fifteen times the ss figure. LVS compares drawn sizes within 1 % and the
+layout grid is 5 nm, so a drawn length other than 0.18 would fail LVS. About 12 fA of every nfet figure is a drain junction term that does
 not change with corner or temperature (10 fA plus gmin across 1.8 V, read from
 the device operating point), so the nfet at L 0.18 sits close to that floor.
 
 The pfet current is mostly GIDL. The runner prints the GIDL part separately,
-and at tt 25 C it is 0.615 of the 0.626 pA at L 0.5 and 2.25 of the 2.26 pA at
-L 0.15. GIDL changes little with temperature, which is why the pfet figures at
+and at tt 25 C it is 0.672 of the 0.684 pA at L 1.0 and 2.25 of the 2.26 pA
+at L 0.15. GIDL changes little with temperature, which is why the pfet figures at
 ss 100 C are close to those at tt 25 C. At tt 25 C an off pfet leaks about 40
 times as much as an off nfet of the chosen lengths, so the off PMOS set the
 hold leakage of the latch.
@@ -155,14 +112,17 @@ figure, marked in the table.
   and a negative Nfactor at L 0.18. The same bin draws no remark at tt, and at
   ff only L 0.15 warns (Eta0). A negative Eta0 makes the threshold rise with
   drain voltage, so the low ss figures of this bin should be read with care.
-- At ss the pfet at L 0.35 has a negative Pscbe2. This parameter acts on
-  output resistance in saturation, not on the off state.
-- Further up the same bin the ss parameter set breaks down. At L 0.4 the
-  check only warns (A2, Pscbe2), yet the unchecked op gives 11 uA, six orders
-  above its neighbours. At L 0.45 and 0.5 the check refuses the set, because
-  Dsub and Pclm are negative, and L 0.45 again gives microamperes. The
-  0.753 pA at L 0.5 looks plausible only by chance, so we do not use any
-  pfet_01v8_hvt length above 0.35 um in this bin.
+- At ss the pfet from L 0.34 to 0.4 has a negative Pscbe2. This parameter
+  acts on output resistance in saturation, not on the off state.
+- Further up the 0.25 to 0.5 um bin the ss parameter set breaks down without
+  a refusal. The off-current is 1.47 pA at L 0.35, 2.09 pA at L 0.36, 619 pA
+  at L 0.38 and 11 uA at L 0.4, where the check still only warns. From L 0.45
+  the check refuses the set, because Dsub and Pclm are negative, and the
+  0.753 pA at L 0.5 looks plausible only by chance. We use no pfet_01v8_hvt
+  length above 0.35 um in this bin.
+- The 0.5 to 1 um bin is clean at L 1.0 for the pfet at every corner, and
+  its current hardly changes with corner or temperature. It is too slow for
+  the storage loop, as the choice below explains.
 
 Chosen lengths
 --------------
@@ -182,9 +142,9 @@ drive.
    * - Storage pull-up
      - pfet_01v8_hvt
      - 0.35
-     - The longest length whose ss parameter set gives sane currents (1.15 pA
-       at tt 25 C, 1.47 pA at ss 100 C). L 0.4 to 0.5 would leak less at
-       tt 25 C but rest on the broken ss set described above.
+     - Lowest point of the 0.25 to 0.5 um bin whose ss set gives sane
+       currents (1.15 pA at tt 25 C, 1.47 pA at ss 100 C). L 1.0 leaks less
+       but is too slow, see below.
    * - Storage pull-down
      - nfet_01v8
      - 0.18
@@ -198,7 +158,8 @@ drive.
    * - D-complement inverter PMOS
      - pfet_01v8_hvt
      - 0.35
-     - Static in hold, so it leaks like a storage device.
+     - Static in hold, so it leaks like a storage device. It also drives DB
+       into two access devices during a write, so it cannot be much weaker.
    * - D-complement inverter NMOS
      - nfet_01v8
      - 0.18
@@ -222,6 +183,23 @@ each other (25.7 and 23.7 pA), so the shorter device gives up little there.
 Because the off PMOS dominate, the nfet length moves the hold leakage much
 less than the pfet length does.
 
+A write ends when the pull-ups of the rising nodes take over from the access
+devices, which only bring a rising node to a threshold below the supply. We
+tried the storage pull-ups and the D-complement PMOS at L 1.0, where the
+pfet leaks 0.684 pA at tt 25 C and its ss set is clean. That layout was built
+and run through signoff run signoff/purlin.toml, then dropped. In the
+pair-strike bench at ss 100 C a 0.8 ns GATE pulse left the stored 0
+unfinished 0.6 ns after GATE fell, and the two reverse pairs of the stored 1
+had not recovered 2 ns after the strike. A 3 ns transient of that extracted
+cell at tt 25 C showed DB sagging to 0.6 V while the weak inverter charged
+the access devices. With L 0.35 the same bench passes at tt and ss, so we
+keep it.
+
+L 0.35 is 0.01 um short of the point where the ss set goes wrong without a
+refusal. LVS holds every drawn length to its schematic value within 1 %,
+which on the 5 nm grid means exactly 0.35 um, so no layout can drift into
+the faulty range unnoticed.
+
 Hold leakage budget
 -------------------
 
@@ -233,3 +211,8 @@ PMOS at L 0.18, about 3 x 1.15 + 1.81 = 5.3 pA at tt 25 C, or 9.5 pW at
 about 12.5 pW in its worst hold state at the same corner, which we have not
 measured here yet, so the budget sits near 0.76 of it. The leakage bench of
 dice_lat_1 will measure both in one deck.
+
+The locked leakage rows judge every corner at 1.8 V, which is why the study
+runs ss at 1.8 V too. The ss Liberty leakage is at the corner's own 1.6 V,
+where the off-currents are about three times lower, so a hand sum that checks
+a Liberty state must use figures taken at that state's supply.

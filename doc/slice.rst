@@ -67,8 +67,11 @@ do not change under MX.
      - ``well_edges other_edges``
      - ends at 0.0 or at least 1.27 from the edge
    * - nwell at a VPWR edge
-     - ``well_edges vpwr_edge``
-     - crosses the edge
+     - ``well_edges vpwr_edge``, ``well_edges vpwr_overhang``
+     - crosses the edge, by 0.19 at most
+   * - clearance below a VPWR edge with no own well
+     - ``well_edges clear_of_vpwr_edge``
+     - p+ tap 0.32, n+ diffusion 0.53
    * - storage cell taps
      - ``guard_rings storage``
      - closed ptap ring on VGND around the NMOS, closed ntap ring on VPWR
@@ -85,7 +88,10 @@ do not change under MX.
      - 4
 
 The well-edge rule lets flipped neighbours merge their wells under the shared
-VPWR rail. At the other edges a well is either flush, where it merges with a
+VPWR rail. A cell that has no well at its VPWR edge, such as dice_lat_1 with
+its top ptap ring, keeps its taps and n+ diffusion far enough below the edge
+that a neighbour's well reaching 0.19 past it still meets difftap.11 and
+difftap.9. At the other edges a well is either flush, where it merges with a
 flush neighbour, or held back by the nwell.2a spacing of 1.27.
 
 Bit column

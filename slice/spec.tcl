@@ -36,10 +36,15 @@ dict set ::slice_spec tracks [dict create \
 # WELL EDGES
 # At any edge other than VPWR the nwell is either flush or held back by the
 # nwell.2a spacing, so a neighbour's well either merges with it or clears it.
+# A cell with no well of its own at its VPWR edge keeps its p+ tap and n+
+# diffusion clear of the flipped neighbour's well, which may reach
+# vpwr_overhang past the edge (difftap.11 and difftap.9 added).
 dict set ::slice_spec well_edges [dict create \
     layer nwell \
     other_edges [dict create flush_distance 0.0 minimum_distance 1.27] \
-    vpwr_edge crosses]
+    vpwr_edge crosses \
+    vpwr_overhang 0.19 \
+    clear_of_vpwr_edge [dict create ptap 0.32 ndiff 0.53]]
 
 # GUARD RINGS
 dict set ::slice_spec guard_rings [dict create \

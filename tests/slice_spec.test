@@ -119,4 +119,10 @@ test bits-1 {tmr_slice_4 width in bits} {
     slice::spec bits
 } 4
 
+test well-clearance {clearances below a VPWR edge cover the overhang and the tap and diffusion rules} -body {
+    set overhang [slice::spec well_edges vpwr_overhang]
+    list [expr {round(1000 * ([slice::spec well_edges clear_of_vpwr_edge ptap] - $overhang))}] \
+        [expr {round(1000 * ([slice::spec well_edges clear_of_vpwr_edge ndiff] - $overhang))}]
+} -result {130 340}
+
 cleanupTests

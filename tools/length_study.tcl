@@ -9,7 +9,7 @@ set command "tclsh tools/length_study.tcl"
 set corners {tt 25 ss 100 ff 125}
 set devices {nfet_01v8 pfet_01v8_hvt}
 set instances {nfet_01v8 xnfet pfet_01v8_hvt xpfet}
-set lengths {0.15 0.18 0.25 0.35 0.4 0.45 0.5}
+set lengths {0.15 0.17 0.18 0.19 0.25 0.34 0.35 0.36 0.38 0.4 0.45 0.5 1.0}
 set width 0.42
 
 proc fail {message} {

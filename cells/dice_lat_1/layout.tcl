@@ -72,7 +72,10 @@ foreach {region rows} {B {B1 B2 B3} P {P1 P2 P3} A {A1 A2}} {
     dict lappend inner $region $y
     set y [expr {$y + $ring_side}]
 }
-set height [expr {ceil(($y + 0.0) / 0.34 - 1e-9) * 0.34}]
+# The top ring has no well above it, so it keeps clear of a flipped
+# neighbour's well that crosses the VPWR edge.
+set top_clear [slice::spec well_edges clear_of_vpwr_edge ptap]
+set height [expr {ceil(($y + $top_clear) / 0.34 - 1e-9) * 0.34}]
 
 
 set reach [dict create]
