@@ -49,17 +49,34 @@ signoff/pending.
 Rules for cells not drawn yet
 -----------------------------
 
-These come from the second review of the plan and bind the cells when they
-are drawn.
+These come from the second review of the plan and from the review of the
+changes made since, and bind the cells when they are drawn.
 
 - A strike on a shared internal clock or reset node can open every access or
   reset device of a DICE latch at once, and the write that follows is not
-  something the four-node loop can resist. In dice_df_1 each master and slave
-  access device is therefore driven by its own clock inverter, and in
-  dice_latr_1 each storage node's reset device by its own reset inverter. Their
-  strike benches also strike every internal clock and reset node with D
-  opposite to the stored bit, and count those flips with the others.
+  something the four-node loop can resist. In dice_df_1 each master access
+  device is therefore driven by its own clock inverter from CLK. The slave
+  access devices are gated by the CLK net itself, which in the slice is
+  already one net per copy, because an inverter of their own would need a
+  shared inverted clock.
+- dice_df_1 feeds slave node k from master node k, so one strike on a master
+  node drives only one slave node.
+- In dice_latr_1 only n0 and n2 get reset devices, each with its own reset
+  inverter, because the loop pulls n1 and n3 by itself. The reset must also
+  win while GATE is high, so the data path is gated by RESET_B (DB = NAND(D,
+  RESET_B), with n0 and n2 fed from its inverse), and Q stays low while
+  RESET_B is low whatever GATE and D do.
+- The strike benches of dice_df_1 and dice_latr_1 also strike every internal
+  clock and reset node, with the stored bit opposite to the value that node
+  would write, and count those flips with the others.
+- Leakage figures checked against a sum of single-device off-currents take
+  those currents at the supply of the state being checked, 1.8 V for the
+  locked leakage rows and 1.6 V for the ss Liberty states.
 - The slice's setup and hold are bisected on its own netlist, where the voted
   Q is right as soon as two copies capture. A point passes only when all three
   copy outputs (q_a, q_b, q_c) capture the new value, and the Liberty gives the
   worst copy's setup and hold.
+- A cell with no well of its own at its VPWR edge keeps its p+ taps 0.32 um
+  and its n+ diffusion 0.53 um below that edge (slice/spec.tcl), and the
+  abutment of such a cell under a flipped buf_2 or grtie_1 is checked once
+  those cells exist.

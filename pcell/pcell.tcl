@@ -59,9 +59,9 @@ proc pcell::number {name value {least ""}} {
     return $value
 }
 
-# Parse "-key value" pairs against a dict of defaults. A default of {} marks a
-# required parameter.
-proc pcell::options {proc_name defaults arguments} {
+# Parse "-key value" pairs against a dict of defaults and a list of required
+# names.
+proc pcell::options {proc_name defaults required arguments} {
     if {[llength $arguments] % 2} {
         error "pcell::$proc_name: parameters must come in -name value pairs"
     }
@@ -73,13 +73,12 @@ proc pcell::options {proc_name defaults arguments} {
         }
         dict set given $name $value
     }
-    set result [dict merge $defaults $given]
-    dict for {name value} $result {
-        if {$value eq {} && ![dict exists $given $name]} {
+    foreach name $required {
+        if {![dict exists $given $name]} {
             error "pcell::$proc_name: missing parameter -$name"
         }
     }
-    return $result
+    return [dict merge $defaults $given]
 }
 
 proc pcell::point {name value} {
@@ -100,7 +99,7 @@ proc pcell::point {name value} {
 proc pcell::fet {args} {
     variable devices
     set p [options fet {device {} w {} l {} fingers 1 at {0 0}
-        gates joined gate_side top contacts all} $args]
+        gates joined gate_side top contacts all} {device w l} $args]
     dict with p {}
 
     if {![dict exists $devices $device]} {
@@ -249,7 +248,7 @@ proc pcell::poly_head {centre side y0 y1 gap {width 0}} {
 
 proc pcell::tap {args} {
     variable taps
-    set p [options tap {kind {} w {} h {} at {0 0} metal li} $args]
+    set p [options tap {kind {} w {} h {} at {0 0} metal li} {kind w h} $args]
     dict with p {}
     if {![dict exists $taps $kind]} {
         error "pcell::tap: unknown -kind '$kind'"
@@ -304,10 +303,12 @@ proc pcell::strip {type box axis metal inset} {
 # RING
 #
 # A closed tap ring of side width -width around an opening of -inner_w by
-# -inner_h whose lower left corner is -at. Returns the four sides.
+# -inner_h whose lower left corner is -at. Each y in -bars adds a tap bar
+# across the opening with its lower edge at y, drawn like the top and bottom
+# sides. Returns the sides and bars.
 proc pcell::ring {args} {
     variable taps
-    set p [options ring {kind {} inner_w {} inner_h {} width 0.29 at {0 0} metal li} $args]
+    set p [options ring {kind {} inner_w {} inner_h {} width 0.29 at {0 0} metal li bars {}} {kind inner_w inner_h} $args]
     dict with p {}
     if {![dict exists $taps $kind]} {
         error "pcell::ring: unknown -kind '$kind'"
@@ -334,6 +335,15 @@ proc pcell::ring {args} {
     dict set sides top [strip $type [list $ox0 $iy1 $ox1 $oy1] x $metal $inset]
     dict set sides left [strip $type [list $ox0 $oy0 $ix0 $oy1] y $metal 0]
     dict set sides right [strip $type [list $ix1 $oy0 $ox1 $oy1] y $metal 0]
+    set index 0
+    foreach y $bars {
+        number bars $y
+        if {$y < $iy0 + [r difftap.3] - 1e-9 || $y + $width > $iy1 - [r difftap.3] + 1e-9} {
+            error "pcell::ring: bar at y = $y leaves less than [r difftap.3] to the ring"
+        }
+        dict set sides bar$index [strip $type [list $ox0 $y $ox1 [expr {$y + $width}]] x $metal $inset]
+        incr index
+    }
     set outer [list $ox0 $oy0 $ox1 $oy1]
     set result [dict create sides $sides outer $outer inner [list $ix0 $iy0 $ix1 $iy1]]
     if {[dict get $type well] ne ""} {
@@ -359,7 +369,7 @@ namespace eval pcell {
 proc pcell::via_stack {args} {
     variable levels
     variable cuts
-    set p [options via_stack {from {} to {} w 0 h 0 at {0 0}} $args]
+    set p [options via_stack {from {} to {} w 0 h 0 at {0 0}} {from to} $args]
     dict with p {}
     set names [dict keys $cuts]
     set first [lsearch -exact $names $from]

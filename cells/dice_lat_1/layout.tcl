@@ -50,25 +50,39 @@ set strips {
 }
 # ROWS
 # A row's gate contacts reach 0.41 past its diffusion and keep the licon.9
-# distance from the tap of the ring around them.
+# distance from any tap. A bar is a tap strip across the ring, which ties the
+# well between the two storage pull-up rows.
 set ring_side 0.29
 set pitch 1.70
 set clear [expr {0.41 + [pcell::r licon.9] + 0.005}]
 set row_y [dict create]
+set bars [dict create]
 set y $ring_side
-foreach {region rows} {B {B1 B2 B3} P {P1 P2 P3} A {A1 A2}} {
+foreach {region rows} {B {B1 B2 B3} P {P1 bar P2 bar P3} A {A1 A2}} {
     if {$region eq "P"} {
         set y [expr {$y + [pcell::r difftap.11] + [pcell::r difftap.10] + $ring_side}]
     } elseif {$region eq "A"} {
         set y [expr {$y + [pcell::r difftap.10] + [pcell::r difftap.11] + $ring_side}]
     }
     dict set inner $region [list $y]
+    dict set bars $region {}
     set y [expr {$y + $clear}]
+    set after_bar 1
     foreach row $rows {
+        if {$row eq "bar"} {
+            set bar [pcell::snap [expr {$y + 0.42 + $clear}]]
+            dict lappend bars $region $bar
+            set y [expr {$bar + $ring_side + $clear}]
+            set after_bar 1
+            continue
+        }
+        if {!$after_bar} {
+            set y [expr {$y + $pitch}]
+        }
         dict set row_y $row [pcell::snap $y]
-        set y [expr {$y + $pitch}]
+        set after_bar 0
     }
-    set y [pcell::snap [expr {$y - $pitch + 0.42 + $clear}]]
+    set y [pcell::snap [expr {$y + 0.42 + $clear}]]
     dict lappend inner $region $y
     set y [expr {$y + $ring_side}]
 }
@@ -77,7 +91,7 @@ foreach {region rows} {B {B1 B2 B3} P {P1 P2 P3} A {A1 A2}} {
 set top_clear [slice::spec well_edges clear_of_vpwr_edge ptap]
 set height [expr {ceil(($y + $top_clear) / 0.34 - 1e-9) * 0.34}]
 
-
+# STRIPS ON THEIR BUSES
 set reach [dict create]
 foreach strip $strips {
     set device [dict get $strip device]
@@ -109,7 +123,8 @@ foreach region {B P A} {
         set margin $ring_side
     }
     dict set ring $region [pcell::ring -kind $kind -width $ring_side -at [list $margin $low] \
-        -inner_w [expr {$width - 2 * $margin}] -inner_h [pcell::snap [expr {$high - $low}]]]
+        -inner_w [expr {$width - 2 * $margin}] -inner_h [pcell::snap [expr {$high - $low}]] \
+        -bars [dict get $bars $region]]
 }
 set ring_b [dict get $ring B]
 set ring_p [dict get $ring P]

@@ -99,6 +99,18 @@ test ring-size-1 {an opening under the diffusion spacing is refused} -body {
     pcell::ring -kind ptap -inner_w 0.265 -inner_h 2
 } -returnCodes error -match glob -result {*-inner_w = 0.265 is below 0.27*}
 
+test ring-bar-1 {a bar one grid step too close to the ring is refused} -body {
+    pcell::ring -kind ntap -at {1 1} -inner_w 2 -inner_h 2 -bars 1.265
+} -returnCodes error -result {pcell::ring: bar at y = 1.265 leaves less than 0.27 to the ring}
+
+test ring-bar-2 {a bar one grid step too close to the top side is refused} -body {
+    pcell::ring -kind ntap -at {1 1} -inner_w 2 -inner_h 2 -bars 2.445
+} -returnCodes error -result {pcell::ring: bar at y = 2.445 leaves less than 0.27 to the ring}
+
+test ring-bar-3 {a garbled bar position is refused} -body {
+    pcell::ring -kind ntap -at {1 1} -inner_w 2 -inner_h 2 -bars 1.5x
+} -returnCodes error -result {pcell: parameter -bars is not a number: '1.5x'}
+
 # VIA STACK
 test via-span-1 {an unknown bottom cut is refused} -body {
     pcell::via_stack -from via3 -to via2
@@ -126,6 +138,14 @@ test drc-2 {a three-finger joined pfet_01v8_hvt in a closed ntap ring is free of
 } -body {
     pcell::ring -kind ntap -at {0.47 0.47} -inner_w 3.0 -inner_h 2.6
     pcell::fet -device pfet_01v8_hvt -w 1.0 -l 0.35 -fingers 3 -at {0.8 0.9}
+    drc_errors
+} -result 0
+
+test drc-3 {an ntap ring with a bar across it is free of Magic errors} -setup {
+    fresh drc_bar
+} -body {
+    pcell::ring -kind ntap -at {0.47 0.47} -inner_w 3.0 -inner_h 3.0 -bars 1.0
+    pcell::fet -device pfet_01v8_hvt -w 0.42 -l 0.35 -fingers 2 -gates separate -gate_side alternate -at {1.0 1.95}
     drc_errors
 } -result 0
 
