@@ -156,3 +156,109 @@ Second review
      - A point passes only when q_a, q_b and q_c all capture, and the worst
        copy is published (doc/cells.rst).
      - Not built yet.
+
+Review of the changes
+---------------------
+
+The changes above (channel lengths, upsetting pairs, the dice_lat_1
+floorplan, NMOS-only writes and the rules for cells not drawn yet) were
+reviewed against the requirements and the plan alone, with short
+simulations of the reviewer's own schematics where a row says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - V1
+     - With RESET_B low, GATE high and D = 1, the access devices write DB =
+       0 into n1 and n3 against the reset devices, and Q ends near the
+       supply (simulated at tt and ss on three reset styles).
+     - high
+     - The data path is gated by RESET_B, so an open gate writes the reset
+       value (doc/cells.rst).
+     - Not built yet (dice_latr_1).
+   * - V2
+     - Four reset inverters put dice_latr_1 at about 1.4 times dlxtp_1's
+       leakage (simulated).
+     - medium
+     - Reset devices on n0 and n2 only, each with its own inverter.
+     - Not built yet (dice_latr_1 and its leakage bench).
+   * - V3
+     - An inverter per slave access device of dice_df_1 needs a shared
+       inverted clock, which the rule forbids.
+     - medium
+     - Master access devices get their own inverters from CLK; the slave is
+       gated by the CLK net, one per copy in the slice (doc/cells.rst).
+     - Not built yet (dice_df_1).
+   * - V4
+     - L 0.35 sits 0.01 um short of a fault in the ss pfet_01v8_hvt set
+       (2.09 pA at L 0.36, 619 pA at L 0.38, no refusal before L 0.45), and
+       nfet L 0.18 is a sharp minimum at ss (simulated).
+     - medium
+     - The study now covers 13 lengths around both choices. L 1.0, clean
+       and lower in leakage, was built and dropped because writes and
+       recovery were too slow at ss. LVS holds every drawn length to its
+       schematic value, which on the 5 nm grid is exact.
+     - make length-study and doc/leakage.rst; signoff lvs.
+   * - V5
+     - The study gives ss at 1.8 V while the ss corner runs at 1.6 V, so a
+       hand sum from the study misses the ss Liberty leakage threefold
+       (simulated).
+     - medium
+     - Partly wrong for this project: the locked leakage rows judge every
+       corner at 1.8 V, which the study matches. A hand sum that checks a
+       Liberty state takes its currents at that state's supply
+       (doc/cells.rst, doc/leakage.rst).
+     - Not built yet (leakage bench).
+   * - V6
+     - A cell with no well at its VPWR edge, such as dice_lat_1 with its top
+       ptap ring, can meet a flipped neighbour's well that crosses the edge.
+     - medium
+     - The slice spec bounds the overhang at 0.19 um and gives the
+       clearances below such an edge. dice_lat_1's height leaves 0.32 um
+       under its top ring.
+     - tests/slice_spec.test; the abutment DRC under buf_2 and grtie_1 is
+       not built yet.
+   * - V7
+     - The same-value p+ pairs share one well with taps only on the ring, so
+       a lifted well under one row can reach the other (reasoned).
+     - low
+     - Tap bars across the PMOS ring between the storage rows, which also
+       raise the least pair distance from 2.98 to 3.60 um.
+     - signoff drc and lvs of dice_lat_1; tests/layout_rules.test.
+   * - V8
+     - A slave whose n0 and n2 both take master n0 lets one master strike
+       drive a same-value slave pair (reasoned).
+     - low
+     - Slave node k is fed from master node k (doc/cells.rst).
+     - Not built yet (dice_df_1).
+   * - V9
+     - The pair rule names nodes by number, so a cell numbered the other way
+       round would swap the forward and reverse pairs unnoticed (reasoned).
+     - low
+     - The numbering is checked on the schematic, which LVS ties to the
+       layout.
+     - tests/layout_rules.test, numbering-dice_lat_1.
+   * - V10
+     - The area quoted for dice_lat_1 was signoff's drawn extent, not the
+       footprint.
+     - low
+     - doc/dice_lat_1.rst gives both.
+     - doc/dice_lat_1.rst.
+   * - V11
+     - New strikes of every pair and internal node add to a CI budget with
+       little slack on two cores (reasoned).
+     - low
+     - The pair-strike bench uses one charge and one session per corner.
+     - Two-core timing in doc/ci.rst is not written yet.
+   * - V12
+     - The nwell reaches the side edges, so a standard cell placed against
+       the latch with n+ diffusion within 0.34 um fails DRC (reasoned).
+     - low
+     - A placement halo of at least 0.34 um, given in doc/dice_lat_1.rst.
+     - Not built yet (routed block).

@@ -37,7 +37,9 @@ single upset node cannot overwrite its neighbours.
 
 The pin bars run the cell's height, 0.30 um short of each edge, so a router
 can reach them from above or below. The cell is 6.90 um wide (one bit pitch)
-and 16.32 um tall, 120.12 um2 by signoff's LVS figure.
+and 17.00 um tall, a footprint of 117.3 um2. Signoff's area figure,
+124.98 um2, is the drawn extent, which also counts the rails and implants
+that reach past the edges.
 
 Circuit
 -------
@@ -112,14 +114,17 @@ The cell is three stacked regions, each in a closed guard ring.
      - ptap, on the VGND rail
      - n2 access and pull-down, n1 access and pull-down, DB and Q NMOS
    * - P
-     - ntap in one nwell, fed from the VPWR bus
+     - ntap in one nwell, fed from the VPWR bus, with a tap bar between
+       neighbouring rows
      - n2 and n3 pull-ups, DB and Q PMOS, n0 and n1 pull-ups
    * - A
      - ptap, fed from the VGND bus
      - n0 access and pull-down, n3 access and pull-down
 
-Every row is one two-finger strip. Its middle terminal lands with a stacked
-via on its own vertical met2 bus, its outer terminals reach their buses with
+Every row is one two-finger strip. A storage strip pairs a node's pull-down
+with that node's own access device, so the shared middle diffusion is the
+node itself and no strip holds drains of two storage nodes. The middle
+terminal lands with a stacked via on its own vertical met2 bus, its outer terminals reach their buses with
 horizontal met1 stubs, and its two gates are contacted above and below the
 strip. The buses sit on the 0.46 um met2 grid: D, n0 and n2 (one column,
 split between the P rows), GATE, DB, VPWR, n1, n3, VGND and Q from left to
@@ -128,15 +133,24 @@ labelled n0 to n3 on their buses.
 
 The nwell spans the full cell width and ends more than 1.27 um from the top
 and bottom edges, so it merges with a neighbouring bit's well and clears the
-rows above and below. The p+ implant of the two ptap rings reaches 0.125 um
-past the left and right edges, where it merges with the neighbouring bit's
-ring.
+rows above and below. A block that places other cells beside this one keeps
+a halo of at least 0.34 um (one site is enough), so no n+ diffusion comes
+within difftap.9 of the well at the side edges. The p+ implant of the two
+ptap rings reaches 0.125 um past the left and right edges, where it merges
+with the neighbouring bit's ring. The top ring has no well above it and sits
+0.32 um or more below the VPWR edge, so a flipped neighbour's well that
+crosses that edge by up to 0.19 um still clears it.
 
-The inverter row keeps the two pull-up rows apart, so the closest upsetting
-pairs are P0-P2 and P1-P3 at 2.980 um, and the nearest forward pair is P3-N0
-at 6.004 um (`$PYTHON_EXE tools/pair_separation.py build/gds/dice_lat_1.gds
-dice_lat_1`). tests/layout_rules.test requires at least 2.5 um, which holds
-only while one row lies between the drains of every upsetting pair.
+The tap bars tie the PMOS well between the storage rows, so a strike that
+lifts the well potential under one pull-up row is held back before it
+reaches the other.
+
+The inverter row and the two tap bars keep the pull-up rows apart, so the
+closest upsetting pairs are P0-P2 and P1-P3 at 3.600 um, and the nearest
+forward pair is P3-N0 at 6.585 um (``$PYTHON_EXE tools/pair_separation.py
+build/gds/dice_lat_1.gds dice_lat_1``). tests/layout_rules.test requires at
+least 2.5 um, which holds only while one row lies between the drains of every
+upsetting pair.
 
 Known limits
 ------------
