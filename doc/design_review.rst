@@ -162,8 +162,9 @@ Review of the changes
 
 The changes above (channel lengths, upsetting pairs, the dice_lat_1
 floorplan, NMOS-only writes and the rules for cells not drawn yet) were
-reviewed against the requirements and the plan alone, with short
-simulations of the reviewer's own schematics where a row says so.
+given, with the requirements and the plan, to a reviewer that had no part in
+them and read nothing else of the project. Where a row says simulated, it
+ran short ngspice simulations of its own schematics, not of our cells.
 
 .. list-table::
    :header-rows: 1
