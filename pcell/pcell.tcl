@@ -357,17 +357,15 @@ proc pcell::ring {args} {
 # Levels: poly, li, m1, m2, m3. The cut area is at least -w by -h, centred on
 # -at, and every level between -from and -to gets its landing.
 namespace eval pcell {
-    variable levels {poly li m1 m2 m3}
     variable cuts {
-        licon1 {type pc   below poly above li least 0.17}
-        mcon   {type mcon below li   above m1 least 0.17}
-        via1   {type via1 below m1   above m2 least 0.26}
-        via2   {type via2 below m2   above m3 least 0.28}
+        licon1 {type pc   least 0.17}
+        mcon   {type mcon least 0.17}
+        via1   {type via1 least 0.26}
+        via2   {type via2 least 0.28}
     }
 }
 
 proc pcell::via_stack {args} {
-    variable levels
     variable cuts
     set p [options via_stack {from {} to {} w 0 h 0 at {0 0}} {from to} $args]
     dict with p {}

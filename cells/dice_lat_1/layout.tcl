@@ -30,7 +30,6 @@ set column [dict create \
     Q    [slice::spec tracks centres Q]]
 
 load $cell -force
-edit
 
 # STRIPS
 # Each strip is two fingers, left net, top-contacted gate, middle net,
@@ -48,6 +47,7 @@ set strips {
     {row A1 device nfet_01v8 nets {D GATE n0 n1 VGND}}
     {row A2 device nfet_01v8 nets {DB GATE n3 n0 VGND}}
 }
+
 # ROWS
 # A row's gate contacts reach 0.41 past its diffusion and keep the licon.9
 # distance from any tap. A bar is a tap strip across the ring, which ties the

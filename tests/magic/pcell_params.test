@@ -149,4 +149,18 @@ test drc-3 {an ntap ring with a bar across it is free of Magic errors} -setup {
     drc_errors
 } -result 0
 
+test drc-4 {a stack from licon1 to via2 is free of Magic errors} -setup {
+    fresh drc_stack
+} -body {
+    pcell::via_stack -from licon1 -to via2 -at {2 2}
+    drc_errors
+} -result 0
+
+test drc-5 {a wide stack from mcon to via1 is free of Magic errors} -setup {
+    fresh drc_wide_stack
+} -body {
+    pcell::via_stack -from mcon -to via1 -w 0.8 -h 0.5 -at {2 2}
+    drc_errors
+} -result 0
+
 cleanupTests
