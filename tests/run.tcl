@@ -88,10 +88,12 @@ if {[file exists signoff/pending]} {
     close $handle
 }
 
-set unlisted [lmap name $failures {expr {[dict exists $misses $name] ? [continue] : $name}}]
+set unlisted 0
 foreach name $failures {
     if {[dict exists $misses $name]} {
         puts "listed miss: $name: [dict get $misses $name]"
+    } else {
+        incr unlisted
     }
 }
 set summary "$passed passed, $failed failed"
@@ -99,4 +101,4 @@ set handle [open build/tests/summary w]
 puts $handle $summary
 close $handle
 puts $summary
-exit [expr {[llength $unlisted] > 0}]
+exit [expr {$unlisted > 0}]
