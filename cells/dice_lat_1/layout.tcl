@@ -67,22 +67,18 @@ foreach {region rows} {B {B1 B2 B3} P {P1 bar P2 bar P3} A {A1 A2}} {
     dict set inner $region [list $y]
     dict set bars $region {}
     set y [expr {$y + $clear}]
-    set after_bar 1
     foreach row $rows {
         if {$row eq "bar"} {
-            set bar [pcell::snap [expr {$y + 0.42 + $clear}]]
+            set bar [pcell::snap [expr {$last + 0.42 + $clear}]]
             dict lappend bars $region $bar
             set y [expr {$bar + $ring_side + $clear}]
-            set after_bar 1
             continue
         }
-        if {!$after_bar} {
-            set y [expr {$y + $pitch}]
-        }
         dict set row_y $row [pcell::snap $y]
-        set after_bar 0
+        set last $y
+        set y [expr {$y + $pitch}]
     }
-    set y [pcell::snap [expr {$y + 0.42 + $clear}]]
+    set y [pcell::snap [expr {$last + 0.42 + $clear}]]
     dict lappend inner $region $y
     set y [expr {$y + $ring_side}]
 }
