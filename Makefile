@@ -8,10 +8,12 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 CELLS := dice_lat_1
 LAYOUT_SOURCES := $(wildcard pcell/*.tcl) cells/common/strips.tcl slice/spec.tcl tools/magic_run.tcl
 
-.PHONY: all layouts views test clean
+SWEEP_SOURCES := $(wildcard pcell/*.tcl) tests/cases/pcell_sweep.tcl tests/cases/pcell_sweep_cases.tcl tools/magic_run.tcl
+
+.PHONY: all layouts sweep views test clean
 .DELETE_ON_ERROR:
 
-all: layouts
+all: layouts sweep
 
 layouts: $(CELLS:%=build/gds/%.gds)
 
@@ -23,6 +25,22 @@ build/gds/%.gds: cells/%/layout.tcl $(LAYOUT_SOURCES)
 	@test -s $@ && test -s build/lef/$*.lef
 
 build/lef/%.lef: build/gds/%.gds ;
+
+# PCELL SWEEP
+# Every case is written anew, so no case dropped from the table lingers.
+sweep: build/pcells/layouts.done build/pcells/cdl.done
+
+build/pcells/layouts.done: $(SWEEP_SOURCES)
+	@mkdir -p build/log
+	rm -rf build/pcells/gds build/pcells/lef build/pcells/mag
+	MAGIC_SCRIPT=tests/cases/pcell_sweep.tcl $(MAGIC) tools/magic_run.tcl </dev/null >build/log/pcell_sweep.log 2>&1 \
+		|| { tail -n 20 build/log/pcell_sweep.log; exit 1; }
+	touch $@
+
+build/pcells/cdl.done: tests/cases/pcell_sweep_cdl.tcl tests/cases/pcell_sweep_cases.tcl
+	rm -rf build/pcells/cdl
+	tclsh tests/cases/pcell_sweep_cdl.tcl
+	touch $@
 
 # COMMITTED VIEWS
 views: layouts

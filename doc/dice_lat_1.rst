@@ -36,10 +36,15 @@ single upset node cannot overwrite its neighbours.
      - rail on the bottom edge
 
 The pin bars run the cell's height, 0.30 um short of each edge, so a router
-can reach them from above or below. The cell is 6.90 um wide (one bit pitch)
-and 17.00 um tall, a footprint of 117.3 um2. Signoff's area figure,
-124.98 um2, is the drawn extent, which also counts the rails and implants
-that reach past the edges.
+can reach them from above or below. Every port label covers its whole bar or
+rail, which Magic writes as the pin shape (69/16 or 68/16). The LEF is
+written with ``lef write -pinonly``, so its pins are exactly these bars and
+rails, and the rest of every net is an obstruction. The rail vias sit
+0.16 um inside the edges, so no met2 landing crosses them.
+
+The cell is 6.90 um wide (one bit pitch) and 17.00 um tall, a footprint of
+117.3 um2. Signoff's area figure, 124.98 um2, is the drawn extent, which also
+counts the rails and implants that reach past the edges.
 
 Circuit
 -------

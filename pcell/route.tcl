@@ -43,9 +43,12 @@ proc pcell::bus {x y0 y1} {
     return [paint m2 [expr {$x - $half}] $y0 [expr {$x + $half}] $y1]
 }
 
-# Label a net on a layer at a point; ports get an index, a use and a class.
-proc pcell::label_net {name layer x y {port {}}} {
-    ::magic::box [fmt $x]um [fmt $y]um [fmt $x]um [fmt $y]um
+# Label a net on a layer over a box, or at a point given as a box of no
+# size; ports get an index, a use and a class. Magic writes a pin shape only
+# for a port label with area.
+proc pcell::label_net {name layer box {port {}}} {
+    lassign [lmap v $box {fmt $v}] x0 y0 x1 y1
+    ::magic::box ${x0}um ${y0}um ${x1}um ${y1}um
     ::magic::label $name c $layer
     if {$port ne ""} {
         lassign $port index use class

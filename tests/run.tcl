@@ -70,7 +70,7 @@ foreach file [lsort [glob -nocomplain tests/magic/*.test]] {
 }
 
 # SIGN-OFF
-foreach config {signoff/purlin.toml} {
+foreach config {signoff/pcells.toml signoff/purlin.toml} {
     set log build/tests/[file rootname [file tail $config]].signoff.log
     catch {exec signoff run $config </dev/null >& $log}
     set handle [open $log]

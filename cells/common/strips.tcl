@@ -55,5 +55,5 @@ proc strips::write {root cell} {
     ::magic::save $cell
     cd $here
     ::magic::gds write [file join $root build gds $cell.gds]
-    ::magic::lef write [file join $root build lef $cell.lef]
+    ::magic::lef write [file join $root build lef $cell.lef] -pinonly
 }

@@ -127,9 +127,12 @@ set ring_p [dict get $ring P]
 set ring_a [dict get $ring A]
 
 # ring B meets the VGND rail along its bottom side
+# The mcon row stops short of the rail's via1, because Magic clips a pin
+# label that covers an mcon stacked under a via1.
 set bottom [dict get $ring_b sides bottom li]
 lassign $bottom x0 y0 x1 y1
-pcell::paint mcon [expr {$x0 + 0.5}] $y0 [expr {$x1 - 0.5}] $y1
+set mcon_end [expr {[dict get $column VGND] - 0.30}]
+pcell::paint mcon [expr {$x0 + 0.5}] $y0 $mcon_end $y1
 pcell::paint m1 [expr {$x0 + 0.44}] [expr {$y0 - 0.03}] [expr {$x1 - 0.44}] [expr {$y1 + 0.03}]
 
 # the VPWR ring and the top VGND ring reach their buses
@@ -142,12 +145,15 @@ strips::extend reach VGND $y
 
 # RAILS
 set half_rail [expr {$rail / 2.0}]
-pcell::paint m1 0 [expr {-$half_rail}] $width $half_rail
-pcell::paint m1 0 [expr {$height - $half_rail}] $width [expr {$height + $half_rail}]
-pcell::via1_at [dict get $column VGND] 0.11
-strips::extend reach VGND 0.11
-pcell::via1_at [dict get $column VPWR] [expr {$height - 0.11}]
-strips::extend reach VPWR [expr {$height - 0.11}]
+set rail_box [dict create \
+    VGND [pcell::paint m1 0 [expr {-$half_rail}] $width $half_rail] \
+    VPWR [pcell::paint m1 0 [expr {$height - $half_rail}] $width [expr {$height + $half_rail}]]]
+# The rail vias keep their met2 landings inside the cell.
+set rail_via 0.16
+pcell::via1_at [dict get $column VGND] $rail_via
+strips::extend reach VGND $rail_via
+pcell::via1_at [dict get $column VPWR] [expr {$height - $rail_via}]
+strips::extend reach VPWR [expr {$height - $rail_via}]
 
 # BUSES
 # n0 and n2 share a column, split between the P1 and P3 rows.
@@ -157,21 +163,24 @@ foreach net {n0 n1 n2 n3 DB VGND VPWR} {
 }
 set pin_low 0.30
 set pin_high [expr {$height - 0.30}]
+set pin_box [dict create]
 foreach net {D GATE Q} {
     lassign [dict get $reach $net] low high
-    pcell::bus [dict get $column $net] [expr {min($low, $pin_low)}] [expr {max($high, $pin_high)}]
+    dict set pin_box $net [pcell::bus [dict get $column $net] [expr {min($low, $pin_low)}] [expr {max($high, $pin_high)}]]
 }
 
 # LABELS
-set middle [expr {$height / 2.0}]
-pcell::label_net D metal2 [dict get $column D] $middle {1 signal input}
-pcell::label_net GATE metal2 [dict get $column GATE] $middle {2 signal input}
-pcell::label_net Q metal2 [dict get $column Q] $middle {3 signal output}
-pcell::label_net VPWR metal1 [expr {$width / 2.0}] $height {4 power inout}
-pcell::label_net VGND metal1 [expr {$width / 2.0}] 0 {5 ground inout}
+# Pins cover their whole bus or rail, which the LEF gives as the pin.
+pcell::label_net D metal2 [dict get $pin_box D] {1 signal input}
+pcell::label_net GATE metal2 [dict get $pin_box GATE] {2 signal input}
+pcell::label_net Q metal2 [dict get $pin_box Q] {3 signal output}
+pcell::label_net VPWR metal1 [dict get $rail_box VPWR] {4 power inout}
+pcell::label_net VGND metal1 [dict get $rail_box VGND] {5 ground inout}
 foreach net {n0 n1 n2 n3} {
     lassign [dict get $reach $net] low high
-    pcell::label_net $net metal2 [dict get $column $net] [pcell::snap [expr {($low + $high) / 2.0 + 0.3}]]
+    set x [dict get $column $net]
+    set y [pcell::snap [expr {($low + $high) / 2.0 + 0.3}]]
+    pcell::label_net $net metal2 [list $x $y $x $y]
 }
 
 # OUTPUT

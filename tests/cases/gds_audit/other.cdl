@@ -1,0 +1,2 @@
+.subckt other_cell A VGND
+.ends

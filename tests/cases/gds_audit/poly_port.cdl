@@ -1,0 +1,2 @@
+.subckt audit_cell A VGND P
+.ends
