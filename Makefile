@@ -8,7 +8,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 CELLS := dice_lat_1
 LAYOUT_SOURCES := $(wildcard pcell/*.tcl) cells/common/strips.tcl slice/spec.tcl tools/magic_run.tcl
 
-SWEEP_SOURCES := $(wildcard pcell/*.tcl) tests/cases/pcell_sweep.tcl tests/cases/pcell_sweep_cases.tcl tools/magic_run.tcl
+SWEEP_SOURCES := $(wildcard pcell/*.tcl) cells/common/strips.tcl tests/cases/pcell_sweep.tcl tests/cases/pcell_sweep_cases.tcl tools/magic_run.tcl
 
 .PHONY: all layouts sweep views test clean
 .DELETE_ON_ERROR:

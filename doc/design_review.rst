@@ -72,7 +72,11 @@ First review
      - medium
      - The mcon fault is credited to LVS of via sweep cases labelled on both
        ends, and expected pins come from the CDL.
-     - Not built yet (sweep and audit).
+     - Faults mcon_as_li (signoff LVS of via_mcon_via1, signoff/pcells.toml)
+       and pin_not_port (the audit's pins rule, signoff/purlin.toml) in
+       signoff's faults check. tests/layout_faults.test shows the pins rule
+       passing on a clean copy and failing on the patched one, and
+       tests/gds_audit.test case pins-2 is a label that is not a port.
    * - R9
      - The length study was quoted at 125 C only, where the judged corners
        behave differently.
@@ -86,7 +90,8 @@ First review
        cell.
      - low
      - 78 cases and their time in doc/ci.rst.
-     - Not built yet.
+     - signoff/pcells.toml with the 78 cases, held to the case table by
+       tests/pcell_sweep.test; its two-core time is in doc/ci.rst.
    * - R11
      - A .nodeset on Q alone does not pick the stored state, and a transient
        alone does not settle.

@@ -43,17 +43,17 @@ proc strips::extend {spans_name net y} {
     }
 }
 
-# GDS, mag and LEF under build/.
-proc strips::write {root cell} {
-    foreach folder {gds mag lef} {
-        file mkdir [file join $root build $folder]
+# GDS, mag and LEF under build/, or under another folder of the project.
+proc strips::write {root cell {folder build}} {
+    foreach kind {gds mag lef} {
+        file mkdir [file join $root $folder $kind]
     }
     select top cell
     # saving under a path would rename the cell after it
     set here [pwd]
-    cd [file join $root build mag]
+    cd [file join $root $folder mag]
     ::magic::save $cell
     cd $here
-    ::magic::gds write [file join $root build gds $cell.gds]
-    ::magic::lef write [file join $root build lef $cell.lef] -pinonly
+    ::magic::gds write [file join $root $folder gds $cell.gds]
+    ::magic::lef write [file join $root $folder lef $cell.lef] -pinonly
 }

@@ -1,6 +1,8 @@
 # Run in Magic through tools/magic_run.tcl; writes build/pcells/{gds,lef,mag}.
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 source [file join $root pcell pcell.tcl]
+source [file join $root pcell route.tcl]
+source [file join $root cells common strips.tcl]
 source [file join $root tests cases pcell_sweep_cases.tcl]
 
 namespace eval sweep {
@@ -36,18 +38,13 @@ proc sweep::device_frame {device w l fingers x0 y0} {
     set xs [concat {*}[lmap {a b c d} $drains {list $a $c}]]
     lassign $drains -> dy0 -> dy1
     set drain [pcell::paint m1 [tcl::mathfunc::min {*}$xs] $dy0 [tcl::mathfunc::max {*}$xs] $dy1]
-    return [dict create fet $fet source $source drain $drain gate [dict get $fet gate 0] \
-        diff [dict get $fet diff]]
+    return [dict create source $source drain $drain gate [dict get $fet gate 0] diff [dict get $fet diff]]
 }
 
 proc sweep::label {name level box index} {
     variable magic_layer
-    lassign $box x0 y0 x1 y1
-    ::magic::box ${x0}um ${y0}um ${x1}um ${y1}um
-    ::magic::label $name c [dict get $magic_layer $level]
-    ::magic::port make $index
-    ::magic::port use [expr {$name eq "B" ? "ground" : "signal"}]
-    ::magic::port class inout
+    set use [expr {$name eq "B" ? "ground" : "signal"}]
+    pcell::label_net $name [dict get $magic_layer $level] $box [list $index $use inout]
 }
 
 proc sweep::label_frame {frame ports body} {
@@ -63,7 +60,7 @@ proc sweep::label_frame {frame ports body} {
     }
 }
 
-# A tap strip or an nwell box for PMOS devices.
+# One nwell over a PMOS diffusion and its ntap.
 proc sweep::well_over {boxes} {
     set grow [pcell::r difftap.8]
     set xs {}
@@ -84,29 +81,33 @@ proc sweep::body_tap {kind x0 x1 top {h 0.29} {metal li}} {
 }
 
 # CASES
-
-proc sweep::draw_fet {name params} {
-    dict with params {}
-    set frame [device_frame $device $w $l $fingers 0 1.2]
+# A device at y0 with its body tap below it, as wide as the diffusion unless
+# a width is given.
+proc sweep::tapped {name device w l fingers y0 kind {tap_w {}} {h 0.29} {metal li}} {
+    set frame [device_frame $device $w $l $fingers 0 $y0]
     lassign [dict get $frame diff] x0 y0 x1 y1
-    set kind [expr {$device eq "nfet_01v8" ? "ptap" : "ntap"}]
-    set body [body_tap $kind $x0 $x1 [expr {$y0 - 0.91}]]
+    if {$tap_w ne ""} {
+        set x1 [expr {$x0 + $tap_w}]
+    }
+    set body [body_tap $kind $x0 $x1 [expr {$y0 - 0.91}] $h $metal]
     if {$kind eq "ntap"} {
         well_over [list [dict get $frame diff] [lindex $body 2]]
     }
     label_frame $frame [ports $name] $body
+    return $frame
+}
+
+proc sweep::draw_fet {name params} {
+    dict with params {}
+    set kind [expr {$device eq "nfet_01v8" ? "ptap" : "ntap"}]
+    tapped $name $device $w $l $fingers 1.2 $kind
 }
 
 proc sweep::draw_tap {name params} {
     dict with params {}
     set load [device $name]
-    set frame [device_frame [dict get $load device] [dict get $load w] [dict get $load l] 1 0 [expr {$h + 1.0}]]
-    lassign [dict get $frame diff] x0 y0 x1 y1
-    set body [body_tap $kind $x0 [expr {$x0 + $w}] [expr {$y0 - 0.91}] $h $metal]
-    if {$kind eq "ntap"} {
-        well_over [list [dict get $frame diff] [lindex $body 2]]
-    }
-    label_frame $frame [ports $name] $body
+    tapped $name [dict get $load device] [dict get $load w] [dict get $load l] 1 \
+        [expr {$h + 1.0}] $kind $w $h $metal
 }
 
 proc sweep::draw_ring {name params} {
@@ -135,9 +136,8 @@ proc sweep::draw_via {name params} {
     variable above
     dict with params {}
     set load [device $name]
-    set frame [device_frame [dict get $load device] [dict get $load w] [dict get $load l] 1 0 1.2]
+    set frame [tapped $name [dict get $load device] [dict get $load w] [dict get $load l] 1 1.2 ptap]
     lassign [dict get $frame diff] x0 y0 x1 y1
-    set body [body_tap ptap $x0 $x1 [expr {$y0 - 0.91}]]
     lassign [dict get $frame gate] gx0 gy0 gx1 gy1
     set gate_x [pcell::snap [expr {($gx0 + $gx1) / 2.0}]]
     set gate_y [pcell::snap [expr {($gy0 + $gy1) / 2.0}]]
@@ -162,27 +162,13 @@ proc sweep::draw_via {name params} {
         }
     }
     label A [dict get $above $to] [dict get $stack [dict get $above $to]] 1
-    label_frame $frame [ports $name] $body
+    label A $low [dict get $stack $low] 1
 }
 
 # OUTPUT
-foreach folder {gds lef mag} {
-    file mkdir [file join $root build pcells $folder]
-}
-set selected [sweep::names]
-if {[info exists ::env(SWEEP_CASES)]} {
-    set selected $::env(SWEEP_CASES)
-}
-foreach name $selected {
+foreach name [sweep::names] {
     lassign [sweep::entry $name] -> part params
     load $name -force
     sweep::draw_$part $name $params
-    select top cell
-    # saving under a path would rename the cell after it
-    set here [pwd]
-    cd [file join $root build pcells mag]
-    save $name
-    cd $here
-    gds write [file join $root build pcells gds $name.gds]
-    lef write [file join $root build pcells lef $name.lef] -pinonly
+    strips::write $root $name [file join build pcells]
 }

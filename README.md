@@ -14,9 +14,11 @@ On a fresh machine, from the project's root:
     make          # build every cell and view under build/
     make test     # own tests, then signoff, then signoff/pending
 
+`make` also draws the 78 cases of the PCell sweep under build/pcells
+(`make sweep`), which `make test` hands to signoff with signoff/pcells.toml.
 `make views` copies the built LEF into `lef/`; run it before committing a
-layout change, because sign-off compares the committed views with the ones just
-built. `make length-study` repeats the channel-length leakage study in
+layout change, because sign-off compares the committed views with the ones
+just built. `make length-study` repeats the channel-length leakage study in
 doc/leakage.rst.
 
 ## Tools
@@ -41,10 +43,11 @@ installs what is missing, and runs both commands above.
 | Path | Contents |
 | --- | --- |
 | `pcell/` | PCell procs (`pcell::fet`, `tap`, `ring`, `via_stack`) and the rule values they use |
+| `tools/` | GDS audit (`gds_audit.py`), pair separation, the length study's reader, the Magic batch wrapper |
 | `slice/spec.tcl` | bit pitch, tracks, rails and rows of the slice |
 | `cells/CELL/` | layout generator of each cell and its CDL, written apart from the layout |
 | `lef/` | committed LEF views |
 | `benches/` | ngspice decks |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `tests/` | own tests, test cases and planted faults |
+| `signoff/` | sign-off configurations (`purlin.toml` for the library, `pcells.toml` for the PCell sweep), the locked limits and the pending list |
+| `tests/` | own tests, test cases (the PCell sweep among them) and planted faults |
 | `doc/` | design notes |
