@@ -268,3 +268,103 @@ ran short ngspice simulations of its own schematics, not of our cells.
      - low
      - A placement halo of at least 0.34 um, given in doc/dice_lat_1.rst.
      - Not built yet (routed block).
+
+Review of the PCell layer
+-------------------------
+
+The sweep, the GDS audit, the three layout faults and the pin and LEF change
+of dice_lat_1 were described to a reviewer that had no part in them, together
+with the requirements and the plan. It read nothing else of the project. It
+ran short ngspice, KLayout and Magic experiments of its own, named in the
+rows below, and reasoned the rest.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - P1
+     - The met2 pin bars of dice_lat_1 stop 0.30 um short of both edges, so
+       a slice cell drawn the same way would leave a gap in every track at
+       each row boundary, and no audit rule checks that a track reaches an
+       edge.
+     - high
+     - dice_lat_1 is not a slice row cell. The audit rules of the slice
+       (one bit pitch, the row orientation, and every track pin reaching
+       the edges the spec names) come with the slice cells.
+     - Not built yet (signoff/pending, plan:check:slice_audit).
+   * - P2
+     - The rails are centred on the edges, so they hang 0.24 um past the
+       cell, while the plan's area target is the drawn extent with nothing
+       past the edges.
+     - medium
+     - The rails follow the slice spec. doc/dice_lat_1.rst gives both the
+       footprint and signoff's drawn extent. The area row and its reading
+       come with the dense redraw of dice_lat_1.
+     - doc/dice_lat_1.rst; the area row is not built yet.
+   * - P3
+     - The drive bench compares the models with themselves, so it re-checks
+       W, L and finger count, which LVS already holds (simulated: one grid
+       step wider gave 1.013, seven fingers 0.875, 2.5 ohm of source
+       resistance 0.995).
+     - medium
+     - Kept as the bench row that kind analog needs. It shows that every
+       finger extracts as a device that simulates at each corner. A figure
+       that only the layout sets, such as the drain capacitance of shared
+       diffusion against a hand count, needs a hand model of the wiring
+       capacitance too, and is not built.
+     - signoff/pcells.toml rows nfet_drive, phvt_drive and pfet_drive.
+   * - P4
+     - The mcon fault also opened the drain strap of every case, so the via
+       case's LVS failure did not show that its two labels catch a broken
+       stack.
+     - medium
+     - A device with one drain region keeps its li1 column as the drain pin,
+       so via_mcon_via1 holds mcon only in its stack, and the fault entry
+       names that case. It now fails with "the port A is open".
+     - Fault mcon_as_li (lvs:via_mcon_via1) in signoff's faults check.
+   * - P5
+     - The mcon fault has no own test.
+     - medium
+     - The check that catches it is signoff's LVS, which the project does
+       not test. Signoff's faults check plants the patch in a copy and shows
+       that LVS of via_mcon_via1 turns from passing to failing.
+     - Fault mcon_as_li in signoff's faults check.
+   * - P6
+     - The sweep never drew a gate contacted below the diffusion or a via
+       array.
+     - medium
+     - The gate side alternates with the finger count, and every other via
+       span is a 0.6 um square cut area. Separate gates of pcell::fet are
+       drawn by dice_lat_1 only, and regions left without contacts by no
+       cell or case yet.
+     - tests/pcell_sweep.test table-8 and table-9; signoff drc and lvs of
+       signoff/pcells.toml.
+   * - P7
+     - KLayout joins shapes that touch only at a corner, so a ring closed
+       that way counted as a closed loop (run with KLayout), and storage
+       cells were audited without a loop count, so a detached tap bar would
+       pass.
+     - low
+     - The rings rule keeps such shapes apart, and storage cells get their
+       count of loops. The li1 and met1 loops of a ring are not checked,
+       because the ring is one net through its diffusion either way.
+     - tests/gds_audit.test rings-4; tests/audit_layouts.test.
+   * - P8
+     - A pin that Magic clips (as it did on a rail over an mcon stacked
+       under a via1) passes both the pins rule and the LEF rule, because
+       both views carry the same clipped shape.
+     - medium
+     - The rail and track rule of P1 catches it. dice_lat_1's mcon row now
+       stops short of the rail via, and its rail pins span the full width.
+     - Not built yet (plan:check:slice_audit). The recipe cases the reviewer
+       asked for are in tests/gds_audit.test.
+   * - P9
+     - The change gave CI time as one total.
+     - low
+     - doc/ci.rst gives each step on two cores and on eight.
+     - doc/ci.rst.

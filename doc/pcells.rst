@@ -48,7 +48,8 @@ layout.
      - fingers 1, 2, 3, 4, 8 by W 0.42, 0.65, 1.0, 3.0 for each device. L
        alternates between two values per device (nfet_01v8 and pfet_01v8 0.15
        and 0.18, pfet_01v8_hvt 0.35 and 0.18), so every W and every finger
-       count sees both.
+       count sees both, and the gate is contacted above the diffusion at 1,
+       3 and 8 fingers and below it at 2 and 4.
    * - ``tap_ptap``, ``tap_ntap``
      - 2
      - 1.5 x 0.29 on li, 1.0 x 0.41 on met1
@@ -59,15 +60,18 @@ layout.
        tap bar
    * - ``via_FROM_TO``
      - 10
-     - every span from licon1 up to via2
+     - every span from licon1 up to via2, every other one with a cut area of
+       0.6 um square, which each level fills with an array of cuts
 
 Signoff judges only cells with devices, so every case holds one. A device case
 is its own device. A tap or ring case holds the device that the tap or ring
 ties (nfet_01v8 W 0.42 L 0.18 for a ptap, pfet_01v8_hvt W 0.42 L 0.35 for an
 ntap), and a via case holds an nfet_01v8 whose gate is the stack's lowest
-level. In each case the source regions join on an li1 strap below the
-diffusion, the drain regions on a met1 strap across it, the gate is contacted
-above it, and a tap below it (or the ring around it) is the body. The ports are
+level. In each case the gate is contacted on one side of the diffusion, the
+source regions join on an li1 strap on the other side, the drain regions join
+on a met1 strap across it, and a tap below it (or the ring around it) is the
+body. A device with one drain region keeps that region's li1 column as its
+drain pin, so the one-finger cases hold no mcon of their own. The ports are
 D, G, S and B, labelled over those straps, pads and taps. A via case names
 its gate A and labels A on both end levels of the stack, so a broken stack
 leaves A in two pieces and the gate apart from its top label.
@@ -112,13 +116,16 @@ the place.
    * - rings
      - with ``--enclose``, every transistor diffusion lies in a hole of a
        closed tap loop of its kind, ptap for NMOS and ntap for PMOS; with
-       ``--loops N``, the taps hold exactly N holes
+       ``--loops N``, the taps hold exactly N holes. Taps that meet only at a
+       corner do not close a loop.
 
 The expected pins come from the CDL, because a label that was not made a port
 leaves neither a pin shape nor a LEF pin, so the LEF and the GDS would still
 agree. tests/audit_layouts.test runs the audit on every library cell and every
-sweep case, with ``--enclose`` on the storage cells and on the ring cases and
-``--loops`` on the ring cases. tests/gds_audit.test holds its own cases, built
+sweep case, with ``--enclose`` and ``--loops`` on the storage cells and on the
+ring cases. A storage cell's count of loops is kept in tests/lib/audit.tcl
+(dice_lat_1 has five, three rings and two tap bars), and a storage cell
+without one fails. tests/gds_audit.test holds its own cases, built
 at run time from text recipes in tests/cases/gds_audit.
 
 The cuts rule assumes that every cut is a square of the least size. Magic
@@ -140,8 +147,10 @@ Planted faults
        and in tests/layout_faults.test
    * - tests/faults/mcon_as_li.patch
      - ``pcell::via_stack`` painting li where its mcon cuts belong
-     - signoff LVS of via_mcon_via1, in signoff's faults check
-       (signoff/pcells.toml). Every other case with an mcon fails LVS too.
+     - signoff LVS of via_mcon_via1 ("the port A is open"), in signoff's
+       faults check (signoff/pcells.toml). That case holds mcon only in the
+       stack under test. The multi-finger device cases and the via cases
+       that rise from the gate through an mcon fail LVS too.
    * - tests/faults/ring_gap.patch
      - the top side of every ring stopping 0.005 um short of the right side
      - the audit's rings rule, in signoff's faults check (signoff/pcells.toml)

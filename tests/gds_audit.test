@@ -165,6 +165,10 @@ test rings-1 {ptap ring with a 0.005 um gap} {
     audit rings [build ring_gap {ptap_right {65/44 3.700 0.000 4.000 2.195}}] --enclose
 } {1 {gds_audit: audit_cell: rings: 65/20 at (1.000, 1.000): NMOS diffusion is not inside a closed ptap (65/44) ring}}
 
+test rings-4 {ptap ring closed only where two sides meet at a corner} {
+    audit rings [build ring_corner {ptap_top {65/44 0.000 2.200 3.700 2.500} ptap_right {65/44 3.700 0.000 4.000 2.200}}] --enclose
+} {1 {gds_audit: audit_cell: rings: 65/20 at (1.000, 1.000): NMOS diffusion is not inside a closed ptap (65/44) ring}}
+
 test rings-2 {--loops 2 on a one-hole ring} {
     audit rings [build one_ring {ntap_bottom {} ntap_top {} ntap_left {} ntap_right {}}] --loops 2
 } {1 {gds_audit: audit_cell: rings: 65/44 at (0.000, 0.000): merged tap region has 1 hole(s), expected 2}}

@@ -47,6 +47,25 @@ test table-4 {each device takes two lengths at every width} -body {
     set missing
 } -result {}
 
+test table-8 {each device takes both gate sides at every width and both lengths} -body {
+    set seen [dict create]
+    foreach name [sweep::names] {
+        lassign [sweep::entry $name] -> part params
+        if {$part ne "fet"} continue
+        dict with params {}
+        dict lappend seen "$device $w" $gate_side
+        dict lappend seen "$device $l" $gate_side
+    }
+    lsort -unique [dict values [dict map {key sides} $seen {lsort -unique $sides}]]
+} -result {{bottom top}}
+
+test table-9 {every other via span is a cut array} -body {
+    lmap name [sweep::names] {
+        if {![string match via_* $name]} continue
+        dict get [lindex [sweep::entry $name] 2] cut
+    }
+} -result {0 0.6 0 0.6 0 0.6 0 0.6 0 0.6}
+
 test table-5 {every span from licon1 to via2} -body {
     lmap name [sweep::names] {
         if {![string match via_* $name]} continue

@@ -314,9 +314,16 @@ def lef_rule(audit, lef, pins):
 
 
 # RINGS
+# Shapes that meet only at a corner stay apart, because such a ring is open
+# to the kit's rules.
+def solid(region):
+    region.min_coherence = True
+    return region.merged()
+
+
 def rings_rule(audit, enclose, loops):
     before = audit.failures
-    tap = audit.region(TAP).merged()
+    tap = solid(audit.region(TAP))
     nwell = audit.region(NWELL)
     holes = sum(polygon.holes() for polygon in tap.each())
     details = [f"{holes} hole(s) in the tap region"]
@@ -324,8 +331,8 @@ def rings_rule(audit, enclose, loops):
         transistors = audit.region(DIFF).merged().overlapping(audit.region(POLY))
         if transistors.is_empty():
             audit.fail("rings", DIFF, None, "no transistor diffusion (65/20 crossed by 66/20) to check")
-        for kind, diffusions, ring, tap_kind in (("NMOS", transistors.outside(nwell), tap - nwell, "ptap"),
-                                                 ("PMOS", transistors.inside(nwell), tap & nwell, "ntap")):
+        for kind, diffusions, ring, tap_kind in (("NMOS", transistors.outside(nwell), solid(tap - nwell), "ptap"),
+                                                 ("PMOS", transistors.inside(nwell), solid(tap & nwell), "ntap")):
             for diffusion in diffusions.not_inside(ring.hulls() - ring).each():
                 audit.fail("rings", DIFF, audit.corner(diffusion),
                            f"{kind} diffusion is not inside a closed {tap_kind} (65/44) ring")

@@ -12,32 +12,48 @@ namespace eval sweep {
 }
 
 # DEVICE WITH ITS WIRING
-# Fingers share one diffusion with a joined gate contacted above it. Source
-# regions join on an li strap below the diffusion and drain regions on a met1
-# strap across it, so every net of the device is one labelled piece.
-proc sweep::device_frame {device w l fingers x0 y0} {
-    set fet [pcell::fet -device $device -w $w -l $l -fingers $fingers -at [list $x0 $y0]]
-    set strap_top [expr {$y0 - 0.28}]
-    set strap_bottom [expr {$strap_top - [pcell::r li.1]}]
+# Fingers share one diffusion with a joined gate contacted on gate_side.
+# Source regions join on an li strap on the other side and drain regions on a
+# met1 strap across the diffusion, so every net of the device is one labelled
+# piece. A lone drain region keeps its li column as its pin, which leaves the
+# one-finger cases free of mcon.
+proc sweep::device_frame {device w l fingers x0 y0 {gate_side top}} {
+    set fet [pcell::fet -device $device -w $w -l $l -fingers $fingers -gate_side $gate_side \
+        -at [list $x0 $y0]]
+    set y1 [expr {$y0 + $w}]
+    if {$gate_side eq "top"} {
+        set strap_top [expr {$y0 - 0.28}]
+        set strap_bottom [expr {$strap_top - [pcell::r li.1]}]
+    } else {
+        set strap_bottom [expr {$y1 + 0.28}]
+        set strap_top [expr {$strap_bottom + [pcell::r li.1]}]
+    }
     set drain_y [pcell::snap [expr {$y0 + $w / 2.0}]]
     set sources {}
     set drains {}
     dict for {index box} [dict get $fet sd] {
         lassign $box a b c d
         if {$index % 2 == 0} {
-            pcell::paint li $a $strap_bottom $c $b
+            pcell::paint li $a [expr {min($b, $strap_bottom)}] $c [expr {max($d, $strap_top)}]
             lappend sources $a $c
         } else {
-            set x [pcell::snap [expr {($a + $c) / 2.0}]]
-            set stack [pcell::via_stack -from mcon -to mcon -at [list $x $drain_y]]
-            lappend drains {*}[dict get $stack m1]
+            lappend drains $box
         }
     }
     set source [pcell::paint li [tcl::mathfunc::min {*}$sources] $strap_bottom \
         [tcl::mathfunc::max {*}$sources] $strap_top]
-    set xs [concat {*}[lmap {a b c d} $drains {list $a $c}]]
-    lassign $drains -> dy0 -> dy1
-    set drain [pcell::paint m1 [tcl::mathfunc::min {*}$xs] $dy0 [tcl::mathfunc::max {*}$xs] $dy1]
+    if {[llength $drains] == 1} {
+        set drain [list li [lindex $drains 0]]
+    } else {
+        set xs {}
+        foreach box $drains {
+            lassign $box a b c d
+            set stack [pcell::via_stack -from mcon -to mcon -at [list [pcell::snap [expr {($a + $c) / 2.0}]] $drain_y]]
+            lassign [dict get $stack m1] a dy0 c dy1
+            lappend xs $a $c
+        }
+        set drain [list m1 [pcell::paint m1 [tcl::mathfunc::min {*}$xs] $dy0 [tcl::mathfunc::max {*}$xs] $dy1]]
+    }
     return [dict create source $source drain $drain gate [dict get $fet gate 0] diff [dict get $fet diff]]
 }
 
@@ -48,7 +64,7 @@ proc sweep::label {name level box index} {
 }
 
 proc sweep::label_frame {frame ports body} {
-    set boxes [dict create D [list m1 [dict get $frame drain]] S [list li [dict get $frame source]] \
+    set boxes [dict create D [dict get $frame drain] S [list li [dict get $frame source]] \
         G [list li [dict get $frame gate]]]
     dict set boxes B $body
     set index 0
@@ -83,8 +99,8 @@ proc sweep::body_tap {kind x0 x1 top {h 0.29} {metal li}} {
 # CASES
 # A device at y0 with its body tap below it, as wide as the diffusion unless
 # a width is given.
-proc sweep::tapped {name device w l fingers y0 kind {tap_w {}} {h 0.29} {metal li}} {
-    set frame [device_frame $device $w $l $fingers 0 $y0]
+proc sweep::tapped {name device w l fingers y0 kind {tap_w {}} {h 0.29} {metal li} {gate_side top}} {
+    set frame [device_frame $device $w $l $fingers 0 $y0 $gate_side]
     lassign [dict get $frame diff] x0 y0 x1 y1
     if {$tap_w ne ""} {
         set x1 [expr {$x0 + $tap_w}]
@@ -100,7 +116,7 @@ proc sweep::tapped {name device w l fingers y0 kind {tap_w {}} {h 0.29} {metal l
 proc sweep::draw_fet {name params} {
     dict with params {}
     set kind [expr {$device eq "nfet_01v8" ? "ptap" : "ntap"}]
-    tapped $name $device $w $l $fingers 1.2 $kind
+    tapped $name $device $w $l $fingers 1.2 $kind {} 0.29 li $gate_side
 }
 
 proc sweep::draw_tap {name params} {
@@ -142,7 +158,7 @@ proc sweep::draw_via {name params} {
     set gate_x [pcell::snap [expr {($gx0 + $gx1) / 2.0}]]
     set gate_y [pcell::snap [expr {($gy0 + $gy1) / 2.0}]]
     set stack_x [pcell::snap [expr {$x1 + 1.2}]]
-    set stack [pcell::via_stack -from $from -to $to -at [list $stack_x $gate_y]]
+    set stack [pcell::via_stack -from $from -to $to -w $cut -h $cut -at [list $stack_x $gate_y]]
 
     set low [dict get $below $from]
     set reach [dict get $stack $low]

@@ -18,7 +18,8 @@ proc sweep::add {name part params} {
 }
 
 # FET CASES
-# Each W takes both lengths of its device across the finger counts.
+# Each W takes both lengths of its device and both gate sides across the
+# finger counts.
 foreach {device short lengths} {
     nfet_01v8      nfet {0.15 0.18}
     pfet_01v8_hvt  phvt {0.35 0.18}
@@ -27,8 +28,9 @@ foreach {device short lengths} {
     foreach w {0.42 0.65 1.0 3.0} w_index {0 1 2 3} {
         foreach fingers {1 2 3 4 8} f_index {0 1 2 3 4} {
             set l [lindex $lengths [expr {($w_index + $f_index) % 2}]]
+            set gate_side [lindex {top bottom} [expr {$f_index % 2}]]
             set name [format %s_w%03d_f%d $short [expr {round($w * 100)}] $fingers]
-            sweep::add $name fet [dict create device $device w $w l $l fingers $fingers]
+            sweep::add $name fet [dict create device $device w $w l $l fingers $fingers gate_side $gate_side]
         }
     }
 }
@@ -46,14 +48,17 @@ foreach kind {ptap ntap} {
 }
 
 # VIA CASES
-# Every span from licon1 up to via2.
+# Every span from licon1 up to via2, every other one with a cut area of
+# 0.6 um square, which each level fills with an array.
 set cuts {licon1 mcon via1 via2}
+set index 0
 foreach from $cuts {
     foreach to [lrange $cuts [lsearch $cuts $from] end] {
-        sweep::add via_${from}_$to via [dict create from $from to $to]
+        sweep::add via_${from}_$to via [dict create from $from to $to cut [expr {$index % 2 ? 0.6 : 0}]]
+        incr index
     }
 }
-unset -nocomplain device short lengths w w_index fingers f_index l name kind from to cuts
+unset -nocomplain device short lengths w w_index fingers f_index l gate_side name kind from to cuts index
 
 # QUERIES
 

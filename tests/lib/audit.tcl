@@ -1,6 +1,9 @@
 namespace eval audit {
-    # Latches and flip-flops keep NMOS and PMOS in closed tap rings.
-    variable storage_cells {dice_lat_1 dice_latr_1 dice_df_1 ref_lat_1}
+    # Latches and flip-flops keep NMOS and PMOS in closed tap rings. Each
+    # storage cell's count of closed tap loops: dice_lat_1 has three rings
+    # and two tap bars across the middle one.
+    variable storage_pattern {^(dice_|ref_lat_)}
+    variable loops {dice_lat_1 5}
 }
 
 proc audit::python {} {
@@ -23,24 +26,28 @@ proc audit::library_cells {root} {
 
 # Audit command for a library cell or a sweep case, from the project root.
 proc audit::command {root cell} {
-    variable storage_cells
+    variable storage_pattern
+    variable loops
     set sweep [expr {[info commands ::sweep::names] ne "" && $cell in [::sweep::names]}]
     if {$sweep} {
         set base [file join $root build pcells]
         set command [list [python] [file join $root tools gds_audit.py] \
             [file join $base gds $cell.gds] $cell \
             --cdl [file join $base cdl $cell.cdl] --lef [file join $base lef $cell.lef]]
-        set loops [::sweep::loops $cell]
-        if {$loops} {
-            lappend command --enclose --loops $loops
+        set case_loops [::sweep::loops $cell]
+        if {$case_loops} {
+            lappend command --enclose --loops $case_loops
         }
         return $command
     }
     set command [list [python] [file join $root tools gds_audit.py] \
         [file join $root build gds $cell.gds] $cell \
         --cdl [file join $root cells $cell $cell.cdl] --lef [file join $root build lef $cell.lef]]
-    if {$cell in $storage_cells} {
-        lappend command --enclose
+    if {[regexp $storage_pattern $cell]} {
+        if {![dict exists $loops $cell]} {
+            error "audit: no count of closed tap loops for storage cell $cell"
+        }
+        lappend command --enclose --loops [dict get $loops $cell]
     }
     return $command
 }
