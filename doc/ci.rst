@@ -56,5 +56,9 @@ takes about 30 s, because it builds and judges the sweep again for each of
 its two faults. On two cores its LVS and extraction of the 78 cases take
 20 s each and its DRC 8 s.
 
+After the review changes of the PCell layer, the whole CI on two cores took
+115 s from a clean clone with HOME empty, at commit "Review of the PCell
+layer: one-finger drains on li ...", and ended with 245 passed, 0 failed.
+
 Characterisation and extraction are not built yet, and each will get its row
 here when it lands.
