@@ -93,7 +93,7 @@ proc sweep::well_over {boxes} {
 proc sweep::body_tap {kind x0 x1 top {h 0.29} {metal li}} {
     set tap [pcell::tap -kind $kind -w [pcell::snap [expr {$x1 - $x0}]] -h $h -metal $metal \
         -at [list $x0 [expr {$top - $h}]]]
-    return [list [expr {$metal eq "m1" ? "m1" : "li"}] [dict get $tap $metal] [dict get $tap diff]]
+    return [list $metal [dict get $tap $metal] [dict get $tap diff]]
 }
 
 # CASES
@@ -141,7 +141,7 @@ proc sweep::draw_ring {name params} {
     set y0 [expr {$width + 0.75}]
     set frame [device_frame [dict get $load device] [dict get $load w] [dict get $load l] 1 $x0 $y0]
     set side [dict get $ring sides left $metal]
-    label_frame $frame [ports $name] [list [expr {$metal eq "m1" ? "m1" : "li"}] $side]
+    label_frame $frame [ports $name] [list $metal $side]
 }
 
 # The stack's lowest level is joined to the device's gate on that level, so

@@ -28,26 +28,25 @@ proc audit::library_cells {root} {
 proc audit::command {root cell} {
     variable storage_pattern
     variable loops
-    set sweep [expr {[info commands ::sweep::names] ne "" && $cell in [::sweep::names]}]
-    if {$sweep} {
+    if {[info commands ::sweep::names] ne "" && $cell in [::sweep::names]} {
         set base [file join $root build pcells]
-        set command [list [python] [file join $root tools gds_audit.py] \
-            [file join $base gds $cell.gds] $cell \
-            --cdl [file join $base cdl $cell.cdl] --lef [file join $base lef $cell.lef]]
-        set case_loops [::sweep::loops $cell]
-        if {$case_loops} {
-            lappend command --enclose --loops $case_loops
+        set cdl [file join $base cdl $cell.cdl]
+        set count [::sweep::loops $cell]
+    } else {
+        set base [file join $root build]
+        set cdl [file join $root cells $cell $cell.cdl]
+        set count 0
+        if {[regexp $storage_pattern $cell]} {
+            if {![dict exists $loops $cell]} {
+                error "audit: no count of closed tap loops for storage cell $cell"
+            }
+            set count [dict get $loops $cell]
         }
-        return $command
     }
-    set command [list [python] [file join $root tools gds_audit.py] \
-        [file join $root build gds $cell.gds] $cell \
-        --cdl [file join $root cells $cell $cell.cdl] --lef [file join $root build lef $cell.lef]]
-    if {[regexp $storage_pattern $cell]} {
-        if {![dict exists $loops $cell]} {
-            error "audit: no count of closed tap loops for storage cell $cell"
-        }
-        lappend command --enclose --loops [dict get $loops $cell]
+    set command [list [python] [file join $root tools gds_audit.py] [file join $base gds $cell.gds] $cell \
+        --cdl $cdl --lef [file join $base lef $cell.lef]]
+    if {$count} {
+        lappend command --enclose --loops $count
     }
     return $command
 }
