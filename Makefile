@@ -13,7 +13,7 @@ SWEEP_SOURCES := $(wildcard pcell/*.tcl) cells/common/strips.tcl tests/cases/pce
 .PHONY: all layouts sweep views test clean
 .DELETE_ON_ERROR:
 
-all: layouts sweep
+all: layouts sweep char verilog
 
 layouts: $(CELLS:%=build/gds/%.gds)
 
@@ -43,9 +43,11 @@ build/pcells/cdl.done: tests/cases/pcell_sweep_cdl.tcl tests/cases/pcell_sweep_c
 	touch $@
 
 # COMMITTED VIEWS
-views: layouts
-	mkdir -p lef
+views: layouts char verilog
+	mkdir -p lef lib verilog
 	cp $(CELLS:%=build/lef/%.lef) lef/
+	cp $(LIBS) lib/
+	cp $(CELLS:%=build/verilog/%.v) verilog/
 
 test: all
 	tclsh tests/run.tcl

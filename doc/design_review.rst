@@ -36,16 +36,18 @@ First review
      - One ngspice process per simulation cannot fit the CI time.
      - high
      - One session per cell, corner and arc group, stepping inside .control.
-     - Not built yet (characteriser). The length study and the pair-strike
-       bench already step inside one session each.
+     - char/char.tcl runs one ngspice session per cell, corner and group, with
+       a pool of workers; the characterisation of dice_lat_1 takes 92 s on
+       two cores (doc/ci.rst). The length study and the pair-strike bench
+       also step inside one session each.
    * - R4
      - make wrote views over the committed files, so a stale view passed.
      - high
      - Views are built under build/ and copied by make views; [[rebuilt]]
        compares them.
-     - signoff rebuilt on lef/, and the stale_lef fault, which edits the
-       committed LEF and is caught there. Liberty and Verilog are not built
-       yet.
+     - signoff rebuilt on lef/, lib/ and verilog/, with the faults stale_lef
+       and stale_liberty, which edit the committed LEF and tt Liberty and are
+       caught there.
    * - R5
      - Critical charge checked against C x V/2 cannot tell a right cell from
        a wrong one.
@@ -59,13 +61,17 @@ First review
      - Leakage summed over sources cancels to zero or doubles.
      - medium
      - Leakage is the sum of V times I over supply and input sources.
-     - Not built yet (leakage bench).
+     - The characteriser's leakage (pick::leakage). tests/char.test case
+       leakage-1 sums VPWR and VGND as sources and fails on a zero or doubled
+       figure. The leakage bench is not built yet.
    * - R7
      - Characteriser and signoff at different gmin disagree by a factor of
        four on dlxtp_1.
      - medium
      - options = "gmin=1e-15 abstol=1e-15" under [spice].
-     - Set in signoff/purlin.toml. The arcs leakage items are not run yet.
+     - Set in signoff/purlin.toml, and the characteriser uses the same. The
+       arcs leakage items of dice_lat_1 pass at tt and ss, where the
+       configured gmin is 1e-15 itself.
    * - R8
      - mcon painted as li is legal li, and a pin whose label is not a port
        loses both its pin shape and its LEF pin.
@@ -98,7 +104,10 @@ First review
      - medium
      - Transient writes the state, every node gets a .nodeset, then an
        operating point, and the storage nodes are read back.
-     - Not built yet (leakage bench).
+     - The characteriser's two leakage passes. tests/char_readback.test reads
+       back both stored values of dice_lat_1 with the same inputs and fails
+       where they agree; tests/char.test covers the readback limit. The
+       leakage bench is not built yet.
 
 Found while measuring
 ---------------------
@@ -119,6 +128,14 @@ Found while measuring
      - medium
      - No hvt PMOS longer than 0.35 um in that bin.
      - make length-study marks the refused points, doc/leakage.rst.
+   * - M2
+     - Characterised without the kit's ngspice start-up file, the ss delays
+       and slews of dice_lat_1 were 3 % to 7 % slower than signoff's, and
+       three arcs items failed; tt agreed within 1 %.
+     - medium
+     - Every characterisation job gets the kit's spinit as .spiceinit, which
+       selects the compatibility mode the models are written for.
+     - signoff arcs of dice_lat_1 at ss (doc/characterisation.rst).
 
 Second review
 -------------

@@ -1,0 +1,223 @@
+Characterisation
+================
+
+The Liberty views are characterised by our own Tcl characteriser, char/char.tcl,
+which drives ngspice 45 on the netlist that ``signoff extract`` writes
+(build/extracted/CELL.spice) with the kit's combined models. signoff's models
+checks then simulate the same netlist again, so every figure in the Liberty is
+compared with a fresh ngspice run in CI.
+
+::
+
+    make char          # build/lib/purlin_guard__tt_025C_1v80.lib, ..._ss_100C_1v60.lib
+    make verilog       # build/verilog/CELL.v, specify delays from the tt Liberty
+    make views         # copies build/lef, build/lib and build/verilog to lef/, lib/, verilog/
+    JOBS=2 make char   # at most two ngspice sessions at once
+
+Corners
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Models
+     - VPWR (V)
+     - Temperature (C)
+     - Liberty
+   * - tt
+     - tt
+     - 1.8
+     - 25
+     - purlin_guard__tt_025C_1v80
+   * - ss
+     - ss
+     - 1.6
+     - 100
+     - purlin_guard__ss_100C_1v60
+
+Jobs
+----
+
+Each job is one ngspice session for one cell, corner and group of points, so
+the models are loaded once per job. The groups are each delay arc, setup, hold
+and pulse width of each constrained pin, the input pins (capacitance and the
+energy of edges that move no output), and the two passes of leakage. A job
+runs in its own folder, build/char/CORNER/CELL/GROUP, with one thread. A pool
+of ``nproc`` workers (``JOBS=N`` overrides it) runs the jobs, and the results
+are gathered in the order the jobs were listed, so the Liberty does not depend
+on which job ends first. The second leakage pass starts after the first has
+ended for every cell.
+
+Every job folder gets a copy of the kit's ngspice start-up file
+(``libs.tech/ngspice/spinit``) as ``.spiceinit``. It selects the HSPICE
+compatibility mode that the kit's models are written for. Without it the ss
+delays of dice_lat_1 came out 3 % to 7 % slower than signoff's, which reads
+the same file; at tt the two agreed within 1 %.
+
+The decks print their figures on lines of the form ``@char KEY NAME=VALUE``
+and end with ``@char done``. A field left empty by a failed measure, an
+``Error`` line in the log, a missing end line, a key printed twice or not at
+all, and a non-zero exit each stop the characteriser with the job's folder
+named. Nothing is written to build/lib in that case.
+
+Cell descriptions
+-----------------
+
+Each cell has cells/CELL/char.tcl, which gives its pins and supplies, its
+latch or flip-flop group, its storage nodes and the level each holds, and the
+input sequences for every measurement. A sequence is a list of input vectors:
+the first sets the operating point, and each later one is applied 3 ns after
+the one before. Edges that are not measured have a slew of 40 ps. The
+characteriser checks that each leakage state's ``when`` agrees with the
+vectors that write it and the state it stores.
+
+Tables and definitions
+----------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Points
+     - Definition
+   * - delay
+     - 5 x 5
+     - 50 % of the input to 50 % of the output
+   * - slew
+     - 5 x 5
+     - 20 % to 80 % of the output, rise and fall
+   * - input edge
+     - all tables
+     - a straight ramp whose 20 % to 80 % time is the index, so its full
+       swing takes the index over 0.6
+   * - output energy
+     - 5 x 5
+     - energy from the supplies over the edge, less the leakage over the
+       same window and half the load's C V\ :sup:`2`, as the kit's tables
+       give it
+   * - input energy
+     - 5
+     - the same for an input edge that moves no output, the larger of the
+       stored values
+   * - pin capacitance
+     - 1
+     - charge from the pin's source over its swing at 40 ps, the largest of
+       the listed states
+   * - setup, hold
+     - 3 x 3
+     - related pin slew by constrained pin slew
+   * - pulse width
+     - 3
+     - high pulse on GATE, the worse of the two data values
+   * - leakage
+     - per state
+     - sum of V times I over every supply and input source
+
+Slew indices are 0.01, 0.04, 0.15, 0.5 and 1.5 ns, loads 0.5, 1.5, 4, 12 and
+35 fF. Constraints use 0.01, 0.15 and 1.5 ns and a load of 0.5 fF.
+
+The capacitance of D is taken with GATE high, where D also drives the storage
+nodes through the access devices. That state gives 27 fF at tt against 7 fF
+with GATE low, and a driver of D sees the larger load while the latch is
+transparent.
+
+Constraints
+-----------
+
+Setup, hold and pulse width are found by bisection with 12 halvings. The
+first point of each table starts from a wide bracket (setup -2 to 4 ns, hold
+-2 to 2 ns, pulse width from the full swing of the ramp to 5 ns). Each later
+point first tries 0.3 ns either side of the point before; where both ends do
+not fall on either side of the boundary, it takes the wide bracket again. The
+count of halvings is the same either way.
+
+A probe passes when:
+
+- setup: the output ends within 10 % of vdd of the new value, and its delay
+  from the data edge is at most 10 % longer than with the data 4 ns early;
+- hold: the output ends within 10 % of vdd of the old value and never moves
+  further than that from it;
+- pulse width: the output ends on the written value, and its delay from the
+  rising edge of GATE is at most 10 % longer than with a 5 ns pulse.
+
+Every probe prints its value, the output's final level, its delay or glitch
+and its verdict. The characteriser judges each probe again from those figures
+and takes the least passing value; it stops where a verdict disagrees, where
+no probe failed or none passed, where a failure lies above a pass, where the
+count of halvings differs, or where the last pass and fail are further apart
+than the bracket over 4096. A pulse on a slew of 1.5 ns needs a full swing,
+so the table holds the ramp's length (2.5 ns) there, as the kit's tables do.
+
+Leakage
+-------
+
+Leakage is taken in two passes. A transient writes each state with the
+sequence in cells/CELL/char.tcl, and ngspice writes every node voltage at its
+end (``wrnodev``). The second pass holds one copy of the cell per state, each
+with its own sources at the state's DC levels and a .nodeset on every node
+from the first pass, and solves one operating point at gmin 1e-15 and abstol
+1e-15. The storage nodes of each copy are read back and must sit within 10 %
+of vdd of the rail that the state gives; the figure is the power delivered by
+every supply and input source, the sum of V times I. The mean of the states
+is the cell's leakage.
+
+Figures of dice_lat_1
+---------------------
+
+Middle entries (slew 0.15 ns, load 4 fF; constraints at 0.15 ns) and leakage,
+from ``make char`` at commit "Characteriser, Liberty at tt and ss, Verilog
+for dice_lat_1":
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+   * - D to Q rise / fall (ns)
+     - 0.461 / 0.525
+     - 0.799 / 0.750
+   * - GATE to Q rise / fall (ns)
+     - 0.412 / 0.397
+     - 0.714 / 0.590
+   * - setup, D rise / fall (ns)
+     - 0.342 / 0.300
+     - 0.546 / 0.374
+   * - hold, D rise / fall (ns)
+     - -0.306 / -0.235
+     - -0.477 / -0.299
+   * - pulse width of GATE (ns)
+     - 0.296
+     - 0.464
+   * - capacitance D / GATE (fF)
+     - 27.3 / 7.1
+     - 24.8 / 7.0
+   * - leakage, worst state D&!GATE&!Q (pW)
+     - 9.44
+     - 15.66
+   * - leakage, mean of six states (pW)
+     - 6.79
+     - 14.57
+
+In the same run signoff's arcs check passed all 44 of its items at tt and ss
+(delays and slews within 5 % or 2 ps, constraints working at their value and
+disturbed 30 % short of it, capacitance, energy and leakage within a factor of
+1.35).
+
+Time
+----
+
+On two cores (``JOBS=2``, ``taskset -c 0,1``) the characterisation of
+dice_lat_1 at both corners takes 92 s, and on eight cores 39 s. doc/ci.rst
+has the step in its table.
+
+Verilog
+-------
+
+char/verilog.tcl reads the tt Liberty and writes one module per cell: the
+latch or flip-flop from its Liberty group, each output from its function, and
+a specify block. Every specify value is one Liberty entry at the table's
+middle index (row 2, column 2 of a 5 x 5 table, row 1, column 1 of a 3 x 3
+constraint table, entry 1 of a pulse-width table), and tests/verilog.test
+names the entry of each.

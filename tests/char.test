@@ -1,0 +1,265 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set cases [file join $root tests cases char]
+set scratch [file join $root build tests char]
+file mkdir $scratch
+foreach file {settings cell ngspice pick deck groups pool} {
+    source [file join $root char $file.tcl]
+}
+
+proc case_text {name} {
+    set handle [open [file join $::cases $name]]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc fails {script pattern} {
+    if {![catch {uplevel 1 $script} message]} {
+        return "no error"
+    }
+    if {![string match $pattern $message]} {
+        return "wrong error: $message"
+    }
+    return failed
+}
+
+# RESULT LINES
+test records-1 {a result line gives its fields as numbers} -body {
+    set records [ngspice::records [case_text delay.log]]
+    dict get [ngspice::record $records rise.0.0] delay
+} -result 4.675E-10
+
+test records-2 {a failed measure leaves an empty field, which fails} -body {
+    fails {ngspice::records [case_text missing_measure.log]} "*field delay has no number*"
+} -result failed
+
+test records-3 {a field that is not a number fails} -body {
+    fails {ngspice::records "@char rise.0.0 delay=abc"} "*no number*"
+} -result failed
+
+test records-4 {a field without a value sign fails} -body {
+    fails {ngspice::records "@char rise.0.0 delay"} "*unreadable field*"
+} -result failed
+
+test records-5 {a key that was never printed fails} -body {
+    fails {ngspice::record [ngspice::records [case_text delay.log]] rise.0.1} "*0 result lines*"
+} -result failed
+
+test records-6 {a key printed twice fails} -body {
+    set text "@char a value=1\n@char a value=2"
+    fails {ngspice::record [ngspice::records $text] a} "*2 result lines*"
+} -result failed
+
+# LOGS
+test log-1 {a clean log with model warnings passes} -body {
+    ngspice::check_log [case_text delay.log]
+} -result {}
+
+test log-2 {a failed measure in the log fails} -body {
+    fails {ngspice::check_log [case_text missing_measure.log]} "*ngspice reported*"
+} -result failed
+
+test log-3 {a run that stopped before its end fails} -body {
+    fails {ngspice::check_log [case_text crashed.log]} "*stopped before the end*"
+} -result failed
+
+test log-4 {the pool fails a run that quits before its last line} -body {
+    set folder [file join $::scratch crash]
+    set handle [open [file join $::cases crash.sp]]
+    set deck [read $handle]
+    close $handle
+    fails {pool::run [list [dict create folder $folder deck $deck]] 1} "*stopped before the end*"
+} -result failed
+
+test log-5 {the pool fails a deck that ngspice cannot read} -body {
+    set folder [file join $::scratch garbled]
+    fails {pool::run [list [dict create folder $folder deck "garbled deck\nx1 a b nothing\n.end"]] 1} "*ngspice*"
+} -result failed
+
+# RAW FILES
+test raw-1 {an operating point gives every variable} -body {
+    set values [dict get [lindex [ngspice::raw [file join $::cases op_point.raw]] 0] values]
+    list [dict get $values i(vvpwr_s0)] [dict get $values v(xdut_s1.n0)]
+} -result {-1.000000000000000e-11 2.000000000000000e-04}
+
+test raw-2 {an empty raw file fails} -body {
+    fails {ngspice::raw [file join $::cases empty.raw]} "*empty raw file*"
+} -result failed
+
+test raw-3 {a raw file cut short fails} -body {
+    fails {ngspice::raw [file join $::cases truncated.raw]} "*values*"
+} -result failed
+
+test raw-4 {a garbled value fails} -body {
+    fails {ngspice::raw [file join $::cases garbled.raw]} "*bad value line*"
+} -result failed
+
+test raw-5 {a missing raw file fails} -body {
+    fails {ngspice::raw [file join $::cases absent.raw]} "*no raw file*"
+} -result failed
+
+# NODE FILES
+test nodes-1 {every node voltage of wrnodev is read} -body {
+    dict get [ngspice::nodes [file join $::cases state.nodes]] xdut.n0
+} -result 1.79999
+
+test nodes-2 {a garbled node line fails} -body {
+    fails {ngspice::nodes [file join $::cases garbled.nodes]} "*unreadable line*"
+} -result failed
+
+test nodes-3 {an empty node file fails} -body {
+    fails {ngspice::nodes [file join $::cases empty.raw]} "*no node voltages*"
+} -result failed
+
+# WORST AND LEAST
+test worst-1 {worst of unequal values, larger first} -body {
+    pick::worst {0.31 0.29}
+} -result 0.31
+
+test worst-2 {worst of unequal values, larger last} -body {
+    pick::worst {0.29 0.31}
+} -result 0.31
+
+test least-1 {least of unequal values, smaller first} -body {
+    pick::least {-0.2 0.1}
+} -result -0.2
+
+test least-2 {least of unequal values, smaller last} -body {
+    pick::least {0.1 -0.2}
+} -result -0.2
+
+test worst-3 {no values fail rather than give zero} -body {
+    fails {pick::worst {}} "*no values*"
+} -result failed
+
+test worst-4 {a value that is not a number fails} -body {
+    fails {pick::least {0.1 {}}} "*not a number*"
+} -result failed
+
+# LEAKAGE
+# VPWR sources 10 pA and VGND sinks it. Currents alone cancel to zero and their
+# magnitudes double the figure; V times I gives 18 pW.
+test leakage-1 {leakage with VGND as a source is V times I, neither zero nor doubled} -body {
+    set power [pick::leakage {VPWR 1.8 -1e-11 VGND 0.0 1e-11 D 0.0 0.0}]
+    list [expr {abs($power - 1.8e-11) < 1e-16}] [expr {$power != 0}] [expr {abs($power - 3.6e-11) > 1e-12}]
+} -result {1 1 1}
+
+test leakage-2 {the figure of the operating point file, read as the characteriser does} -body {
+    set values [dict get [lindex [ngspice::raw [file join $::cases op_point.raw]] 0] values]
+    set power [pick::leakage [list VPWR 1.8 [groups::raw_value $values i(vVPWR_s0)] \
+        VGND 0.0 [groups::raw_value $values i(vVGND_s0)] D 0.0 [groups::raw_value $values i(vD_s0)]]]
+    format %.3g $power
+} -result 1.8e-11
+
+test leakage-3 {a source with no current fails} -body {
+    fails {pick::leakage {VPWR 1.8 {}}} "*not a number*"
+} -result failed
+
+# READBACK
+set vdd 1.8
+test readback-1 {nodes inside the tolerance pass} -body {
+    pick::readback {n0 1.621 n1 0.179} {n0 1 n1 0} $vdd 0.1
+} -result 1
+
+test readback-2 {a node just past the tolerance fails} -body {
+    fails {pick::readback {n0 1.619 n1 0.0} {n0 1 n1 0} $vdd 0.1} "*storage node n0 reads*"
+} -result failed
+
+test readback-3 {a node that was not read back fails} -body {
+    fails {pick::readback {n0 1.8} {n0 1 n1 0} $vdd 0.1} "*not read back*"
+} -result failed
+
+# CONSTRAINT PROBES
+set limits [dict create vdd 1.8 rail_tolerance 0.1 pushout 0.1]
+test judge-1 {a setup probe just inside the push-out passes} -body {
+    pick::judge setup {value 0.2 final 1.8 expect 1.8 delay 0.5499} 0.5 $limits
+} -result 1
+
+test judge-2 {a setup probe just past the push-out fails} -body {
+    pick::judge setup {value 0.2 final 1.8 expect 1.8 delay 0.5501} 0.5 $limits
+} -result 0
+
+test judge-3 {a probe ending just past the rail tolerance fails} -body {
+    pick::judge setup {value 0.2 final 1.619 expect 1.8 delay 0.5} 0.5 $limits
+} -result 0
+
+test judge-4 {a hold probe with a glitch just past the tolerance fails} -body {
+    list [pick::judge hold {value -0.2 final 0.0 expect 0 glitch 0.1799} 0 $limits] \
+        [pick::judge hold {value -0.2 final 0.0 expect 0 glitch 0.1801} 0 $limits]
+} -result {1 0}
+
+# A search of a boundary at 0.3 over the bracket 0 to 1 with four halvings.
+proc probes {boundary {flip {}}} {
+    set low 0.0
+    set high 1.0
+    set probes {}
+    for {set n 0} {$n < 4} {incr n} {
+        set value [expr {($low + $high) / 2}]
+        set pass [expr {$value >= $boundary}]
+        set delay [expr {$pass ? 0.5 : 0.6}]
+        if {$n == $flip} {
+            set pass [expr {!$pass}]
+        }
+        lappend probes [dict create step 1 value $value final 1.8 expect 1.8 delay $delay pass $pass]
+        if {$value >= $boundary} {
+            set high $value
+        } else {
+            set low $value
+        }
+    }
+    return $probes
+}
+
+test boundary-1 {the least passing probe is the boundary} -body {
+    pick::boundary setup [probes 0.3] 0.5 $limits 4 1.0
+} -result 0.3125
+
+test boundary-2 {a probe whose printed verdict disagrees fails} -body {
+    fails {pick::boundary setup [probes 0.3 2] 0.5 $limits 4 1.0} "*judged*"
+} -result failed
+
+test boundary-3 {a search where every probe passed is undecided} -body {
+    fails {pick::boundary setup [probes -1] 0.5 $limits 4 1.0} "*undecided*"
+} -result failed
+
+test boundary-4 {a failure above a pass is undecided} -body {
+    set probes [probes 0.3]
+    lappend probes [dict create step 0 value 0.9 final 0.0 expect 1.8 pass 0]
+    fails {pick::boundary setup $probes 0.5 $limits 4 1.0} "*undecided*"
+} -result failed
+
+test boundary-5 {a search with fewer halvings than set fails} -body {
+    fails {pick::boundary setup [probes 0.3] 0.5 $limits 5 1.0} "*halvings*"
+} -result failed
+
+test boundary-6 {a bracket wider than the halvings allow fails} -body {
+    fails {pick::boundary setup [probes 0.3] 0.5 $limits 4 0.5} "*not closed*"
+} -result failed
+
+# CELL DESCRIPTIONS
+test cell-1 {a leakage state whose when disagrees with its vectors fails} -body {
+    set path [file join $::scratch wrong_state.tcl]
+    set handle [open $path w]
+    puts $handle {pin D input
+pin GATE input -clock
+pin Q output -function IQ
+supply VPWR power
+supply VGND ground
+storage n0 IQ
+leakage D&!GATE&Q -state {IQ 1} -write {{D 0 GATE 1} {GATE 0}}}
+    close $handle
+    fails {cell::load wrong $path} "*does not match*"
+} -result failed
+
+test cell-2 {an unknown option fails} -body {
+    set path [file join $::scratch unknown_option.tcl]
+    set handle [open $path w]
+    puts $handle {constraint D GATE -edge fall -rise {} -wrong 1}
+    close $handle
+    fails {cell::load unknown $path} "*unknown option -wrong*"
+} -result failed
+
+cleanupTests

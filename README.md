@@ -15,10 +15,13 @@ On a fresh machine, from the project's root:
     make test     # own tests, then signoff, then signoff/pending
 
 `make` also draws the 78 cases of the PCell sweep under build/pcells
-(`make sweep`), which `make test` hands to signoff with signoff/pcells.toml.
-`make views` copies the built LEF into `lef/`; run it before committing a
-layout change, because sign-off compares the committed views with the ones
-just built. `make length-study` repeats the channel-length leakage study in
+(`make sweep`), which `make test` hands to signoff with signoff/pcells.toml,
+and characterises every cell at tt and ss into build/lib (`make char`, on the
+netlists of `signoff extract`) with its Verilog in build/verilog. `make views`
+copies the built LEF, Liberty and Verilog into `lef/`, `lib/` and `verilog/`;
+run it before committing a change to a layout or a characterisation, because
+sign-off compares the committed views with the ones just built. `JOBS=N`
+limits the characteriser to N ngspice sessions at once. `make length-study` repeats the channel-length leakage study in
 doc/leakage.rst.
 
 ## Tools
@@ -26,7 +29,8 @@ doc/leakage.rst.
 | Tool | Used for |
 | --- | --- |
 | Magic 8.3 with the sky130A tech files under `$PDK_ROOT` | layout, GDS and LEF |
-| ngspice 45 | benches |
+| ngspice 45 | benches and characterisation |
+| iverilog | Verilog models, read by signoff's logic check and tests/verilog.test |
 | tclsh 8.6 with tcllib | generators and own tests |
 | `$PYTHON_EXE` with the klayout module | GDS audits |
 | netgen | LVS, run by signoff |
@@ -45,8 +49,9 @@ installs what is missing, and runs both commands above.
 | `pcell/` | PCell procs (`pcell::fet`, `tap`, `ring`, `via_stack`) and the rule values they use |
 | `tools/` | GDS audit (`gds_audit.py`), pair separation, the length study's reader, the Magic batch wrapper |
 | `slice/spec.tcl` | bit pitch, tracks, rails and rows of the slice |
-| `cells/CELL/` | layout generator of each cell and its CDL, written apart from the layout |
-| `lef/` | committed LEF views |
+| `cells/CELL/` | layout generator of each cell, its CDL written apart from the layout, and its characterisation (`char.tcl`) |
+| `char/` | characteriser (`char.tcl`), its Liberty reader and the Verilog writer (`verilog.tcl`) |
+| `lef/`, `lib/`, `verilog/` | committed LEF, Liberty (tt and ss) and Verilog views |
 | `benches/` | ngspice decks |
 | `signoff/` | sign-off configurations (`purlin.toml` for the library, `pcells.toml` for the PCell sweep), the locked limits and the pending list |
 | `tests/` | own tests, test cases (the PCell sweep among them) and planted faults |
