@@ -9,7 +9,8 @@ TT_LIB := build/lib/purlin_guard__tt_025C_1v80.lib
 
 extract: $(CELLS:%=build/extracted/%.spice)
 
-build/extracted/%.spice: build/gds/%.gds cells/%/%.cdl signoff/purlin.toml
+.SECONDEXPANSION:
+build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.cdl signoff/purlin.toml
 	signoff extract signoff/purlin.toml $*
 
 char: build/lib/char.done
