@@ -134,10 +134,12 @@ proc groups::probe {cell corner setup key step {role search}} {
     lappend lines {*}[alters $cell $waves $vdd $tails]
     lappend lines "alter cload_$output = [format %g [expr {[lindex $::loads 0] * 1e-12}]]"
     lappend lines [tran $stop]
-    lappend lines "let final = v($output)\[length(time) - 1\]"
+    # Verdicts are taken on the printed figures, so the characteriser can
+    # judge every probe again and reach the same verdict.
+    lappend lines "let final = v($output)\[length(time) - 1\]" "set final_text = \"\$&final\""
     set expect_volts [expr {$expect ? $vdd : 0}]
     set tolerance [expr {$::rail_tolerance * $vdd}]
-    set head "@char $key step=$step value=\$value_text final=\$&final expect=$expect_volts"
+    set head "@char $key step=$step value=\$value_text final=\$final_text expect=$expect_volts"
     lappend lines "set pass = 0"
     if {$kind eq "hold"} {
         set from_time [deck::ns $settled]
@@ -148,22 +150,23 @@ proc groups::probe {cell corner setup key step {role search}} {
             lappend lines "meas tran extreme max v($output) from=$from_time to=[deck::ns $stop]" \
                 "let glitch = extreme"
         }
-        lappend lines "if abs(final - $expect_volts) le $tolerance" \
-            "  if glitch lt $tolerance" "    set pass = 1" "  end" "end" \
-            "echo \"$head glitch=\$&glitch pass=\$pass\""
+        lappend lines "set glitch_text = \"\$&glitch\"" \
+            "if abs(\$final_text - $expect_volts) le $tolerance" \
+            "  if \$glitch_text lt $tolerance" "    set pass = 1" "  end" "end" \
+            "echo \"$head glitch=\$glitch_text pass=\$pass\""
     } else {
         set trigger [expr {$kind eq "pulse" ? $fixed0 : "\$m0_text"}]
         set trigger_edge [deck::edge_word [expr {!$moving_from}]]
         set out_edge [deck::edge_word $expect]
-        lappend lines "if abs(final - $expect_volts) le $tolerance" \
+        lappend lines "if abs(\$final_text - $expect_volts) le $tolerance" \
             "  meas tran delay trig v($pin) val=[expr {$vdd / 2}] $trigger_edge=1 td=$trigger targ v($output) val=[expr {$vdd / 2}] $out_edge=1 td=$trigger" \
             "  set delay_text = \"\$&delay\""
         if {$role eq "reference"} {
             lappend lines "  set pass = 1"
         } else {
-            lappend lines "  if delay le \$limit" "    set pass = 1" "  end"
+            lappend lines "  if \$delay_text le \$limit" "    set pass = 1" "  end"
         }
-        lappend lines "  echo \"$head delay=\$&delay pass=\$pass\"" \
+        lappend lines "  echo \"$head delay=\$delay_text pass=\$pass\"" \
             "else" "  echo \"$head pass=\$pass\"" "end"
     }
     lappend lines "destroy all"
@@ -232,7 +235,7 @@ proc groups::constraint {cell corner kind description netlist folder} {
                 lappend lines "let value = $wide_high"
                 lappend lines {*}[probe $cell $corner $setup $key.reference 0 reference]
                 lappend lines "let limit_value = \$delay_text * [expr {1.0 + $::pushout}]" \
-                    "set limit = \"\$&limit_value\""
+                    "set limit = \"\$&limit_value\"" "echo \"@char $key.limit delay=\$limit\""
             }
             if {$kind eq "pulse"} {
                 lappend lines "let value = $low"
@@ -272,13 +275,17 @@ proc groups::read_constraint {kind corner plan text folder} {
     set limits [dict create vdd [dict get $corner vdd] rail_tolerance $::rail_tolerance pushout $::pushout]
     set results [dict create]
     foreach {key case point} $plan {
-        set reference 0.0
+        set limit 0.0
         if {$kind ne "hold"} {
             set fields [ngspice::record $records $key.reference]
             if {![dict exists $fields delay]} {
                 error "$key: the unconstrained run does not reach its rail"
             }
-            set reference [dict get $fields delay]
+            set limit [dict get [ngspice::record $records $key.limit] delay]
+            set expected [expr {(1.0 + $::pushout) * [dict get $fields delay]}]
+            if {abs($limit - $expected) > 1e-5 * $expected} {
+                error "$key: delay limit $limit where the push-out gives $expected"
+            }
         }
         set probes {}
         foreach record [ngspice::select $records $key] {
@@ -289,7 +296,7 @@ proc groups::read_constraint {kind corner plan text folder} {
         if {$kind eq "pulse"} {
             set floor [ngspice::record $records $key.floor]
             dict set floor step 0
-            if {[pick::judge pulse $floor $reference $limits]} {
+            if {[pick::judge pulse $floor $limit $limits]} {
                 dict set results $case $point [dict get $floor value]
                 continue
             }
@@ -297,7 +304,7 @@ proc groups::read_constraint {kind corner plan text folder} {
         }
         set bracket [ngspice::record $records $key.bracket]
         set width [expr {[dict get $bracket high] - [dict get $bracket low]}]
-        if {[catch {pick::boundary $kind $probes $reference $limits $::halvings $width} value]} {
+        if {[catch {pick::boundary $kind $probes $limit $limits $::halvings $width} value]} {
             error "$key at $point: $value"
         }
         dict set results $case $point $value

@@ -57,10 +57,10 @@ proc pick::readback {voltages expected vdd tolerance} {
 }
 
 # CONSTRAINT PROBES
-# A probe passes when the output ends on the expected rail, its delay is
-# pushed out no more than the limit (setup, pulse) and, where the output must
-# hold (hold), it glitches less than the tolerance.
-proc pick::judge {kind probe reference limits} {
+# A probe passes when the output ends on the expected rail, its delay is no
+# longer than the delay limit (setup, pulse) and, where the output must hold
+# (hold), it glitches less than the tolerance.
+proc pick::judge {kind probe delay_limit limits} {
     dict with limits {}
     set final_ok [expr {abs([dict get $probe final] - [dict get $probe expect]) <= $rail_tolerance * $vdd}]
     switch -- $kind {
@@ -71,7 +71,7 @@ proc pick::judge {kind probe reference limits} {
             if {![dict exists $probe delay]} {
                 error "probe at [dict get $probe value] ends on its rail but has no delay"
             }
-            expr {[dict get $probe delay] <= (1.0 + $pushout) * $reference}
+            expr {[dict get $probe delay] <= $delay_limit}
         }
         hold {
             expr {$final_ok && [dict get $probe glitch] < $rail_tolerance * $vdd}
@@ -85,14 +85,14 @@ proc pick::judge {kind probe reference limits} {
 # Checks a point's record of probes and returns its boundary: the smallest
 # passing value, with a failing one just below it. Every probe's verdict is
 # judged again here.
-proc pick::boundary {kind probes reference limits halvings width} {
+proc pick::boundary {kind probes delay_limit limits halvings width} {
     if {![llength $probes]} {
         error "no probes"
     }
     set passing {}
     set failing {}
     foreach probe $probes {
-        set verdict [judge $kind $probe $reference $limits]
+        set verdict [judge $kind $probe $delay_limit $limits]
         if {$verdict != [dict get $probe pass]} {
             error "probe at [dict get $probe value] says pass=[dict get $probe pass], judged $verdict"
         }

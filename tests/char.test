@@ -174,16 +174,16 @@ test readback-3 {a node that was not read back fails} -body {
 
 # CONSTRAINT PROBES
 set limits [dict create vdd 1.8 rail_tolerance 0.1 pushout 0.1]
-test judge-1 {a setup probe just inside the push-out passes} -body {
-    pick::judge setup {value 0.2 final 1.8 expect 1.8 delay 0.5499} 0.5 $limits
+test judge-1 {a setup probe just inside the delay limit passes} -body {
+    pick::judge setup {value 0.2 final 1.8 expect 1.8 delay 0.5499} 0.55 $limits
 } -result 1
 
-test judge-2 {a setup probe just past the push-out fails} -body {
-    pick::judge setup {value 0.2 final 1.8 expect 1.8 delay 0.5501} 0.5 $limits
+test judge-2 {a setup probe just past the delay limit fails} -body {
+    pick::judge setup {value 0.2 final 1.8 expect 1.8 delay 0.5501} 0.55 $limits
 } -result 0
 
 test judge-3 {a probe ending just past the rail tolerance fails} -body {
-    pick::judge setup {value 0.2 final 1.619 expect 1.8 delay 0.5} 0.5 $limits
+    pick::judge setup {value 0.2 final 1.619 expect 1.8 delay 0.5} 0.55 $limits
 } -result 0
 
 test judge-4 {a hold probe with a glitch just past the tolerance fails} -body {
@@ -214,29 +214,29 @@ proc probes {boundary {flip {}}} {
 }
 
 test boundary-1 {the least passing probe is the boundary} -body {
-    pick::boundary setup [probes 0.3] 0.5 $limits 4 1.0
+    pick::boundary setup [probes 0.3] 0.55 $limits 4 1.0
 } -result 0.3125
 
 test boundary-2 {a probe whose printed verdict disagrees fails} -body {
-    fails {pick::boundary setup [probes 0.3 2] 0.5 $limits 4 1.0} "*judged*"
+    fails {pick::boundary setup [probes 0.3 2] 0.55 $limits 4 1.0} "*judged*"
 } -result failed
 
 test boundary-3 {a search where every probe passed is undecided} -body {
-    fails {pick::boundary setup [probes -1] 0.5 $limits 4 1.0} "*undecided*"
+    fails {pick::boundary setup [probes -1] 0.55 $limits 4 1.0} "*undecided*"
 } -result failed
 
 test boundary-4 {a failure above a pass is undecided} -body {
     set probes [probes 0.3]
     lappend probes [dict create step 0 value 0.9 final 0.0 expect 1.8 pass 0]
-    fails {pick::boundary setup $probes 0.5 $limits 4 1.0} "*undecided*"
+    fails {pick::boundary setup $probes 0.55 $limits 4 1.0} "*undecided*"
 } -result failed
 
 test boundary-5 {a search with fewer halvings than set fails} -body {
-    fails {pick::boundary setup [probes 0.3] 0.5 $limits 5 1.0} "*halvings*"
+    fails {pick::boundary setup [probes 0.3] 0.55 $limits 5 1.0} "*halvings*"
 } -result failed
 
 test boundary-6 {a bracket wider than the halvings allow fails} -body {
-    fails {pick::boundary setup [probes 0.3] 0.5 $limits 4 0.5} "*not closed*"
+    fails {pick::boundary setup [probes 0.3] 0.55 $limits 4 0.5} "*not closed*"
 } -result failed
 
 # CELL DESCRIPTIONS
