@@ -165,10 +165,11 @@ proc liberty::cell {cell results} {
         dict for {key tables} [dict get $results constraints] {
             lassign [split $key .] kind constrained related
             if {$constrained ne $pin} continue
-            set edge [dict get [lindex [lmap item [cell::get $cell constraints] {
-                if {[dict get $item pin] ne $pin || [dict get $item related] ne $related} continue
-                set item
-            }] 0] -edge]
+            foreach item [cell::get $cell constraints] {
+                if {[dict get $item pin] eq $pin && [dict get $item related] eq $related} {
+                    set edge [dict get $item -edge]
+                }
+            }
             lappend lines "            timing () \{" "                related_pin : \"$related\";" \
                 "                timing_type : ${kind}_[expr {$edge eq {fall} ? {falling} : {rising}}];"
             foreach case {rise fall} {
