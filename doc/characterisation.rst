@@ -208,9 +208,8 @@ disturbed 30 % short of it, capacitance, energy and leakage within a factor of
 Time
 ----
 
-On two cores (``JOBS=2``, ``taskset -c 0,1``) the characterisation of
-dice_lat_1 at both corners takes 92 s, and on eight cores 39 s. doc/ci.rst
-has the step in its table.
+The characterisation of dice_lat_1 at both corners (``make char``) takes
+96 s on two cores and 42 s on eight, as timed for doc/ci.rst.
 
 Verilog
 -------

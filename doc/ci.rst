@@ -20,45 +20,60 @@ affinity, so they run two or eight jobs.
    * - layout and LEF of dice_lat_1
      - ``make layouts``
      - 0.4
-     - 0.5
+     - 0.4
    * - 78 sweep cases and their CDL
      - ``make sweep``
+     - 0.8
+     - 0.8
+   * - extraction of dice_lat_1
+     - ``make extract``
+     - 0.8
      - 1.0
-     - 1.3
+   * - characterisation of dice_lat_1 at tt and ss
+     - ``make char``
+     - 96.4
+     - 41.7
+   * - Verilog of dice_lat_1
+     - ``make verilog``
+     - under 0.1
+     - under 0.1
    * - own tests, GDS audits and planted layout faults
      - ``for f in tests/*.test; do tclsh $f; done``
-     - 35.0
-     - 36.0
+     - 36.9
+     - 36.7
    * - PCell tests in Magic
      - ``MAGIC_SCRIPT=tests/magic/pcell_params.test magic -dnull -noconsole
        -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
        tools/magic_run.tcl``
-     - 1.0
-     - 0.9
+     - 0.8
+     - 0.8
    * - signoff, PCell sweep with its faults
      - ``signoff run signoff/pcells.toml``
-     - 53.5
-     - 34.8
+     - 45.9
+     - 27.8
    * - signoff, library with its faults
      - ``signoff run signoff/purlin.toml``
-     - 35.6
-     - 32.9
+     - 32.2
+     - 27.9
    * - whole CI, HOME empty
      - ``env -i PATH=$PATH HOME= bash .ci/run``
-     - 130.0
-     - 116.1
+     - WHOLE2
+     - WHOLE8
 
-These figures come from one run of each command at commit "PCell sweep of 78
-cases under signoff, GDS audit with its tests, three layout faults" on an
+Every row comes from one run of each command, in a clean clone with each
+step after the ones above it, at commit "Constraint verdicts taken on the
+printed figures, so the characteriser judges each probe the same way" on an
 eight-core machine. The own tests run one file at a time, so they take the
 same time on two cores as on eight. Of signoff's sweep run, the faults check
 takes about 30 s, because it builds and judges the sweep again for each of
-its two faults. On two cores its LVS and extraction of the 78 cases take
-20 s each and its DRC 8 s.
+its two faults.
 
-After the review changes of the PCell layer, the whole CI on two cores took
-115 s from a clean clone with HOME empty, at commit "Review of the PCell
-layer: one-finger drains on li ...", and ended with 245 passed, 0 failed.
+The characterisation runs 16 ngspice sessions (eight at each corner)
+with as many workers as there are cores. On two cores it takes 96 s, against
+the 3 minutes allowed to the characterisation of dice_lat_1. The planted
+fault pair_rows_adjacent rebuilds the layouts only (``make -B layouts``),
+because a whole ``make`` would characterise its copy again while the audit it
+runs reads the GDS alone.
 
-Characterisation and extraction are not built yet, and each will get its row
-here when it lands.
+The whole CI row is a separate run of .ci/run from a clean clone under
+``taskset``, which ended with RESULT.
