@@ -205,7 +205,7 @@ proc liberty::cell {cell results} {
         if {[dict get $description direction] ne "output"} continue
         lappend lines "        pin (\"$pin\") \{" "            direction : output;" \
             "            function : \"[dict get $description function]\";" \
-            "            max_capacitance : [number [lindex $::loads end]];" \
+            "            max_capacitance : [number [max_capacitance $cell $results $pin]];" \
             "            related_power_pin : \"$power\";" \
             "            related_ground_pin : \"$ground\";"
         foreach arc [cell::get $cell arcs] {
@@ -235,6 +235,46 @@ proc liberty::cell {cell results} {
     }
     lappend lines "    \}"
     join $lines \n
+}
+
+# MAXIMUM LOAD
+# The largest load at which no transition of the output, from any arc and
+# input slew, passes the largest input slew of the tables. Transitions are
+# taken as linear in the load between table points.
+proc liberty::load_limit {rows loads limit} {
+    set allowed [lindex $loads end]
+    foreach row $rows {
+        if {[llength $row] != [llength $loads]} {
+            error "a transition row has [llength $row] points for [llength $loads] loads"
+        }
+        if {[lindex $row 0] > $limit} {
+            error "the transition at the least load, [lindex $row 0] ns, already passes $limit ns"
+        }
+        for {set j 1} {$j < [llength $loads]} {incr j} {
+            set low [lindex $row [expr {$j - 1}]]
+            set high [lindex $row $j]
+            if {$high > $limit} {
+                set load_low [lindex $loads [expr {$j - 1}]]
+                set load_high [lindex $loads $j]
+                set reached [expr {$load_low + ($limit - $low) * ($load_high - $load_low) / ($high - $low)}]
+                set allowed [expr {min($allowed, $reached)}]
+                break
+            }
+        }
+    }
+    return $allowed
+}
+
+proc liberty::max_capacitance {cell results pin} {
+    set rows {}
+    foreach arc [cell::get $cell arcs] {
+        if {[dict get $arc to] ne $pin} continue
+        set tables [dict get $results arcs [dict get $arc from].$pin]
+        foreach edge {rise fall} {
+            lappend rows {*}[rows [dict get $tables $edge slew] [llength $::slews] [llength $::loads]]
+        }
+    }
+    load_limit $rows $::loads [lindex $::slews end]
 }
 
 # Cell area from the LEF SIZE line.

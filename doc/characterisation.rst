@@ -115,7 +115,11 @@ Tables and definitions
      - sum of V times I over every supply and input source
 
 Slew indices are 0.01, 0.04, 0.15, 0.5 and 1.5 ns, loads 0.5, 1.5, 4, 12 and
-35 fF. Constraints use 0.01, 0.15 and 1.5 ns and a load of 0.5 fF.
+35 fF. Constraints use 0.01, 0.15 and 1.5 ns and a load of 0.5 fF. An
+output's max_capacitance is the largest load at which none of its
+transitions, from any arc and input slew, passes 1.5 ns, the largest input
+slew of the tables; transitions are taken as linear in the load between
+points.
 
 The capacitance of D is taken with GATE high, where D also drives the storage
 nodes through the access devices. That state gives 27 fF at tt against 7 fF

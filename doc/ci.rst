@@ -57,8 +57,8 @@ affinity, so they run two or eight jobs.
      - 27.9
    * - whole CI, HOME empty
      - ``env -i PATH=$PATH HOME= bash .ci/run``
-     - WHOLE2
-     - WHOLE8
+     - 216.1
+     - 141.9
 
 Every row comes from one run of each command, in a clean clone with each
 step after the ones above it, at commit "Constraint verdicts taken on the
@@ -76,4 +76,7 @@ because a whole ``make`` would characterise its copy again while the audit it
 runs reads the GDS alone.
 
 The whole CI row is a separate run of .ci/run from a clean clone under
-``taskset``, which ended with RESULT.
+``taskset`` at commit "CI times with characterisation; characterisation
+notes". Both runs ended with "336 passed, 0 failed", SIGNOFF PASS for the
+sweep and SIGNOFF OPEN for the library. The characterisation is the largest
+step on two cores, and the whole run stays well inside the 60 minutes.

@@ -181,7 +181,7 @@ library ("purlin_guard__ss_100C_1v60") {
         pin ("Q") {
             direction : output;
             function : "IQ";
-            max_capacitance : 0.035;
+            max_capacitance : 0.03088656;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             internal_power () {

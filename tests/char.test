@@ -5,7 +5,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 set cases [file join $root tests cases char]
 set scratch [file join $root build tests char]
 file mkdir $scratch
-foreach file {settings cell ngspice pick deck groups pool} {
+foreach file {settings cell ngspice pick deck groups pool liberty} {
     source [file join $root char $file.tcl]
 }
 
@@ -237,6 +237,32 @@ test boundary-5 {a search with fewer halvings than set fails} -body {
 
 test boundary-6 {a bracket wider than the halvings allow fails} -body {
     fails {pick::boundary setup [probes 0.3] 0.55 $limits 4 0.5} "*not closed*"
+} -result failed
+
+# MAXIMUM LOAD
+set loads {1.0 2.0 4.0}
+test load-1 {transitions under the limit allow the largest load} -body {
+    liberty::load_limit {{0.1 0.5 1.4} {0.1 0.2 1.5}} $loads 1.5
+} -result 4.0
+
+test load-2 {a transition just past the limit at the last load cuts it just short} -body {
+    expr {[liberty::load_limit {{0.1 0.5 1.5001}} $loads 1.5] < 4.0}
+} -result 1
+
+test load-3 {the least of two crossings, the earlier row first} -body {
+    liberty::load_limit {{0.5 2.5 3.0} {0.5 1.0 2.0}} $loads 1.5
+} -result 1.5
+
+test load-4 {the least of two crossings, the earlier row last} -body {
+    liberty::load_limit {{0.5 1.0 2.0} {0.5 2.5 3.0}} $loads 1.5
+} -result 1.5
+
+test load-5 {a row that passes the limit at the least load fails} -body {
+    fails {liberty::load_limit {{1.6 2.0 3.0}} $loads 1.5} "*already passes*"
+} -result failed
+
+test load-6 {a row with a point missing fails} -body {
+    fails {liberty::load_limit {{0.5 1.0}} $loads 1.5} "*2 points for 3 loads*"
 } -result failed
 
 # CELL DESCRIPTIONS
