@@ -1,4 +1,4 @@
-deck that stops before its end, written by hand for tests/char.test
+deck that stops before its end, a test input of tests/char.test
 vsupply a 0 1
 rload a 0 1k
 .control

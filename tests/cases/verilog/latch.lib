@@ -1,4 +1,4 @@
-/* Test input for tests/verilog.test, written by hand. Every table entry is distinct, so a test can tell which one was taken. */
+/* Liberty made up as a test input of tests/verilog.test. Every table entry is distinct, so a test can tell which one was taken. */
 library ("case_library") {
     delay_model : table_lookup;
     time_unit : "1ns";
