@@ -157,6 +157,15 @@ proc cell::storage_levels {name state} {
     return $levels
 }
 
+# Level of every pin after the last vector of a sequence that sets it.
+proc cell::levels {sequence} {
+    set levels [dict create]
+    foreach vector $sequence {
+        set levels [dict merge $levels $vector]
+    }
+    return $levels
+}
+
 # CONSISTENCY
 # A leakage state's when must agree with its written inputs and its stored
 # state, so a typing slip cannot label one state with another's figure.
@@ -166,11 +175,7 @@ proc cell::check {name} {
         error "$name needs inputs, outputs and supplies"
     }
     foreach state [get $name leakage] {
-        set write [dict get $state -write]
-        set levels [dict create]
-        foreach vector $write {
-            set levels [dict merge $levels $vector]
-        }
+        set levels [levels [dict get $state -write]]
         foreach literal [split [dict get $state when] &] {
             set inverted [string match !* $literal]
             set pin [string trimleft $literal !]

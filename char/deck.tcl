@@ -26,8 +26,7 @@ proc deck::ports {netlist cell} {
 # The circuit: supplies, a piecewise-linear source on every input, a load on
 # every output, and the cell. The sources are rewritten with alter before each
 # run.
-proc deck::header {title cell netlist corner} {
-    set vdd [dict get $corner vdd]
+proc deck::header {title netlist corner} {
     set models [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
     set lines [list $title]
     lappend lines ".lib \"$models\" [dict get $corner process]"
@@ -82,10 +81,7 @@ proc deck::waves {cell sequence last_slew} {
 
 # The pins that the last vector of a sequence moves.
 proc deck::moved {sequence} {
-    set before [dict create]
-    foreach vector [lrange $sequence 0 end-1] {
-        set before [dict merge $before $vector]
-    }
+    set before [cell::levels [lrange $sequence 0 end-1]]
     set moved {}
     dict for {pin level} [lindex $sequence end] {
         if {![dict exists $before $pin] || [dict get $before $pin] != $level} {
@@ -109,13 +105,7 @@ proc deck::alter {pin points} {
 
 # Level of a sequence's pin after its last vector.
 proc deck::final_level {sequence pin} {
-    set level {}
-    foreach vector $sequence {
-        if {[dict exists $vector $pin]} {
-            set level [dict get $vector $pin]
-        }
-    }
-    return $level
+    dict get [cell::levels $sequence] $pin
 }
 
 proc deck::edge_word {level} {

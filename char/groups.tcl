@@ -7,6 +7,12 @@ proc groups::control {lines} {
     concat [list .control "set num_threads=1" "set filetype=ascii"] $lines [list "echo \"@char done\"" .endc .end]
 }
 
+# A deck of the cell with its sources and loads, running the given control lines.
+proc groups::deck_text {title cell netlist corner lines} {
+    set circuit [deck::circuit $cell [deck::ports $netlist $cell] [dict get $corner vdd]]
+    join [concat [deck::header $title $netlist $corner] $circuit [control $lines]] \n
+}
+
 proc groups::tran {stop} {
     return "tran [deck::ns $::tran_step] [deck::ns $stop] 0 [deck::ns $::tran_max]"
 }
@@ -73,8 +79,7 @@ proc groups::delay {cell corner arc netlist folder} {
         }
     }
     set title "$cell [dict get $corner name] delay $from $to, written by char/char.tcl"
-    set text [join [concat [deck::header $title $cell $netlist $corner] \
-        [deck::circuit $cell [deck::ports $netlist $cell] $vdd] [control $lines]] \n]
+    set text [deck_text $title $cell $netlist $corner $lines]
     dict create name delay.$from.$to folder $folder deck $text \
         reader [list groups::read_delay $cell $corner $arc]
 }
@@ -177,7 +182,6 @@ proc groups::probe {cell corner setup key step {role search}} {
 # or the pulse width of one pin. Points are searched in table order, each
 # seeded from the one before.
 proc groups::constraint {cell corner kind description netlist folder} {
-    set vdd [dict get $corner vdd]
     lassign [dict get $::search $kind] wide_low wide_high
     set lines [list "let seed = 0"]
     set plan {}
@@ -264,8 +268,7 @@ proc groups::constraint {cell corner kind description netlist folder} {
         }
     }
     set title "$cell [dict get $corner name] $kind $pin $related, written by char/char.tcl"
-    set text [join [concat [deck::header $title $cell $netlist $corner] \
-        [deck::circuit $cell [deck::ports $netlist $cell] $vdd] [control $lines]] \n]
+    set text [deck_text $title $cell $netlist $corner $lines]
     dict create name $kind.$pin.$related folder $folder deck $text \
         reader [list groups::read_constraint $kind $corner $plan]
 }
@@ -352,8 +355,7 @@ proc groups::inputs {cell corner netlist folder} {
         }
     }
     set title "$cell [dict get $corner name] input pins, written by char/char.tcl"
-    set text [join [concat [deck::header $title $cell $netlist $corner] \
-        [deck::circuit $cell [deck::ports $netlist $cell] $vdd] [control $lines]] \n]
+    set text [deck_text $title $cell $netlist $corner $lines]
     dict create name inputs folder $folder deck $text reader [list groups::read_inputs $cell $corner $plan]
 }
 
@@ -406,8 +408,7 @@ proc groups::leakage_write {cell corner netlist folder} {
             [tran $stop] "wrnodev state$index.nodes" "destroy all"
     }
     set title "$cell [dict get $corner name] leakage states, written by char/char.tcl"
-    set text [join [concat [deck::header $title $cell $netlist $corner] \
-        [deck::circuit $cell [deck::ports $netlist $cell] $vdd] [control $lines]] \n]
+    set text [deck_text $title $cell $netlist $corner $lines]
     dict create name leakage_write folder $folder deck $text reader [list groups::read_written $cell]
 }
 
@@ -428,10 +429,7 @@ proc groups::leakage_op {cell corner netlist folder written} {
     set lines {}
     foreach state [cell::get $cell leakage] index [lsearch -all [cell::get $cell leakage] *] {
         set suffix _s$index
-        set levels [dict create]
-        foreach vector [dict get $state -write] {
-            set levels [dict merge $levels $vector]
-        }
+        set levels [cell::levels [dict get $state -write]]
         foreach {pin kind} [cell::supplies $cell] {
             lappend lines "v$pin$suffix $pin$suffix 0 [expr {$kind eq {power} ? $vdd : 0}]"
         }
@@ -449,7 +447,7 @@ proc groups::leakage_op {cell corner netlist folder written} {
         }
     }
     set title "$cell [dict get $corner name] leakage operating point, written by char/char.tcl"
-    set text [join [concat [deck::header $title $cell $netlist $corner] $lines \
+    set text [join [concat [deck::header $title $netlist $corner] $lines \
         [control [list op "write leakage.raw"]]] \n]
     dict create name leakage_op folder $folder deck $text reader [list groups::read_leakage $cell $corner]
 }
@@ -462,10 +460,7 @@ proc groups::read_leakage {cell corner text folder} {
     set results [dict create]
     foreach state [cell::get $cell leakage] index [lsearch -all [cell::get $cell leakage] *] {
         set suffix _s$index
-        set levels [dict create]
-        foreach vector [dict get $state -write] {
-            set levels [dict merge $levels $vector]
-        }
+        set levels [cell::levels [dict get $state -write]]
         set sources {}
         foreach {pin kind} [cell::supplies $cell] {
             lappend sources $pin [expr {$kind eq {power} ? $vdd : 0.0}] [raw_value $values i(v$pin$suffix)]

@@ -21,7 +21,6 @@ proc pool::size {} {
 proc pool::run {jobs size} {
     variable running 0
     variable finished [dict create]
-    set waiting $jobs
     set index 0
     set total [llength $jobs]
     while {[dict size $finished] < $total} {
