@@ -5,7 +5,7 @@ export PDK_ROOT PYTHON_EXE
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 
-CELLS := dice_lat_1
+CELLS := dice_lat_1 ref_lat_1
 LAYOUT_SOURCES := $(wildcard pcell/*.tcl) cells/common/strips.tcl slice/spec.tcl tools/magic_run.tcl
 
 SWEEP_SOURCES := $(wildcard pcell/*.tcl) cells/common/strips.tcl tests/cases/pcell_sweep.tcl tests/cases/pcell_sweep_cases.tcl tools/magic_run.tcl

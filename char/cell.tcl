@@ -13,16 +13,24 @@ proc cell::load {name path} {
     foreach command {pin supply latch storage arc constraint pulse capacitance toggle leakage} {
         interp alias $reader $command {} ::cell::describe_$command
     }
-    set handle [open $path]
-    set script [read $handle]
-    close $handle
-    set status [catch {$reader eval $script} message]
+    interp alias $reader use {} ::cell::use $reader [file dirname $path]
+    set status [catch {use $reader [file dirname $path] [file tail $path]} message]
     interp delete $reader
     if {$status} {
         error "$path: $message"
     }
     check $name
     return $name
+}
+
+# Reads a description file, named relative to the cell's folder, into the
+# reader of the cell being loaded.
+proc cell::use {reader folder name} {
+    set path [file join $folder $name]
+    set handle [open $path]
+    set script [read $handle]
+    close $handle
+    $reader eval $script
 }
 
 proc cell::add {key value} {

@@ -32,7 +32,7 @@ signoff/pending.
    * - ref_lat_1
      - unhardened reference latch, storage devices sized as in dice_lat_1
      - D, GATE, Q, VPWR, VGND
-     - planned
+     - drawn, drawn and model checks pass
    * - inv_1, inv_4, buf_2, tie_hilo
      - logic and tie cells of the slice
      - see the slice notes

@@ -142,7 +142,7 @@ Planted faults
      - Plants
      - Caught by
    * - tests/faults/pin_not_port.patch
-     - the VPWR label of dice_lat_1 not made a port
+     - the VPWR label of the strip cells (dice_lat_1, ref_lat_1) not made a port
      - the audit's pins rule, in signoff's faults check (signoff/purlin.toml)
        and in tests/layout_faults.test
    * - tests/faults/mcon_as_li.patch

@@ -310,4 +310,258 @@ library ("purlin_guard__ss_100C_1v60") {
             }
         }
     }
+    cell ("ref_lat_1") {
+        area : 79.764;
+        cell_leakage_power : 0.009337491;
+        leakage_power () {
+            value : 0.009191051;
+            when : "D&GATE&Q";
+        }
+        leakage_power () {
+            value : 0.009366952;
+            when : "!D&GATE&!Q";
+        }
+        leakage_power () {
+            value : 0.009191426;
+            when : "D&!GATE&Q";
+        }
+        leakage_power () {
+            value : 0.0103064;
+            when : "D&!GATE&!Q";
+        }
+        leakage_power () {
+            value : 0.008602352;
+            when : "!D&!GATE&Q";
+        }
+        leakage_power () {
+            value : 0.009366763;
+            when : "!D&!GATE&!Q";
+        }
+        latch ("IQ", "IQ_N") {
+            data_in : "D";
+            enable : "GATE";
+        }
+        pg_pin ("VPWR") {
+            pg_type : primary_power;
+            voltage_name : "VPWR";
+        }
+        pg_pin ("VGND") {
+            pg_type : primary_ground;
+            voltage_name : "VGND";
+        }
+        pin ("D") {
+            direction : input;
+            capacitance : 0.01287125;
+            rise_capacitance : 0.01267975;
+            fall_capacitance : 0.01287125;
+            max_transition : 1.5;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            internal_power () {
+                rise_power ("energy_5") {
+                    index_1("0.01, 0.04, 0.15, 0.5, 1.5");
+                    values("-0.000774005, -0.0009419591, -0.001113667, -0.001341159, -0.001558334");
+                }
+                fall_power ("energy_5") {
+                    index_1("0.01, 0.04, 0.15, 0.5, 1.5");
+                    values("0.01358055, 0.01328227, 0.01289683, 0.01272982, 0.01274189");
+                }
+            }
+            timing () {
+                related_pin : "GATE";
+                timing_type : setup_falling;
+                rise_constraint ("constraint_3x3") {
+                    index_1("0.01, 0.15, 1.5");
+                    index_2("0.01, 0.15, 1.5");
+                    values("0.318848, 0.374658, 0.793457", \
+                        "0.374512, 0.430176, 0.844727", \
+                        "1.26514, 1.30806, 1.61084");
+                }
+                fall_constraint ("constraint_3x3") {
+                    index_1("0.01, 0.15, 1.5");
+                    index_2("0.01, 0.15, 1.5");
+                    values("0.192871, 0.256152, 0.975098", \
+                        "0.293945, 0.352832, 1.07617", \
+                        "1.0498, 1.12217, 1.78369");
+                }
+            }
+            timing () {
+                related_pin : "GATE";
+                timing_type : hold_falling;
+                rise_constraint ("constraint_3x3") {
+                    index_1("0.01, 0.15, 1.5");
+                    index_2("0.01, 0.15, 1.5");
+                    values("-0.254883, -0.31377, -0.726562", \
+                        "-0.316406, -0.375586, -0.786133", \
+                        "-0.912842, -0.970996, -1.38477");
+                }
+                fall_constraint ("constraint_3x3") {
+                    index_1("0.01, 0.15, 1.5");
+                    index_2("0.01, 0.15, 1.5");
+                    values("-0.141602, -0.210889, -0.923828", \
+                        "-0.208984, -0.276953, -1.01562", \
+                        "-0.666992, -0.75708, -1.6416");
+                }
+            }
+        }
+        pin ("GATE") {
+            direction : input;
+            clock : true;
+            capacitance : 0.003810519;
+            rise_capacitance : 0.003794175;
+            fall_capacitance : 0.003810519;
+            max_transition : 1.5;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            internal_power () {
+                rise_power ("energy_5") {
+                    index_1("0.01, 0.04, 0.15, 0.5, 1.5");
+                    values("-0.002513086, -0.002488046, -0.002472607, -0.002470996, -0.002470497");
+                }
+                fall_power ("energy_5") {
+                    index_1("0.01, 0.04, 0.15, 0.5, 1.5");
+                    values("0.003409525, 0.003377428, 0.003370499, 0.003372541, 0.00337315");
+                }
+            }
+            timing () {
+                related_pin : "GATE";
+                timing_type : min_pulse_width;
+                rise_constraint ("width_3") {
+                    index_1("0.01, 0.15, 1.5");
+                    values("0.267027, 0.373522, 2.501");
+                }
+            }
+        }
+        pin ("Q") {
+            direction : output;
+            function : "IQ";
+            max_capacitance : 0.0316365;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            internal_power () {
+                related_pin : "D";
+                rise_power ("energy_5x5") {
+                    index_1("0.01, 0.04, 0.15, 0.5, 1.5");
+                    index_2("0.0005, 0.0015, 0.004, 0.012, 0.035");
+                    values("0.01719304, 0.01852632, 0.02182568, 0.03223784, 0.06181896", \
+                        "0.016926, 0.01825672, 0.02155528, 0.0319676, 0.06155016", \
+                        "0.01668712, 0.01801784, 0.02131688, 0.0317284, 0.06131496", \
+                        "0.01640616, 0.01773384, 0.02102408, 0.03142472, 0.06102008", \
+                        "0.0166479, 0.01796534, 0.02123318, 0.03161334, 0.06122678");
+                }
+                fall_power ("energy_5x5") {
+                    index_1("0.01, 0.04, 0.15, 0.5, 1.5");
+                    index_2("0.0005, 0.0015, 0.004, 0.012, 0.035");
+                    values("0.03693498, 0.03571402, 0.03261034, 0.02249162, -0.006881341", \
+                        "0.03651322, 0.03529226, 0.03218746, 0.02206458, -0.007308702", \
+                        "0.0365129, 0.03528666, 0.0321777, 0.02205354, -0.007318463", \
+                        "0.03894409, 0.03771801, 0.03460505, 0.02447945, -0.004888868", \
+                        "0.04587768, 0.04463816, 0.04151736, 0.03140312, 0.0020644");
+                }
+            }
+            internal_power () {
+                related_pin : "GATE";
+                rise_power ("energy_5x5") {
+                    index_1("0.01, 0.04, 0.15, 0.5, 1.5");
+                    index_2("0.0005, 0.0015, 0.004, 0.012, 0.035");
+                    values("0.01821303, 0.01954759, 0.02285207, 0.03326743, 0.06284615", \
+                        "0.01823271, 0.01956455, 0.02286567, 0.03327847, 0.06285895", \
+                        "0.01837831, 0.01970775, 0.02300119, 0.03340391, 0.06298887", \
+                        "0.02016662, 0.02148518, 0.0247575, 0.03513462, 0.0647351", \
+                        "0.0270122, 0.02831748, 0.03156228, 0.04191268, 0.071505");
+                }
+                fall_power ("energy_5x5") {
+                    index_1("0.01, 0.04, 0.15, 0.5, 1.5");
+                    index_2("0.0005, 0.0015, 0.004, 0.012, 0.035");
+                    values("0.01919449, 0.01796105, 0.01484041, 0.004704104, -0.0246668", \
+                        "0.01913225, 0.01790169, 0.01478137, 0.004646344, -0.02472456", \
+                        "0.01941673, 0.01818377, 0.01506137, 0.004923462, -0.02444695", \
+                        "0.02249976, 0.021262, 0.01813752, 0.008004898, -0.02135332", \
+                        "0.03036471, 0.02912631, 0.02599447, 0.01586729, -0.01346876");
+                }
+            }
+            timing () {
+                related_pin : "D";
+                timing_type : combinational;
+                timing_sense : positive_unate;
+                cell_rise ("delay_5x5") {
+                    index_1("0.01, 0.04, 0.15, 0.5, 1.5");
+                    index_2("0.0005, 0.0015, 0.004, 0.012, 0.035");
+                    values("0.46084, 0.496607, 0.580953, 0.840184, 1.57048", \
+                        "0.471369, 0.507119, 0.591472, 0.850717, 1.58104", \
+                        "0.519535, 0.555267, 0.639622, 0.898864, 1.6293", \
+                        "0.654892, 0.690515, 0.774625, 1.03357, 1.76416", \
+                        "0.9565, 0.992927, 1.07753, 1.33652, 2.06738");
+                }
+                rise_transition ("delay_5x5") {
+                    index_1("0.01, 0.04, 0.15, 0.5, 1.5");
+                    index_2("0.0005, 0.0015, 0.004, 0.012, 0.035");
+                    values("0.167144, 0.206643, 0.308586, 0.649176, 1.645", \
+                        "0.167475, 0.206813, 0.308738, 0.649139, 1.64501", \
+                        "0.167502, 0.206768, 0.308766, 0.649083, 1.64499", \
+                        "0.167345, 0.20674, 0.308727, 0.649135, 1.645", \
+                        "0.175553, 0.213193, 0.31243, 0.649951, 1.64493");
+                }
+                cell_fall ("delay_5x5") {
+                    index_1("0.01, 0.04, 0.15, 0.5, 1.5");
+                    index_2("0.0005, 0.0015, 0.004, 0.012, 0.035");
+                    values("0.553799, 0.577148, 0.625524, 0.741637, 0.99355", \
+                        "0.562579, 0.585891, 0.634119, 0.75028, 1.0022", \
+                        "0.619018, 0.642309, 0.690607, 0.806731, 1.05866", \
+                        "0.814373, 0.837674, 0.886021, 1.00213, 1.25411", \
+                        "1.37814, 1.40163, 1.45012, 1.56689, 1.81933");
+                }
+                fall_transition ("delay_5x5") {
+                    index_1("0.01, 0.04, 0.15, 0.5, 1.5");
+                    index_2("0.0005, 0.0015, 0.004, 0.012, 0.035");
+                    values("0.117856, 0.133933, 0.168593, 0.265875, 0.527631", \
+                        "0.118538, 0.133916, 0.168546, 0.266093, 0.527609", \
+                        "0.117927, 0.134053, 0.168677, 0.265903, 0.527647", \
+                        "0.118209, 0.133891, 0.168658, 0.266019, 0.527614", \
+                        "0.121065, 0.136022, 0.170266, 0.266977, 0.527901");
+                }
+            }
+            timing () {
+                related_pin : "GATE";
+                timing_type : rising_edge;
+                timing_sense : non_unate;
+                cell_rise ("delay_5x5") {
+                    index_1("0.01, 0.04, 0.15, 0.5, 1.5");
+                    index_2("0.0005, 0.0015, 0.004, 0.012, 0.035");
+                    values("0.406665, 0.442451, 0.526863, 0.786158, 1.5164", \
+                        "0.413836, 0.449612, 0.534004, 0.793249, 1.5235", \
+                        "0.460649, 0.496346, 0.580588, 0.839628, 1.57001", \
+                        "0.627115, 0.66262, 0.746399, 1.00488, 1.7356", \
+                        "1.05051, 1.08851, 1.17503, 1.43428, 2.16471");
+                }
+                rise_transition ("delay_5x5") {
+                    index_1("0.01, 0.04, 0.15, 0.5, 1.5");
+                    index_2("0.0005, 0.0015, 0.004, 0.012, 0.035");
+                    values("0.16735, 0.206604, 0.308716, 0.649127, 1.64498", \
+                        "0.167361, 0.206762, 0.308659, 0.649167, 1.64501", \
+                        "0.167525, 0.206819, 0.308795, 0.64911, 1.645", \
+                        "0.168007, 0.207298, 0.309215, 0.649267, 1.64499", \
+                        "0.183242, 0.221164, 0.319328, 0.652246, 1.64521");
+                }
+                cell_fall ("delay_5x5") {
+                    index_1("0.01, 0.04, 0.15, 0.5, 1.5");
+                    index_2("0.0005, 0.0015, 0.004, 0.012, 0.035");
+                    values("0.414071, 0.437378, 0.485727, 0.60199, 0.854167", \
+                        "0.42633, 0.449589, 0.497867, 0.614147, 0.866316", \
+                        "0.478208, 0.50146, 0.549727, 0.666004, 0.91819", \
+                        "0.657576, 0.681079, 0.729715, 0.846609, 1.0993", \
+                        "1.05272, 1.07644, 1.12536, 1.24265, 1.49569");
+                }
+                fall_transition ("delay_5x5") {
+                    index_1("0.01, 0.04, 0.15, 0.5, 1.5");
+                    index_2("0.0005, 0.0015, 0.004, 0.012, 0.035");
+                    values("0.118411, 0.134606, 0.16931, 0.26659, 0.528032", \
+                        "0.118622, 0.134669, 0.169312, 0.266568, 0.528025", \
+                        "0.11857, 0.134659, 0.169322, 0.266575, 0.528034", \
+                        "0.120329, 0.135394, 0.17043, 0.267691, 0.528582", \
+                        "0.122098, 0.136803, 0.171724, 0.26807, 0.528777");
+                }
+            }
+        }
+    }
 }

@@ -310,4 +310,258 @@ library ("purlin_guard__tt_025C_1v80") {
             }
         }
     }
+    cell ("ref_lat_1") {
+        area : 79.764;
+        cell_leakage_power : 0.004720657;
+        leakage_power () {
+            value : 0.004119064;
+            when : "D&GATE&Q";
+        }
+        leakage_power () {
+            value : 0.005315248;
+            when : "!D&GATE&!Q";
+        }
+        leakage_power () {
+            value : 0.004119051;
+            when : "D&!GATE&Q";
+        }
+        leakage_power () {
+            value : 0.007363301;
+            when : "D&!GATE&!Q";
+        }
+        leakage_power () {
+            value : 0.002091514;
+            when : "!D&!GATE&Q";
+        }
+        leakage_power () {
+            value : 0.00531576;
+            when : "!D&!GATE&!Q";
+        }
+        latch ("IQ", "IQ_N") {
+            data_in : "D";
+            enable : "GATE";
+        }
+        pg_pin ("VPWR") {
+            pg_type : primary_power;
+            voltage_name : "VPWR";
+        }
+        pg_pin ("VGND") {
+            pg_type : primary_ground;
+            voltage_name : "VGND";
+        }
+        pin ("D") {
+            direction : input;
+            capacitance : 0.01394894;
+            rise_capacitance : 0.01394894;
+            fall_capacitance : 0.01265533;
+            max_transition : 1.5;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            internal_power () {
+                rise_power ("energy_5") {
+                    index_1("0.01, 0.04, 0.15, 0.5, 1.5");
+                    values("-0.001288601, -0.001573673, -0.001513396, -0.001968491, -0.002047052");
+                }
+                fall_power ("energy_5") {
+                    index_1("0.01, 0.04, 0.15, 0.5, 1.5");
+                    values("0.01684986, 0.01634031, 0.0159271, 0.01579644, 0.01585284");
+                }
+            }
+            timing () {
+                related_pin : "GATE";
+                timing_type : setup_falling;
+                rise_constraint ("constraint_3x3") {
+                    index_1("0.01, 0.15, 1.5");
+                    index_2("0.01, 0.15, 1.5");
+                    values("0.173828, 0.2229, 0.476465", \
+                        "0.234033, 0.283398, 0.527148", \
+                        "1.14209, 1.16245, 1.26836");
+                }
+                fall_constraint ("constraint_3x3") {
+                    index_1("0.01, 0.15, 1.5");
+                    index_2("0.01, 0.15, 1.5");
+                    values("0.135742, 0.199756, 0.856445", \
+                        "0.254395, 0.303906, 0.963379", \
+                        "0.923389, 1.02563, 1.62695");
+                }
+            }
+            timing () {
+                related_pin : "GATE";
+                timing_type : hold_falling;
+                rise_constraint ("constraint_3x3") {
+                    index_1("0.01, 0.15, 1.5");
+                    index_2("0.01, 0.15, 1.5");
+                    values("-0.140625, -0.192773, -0.434326", \
+                        "-0.201562, -0.252979, -0.490137", \
+                        "-0.632227, -0.685254, -0.95918");
+                }
+                fall_constraint ("constraint_3x3") {
+                    index_1("0.01, 0.15, 1.5");
+                    index_2("0.01, 0.15, 1.5");
+                    values("-0.0947266, -0.1646, -0.823242", \
+                        "-0.150391, -0.219092, -0.917969", \
+                        "-0.445312, -0.54375, -1.47461");
+                }
+            }
+        }
+        pin ("GATE") {
+            direction : input;
+            clock : true;
+            capacitance : 0.003843417;
+            rise_capacitance : 0.003829889;
+            fall_capacitance : 0.003843417;
+            max_transition : 1.5;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            internal_power () {
+                rise_power ("energy_5") {
+                    index_1("0.01, 0.04, 0.15, 0.5, 1.5");
+                    values("-0.003265629, -0.003167007, -0.003142942, -0.003139632, -0.003138631");
+                }
+                fall_power ("energy_5") {
+                    index_1("0.01, 0.04, 0.15, 0.5, 1.5");
+                    values("0.004371941, 0.004290635, 0.00429067, 0.004292449, 0.0042928");
+                }
+            }
+            timing () {
+                related_pin : "GATE";
+                timing_type : min_pulse_width;
+                rise_constraint ("width_3") {
+                    index_1("0.01, 0.15, 1.5");
+                    values("0.141738, 0.254353, 2.501");
+                }
+            }
+        }
+        pin ("Q") {
+            direction : output;
+            function : "IQ";
+            max_capacitance : 0.035;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            internal_power () {
+                related_pin : "D";
+                rise_power ("energy_5x5") {
+                    index_1("0.01, 0.04, 0.15, 0.5, 1.5");
+                    index_2("0.0005, 0.0015, 0.004, 0.012, 0.035");
+                    values("0.02023304, 0.02192504, 0.02610752, 0.03930368, 0.07677122", \
+                        "0.01978808, 0.02147486, 0.02565824, 0.03885584, 0.07632572", \
+                        "0.01947722, 0.02116616, 0.02534, 0.03852428, 0.07600478", \
+                        "0.01921711, 0.02091631, 0.02508493, 0.03825427, 0.07575223", \
+                        "0.0202422, 0.02190252, 0.026022, 0.03914292, 0.07663818");
+                }
+                fall_power ("energy_5x5") {
+                    index_1("0.01, 0.04, 0.15, 0.5, 1.5");
+                    index_2("0.0005, 0.0015, 0.004, 0.012, 0.035");
+                    values("0.04558497, 0.04403895, 0.04010775, 0.02731461, -0.009842613", \
+                        "0.04522695, 0.04366923, 0.03974361, 0.02695191, -0.01020405", \
+                        "0.04622721, 0.04467471, 0.04073613, 0.02793417, -0.009222694", \
+                        "0.05180504, 0.0502232, 0.04628084, 0.03347672, -0.003666456", \
+                        "0.0650093, 0.06341792, 0.05939456, 0.04661456, 0.009515117");
+                }
+            }
+            internal_power () {
+                related_pin : "GATE";
+                rise_power ("energy_5x5") {
+                    index_1("0.01, 0.04, 0.15, 0.5, 1.5");
+                    index_2("0.0005, 0.0015, 0.004, 0.012, 0.035");
+                    values("0.02167302, 0.0233598, 0.0275556, 0.04076238, 0.07822686", \
+                        "0.02171226, 0.02340408, 0.0275871, 0.04078326, 0.07825188", \
+                        "0.02255304, 0.02423028, 0.02839962, 0.0415767, 0.0790644", \
+                        "0.02723268, 0.02891874, 0.03305352, 0.04617876, 0.08366718", \
+                        "0.03877822, 0.04041082, 0.04450726, 0.05757958, 0.09502012");
+                }
+                fall_power ("energy_5x5") {
+                    index_1("0.01, 0.04, 0.15, 0.5, 1.5");
+                    index_2("0.0005, 0.0015, 0.004, 0.012, 0.035");
+                    values("0.02455936, 0.02299696, 0.01904164, 0.006218623, -0.0309442", \
+                        "0.0244987, 0.02294098, 0.01898926, 0.006171103, -0.03099225", \
+                        "0.02562028, 0.02407282, 0.02010976, 0.007286383, -0.02987913", \
+                        "0.0314746, 0.02990644, 0.02594716, 0.01313422, -0.02400122", \
+                        "0.044989, 0.04340014, 0.03943024, 0.02661298, -0.01050299");
+                }
+            }
+            timing () {
+                related_pin : "D";
+                timing_type : combinational;
+                timing_sense : positive_unate;
+                cell_rise ("delay_5x5") {
+                    index_1("0.01, 0.04, 0.15, 0.5, 1.5");
+                    index_2("0.0005, 0.0015, 0.004, 0.012, 0.035");
+                    values("0.255491, 0.276047, 0.32471, 0.475753, 0.901565", \
+                        "0.265848, 0.286399, 0.335172, 0.486133, 0.912003", \
+                        "0.30695, 0.327482, 0.376099, 0.527033, 0.952976", \
+                        "0.406862, 0.427296, 0.475912, 0.626525, 1.05268", \
+                        "0.577372, 0.598916, 0.648309, 0.798795, 1.22523");
+                }
+                rise_transition ("delay_5x5") {
+                    index_1("0.01, 0.04, 0.15, 0.5, 1.5");
+                    index_2("0.0005, 0.0015, 0.004, 0.012, 0.035");
+                    values("0.0978275, 0.121251, 0.181657, 0.385703, 0.97998", \
+                        "0.0982021, 0.121496, 0.182154, 0.385576, 0.979926", \
+                        "0.0981223, 0.12108, 0.181746, 0.385724, 0.979985", \
+                        "0.0993744, 0.122291, 0.18254, 0.385694, 0.979945", \
+                        "0.108205, 0.129443, 0.186847, 0.386828, 0.9804");
+                }
+                cell_fall ("delay_5x5") {
+                    index_1("0.01, 0.04, 0.15, 0.5, 1.5");
+                    index_2("0.0005, 0.0015, 0.004, 0.012, 0.035");
+                    values("0.364947, 0.37998, 0.41119, 0.484892, 0.642048", \
+                        "0.375466, 0.390618, 0.421862, 0.495465, 0.65266", \
+                        "0.432875, 0.447861, 0.479015, 0.552704, 0.709853", \
+                        "0.626623, 0.641486, 0.672538, 0.746335, 0.903523", \
+                        "1.15864, 1.17512, 1.20861, 1.28576, 1.44522");
+                }
+                fall_transition ("delay_5x5") {
+                    index_1("0.01, 0.04, 0.15, 0.5, 1.5");
+                    index_2("0.0005, 0.0015, 0.004, 0.012, 0.035");
+                    values("0.0774224, 0.0868227, 0.107617, 0.165751, 0.321638", \
+                        "0.0777365, 0.0864616, 0.107372, 0.165834, 0.321743", \
+                        "0.0773587, 0.086832, 0.107635, 0.165747, 0.321627", \
+                        "0.0770393, 0.0868529, 0.10769, 0.16569, 0.321543", \
+                        "0.0880086, 0.0965962, 0.116106, 0.172413, 0.324526");
+                }
+            }
+            timing () {
+                related_pin : "GATE";
+                timing_type : rising_edge;
+                timing_sense : non_unate;
+                cell_rise ("delay_5x5") {
+                    index_1("0.01, 0.04, 0.15, 0.5, 1.5");
+                    index_2("0.0005, 0.0015, 0.004, 0.012, 0.035");
+                    values("0.221996, 0.242588, 0.291402, 0.442452, 0.86821", \
+                        "0.230786, 0.25134, 0.300038, 0.451024, 0.876846", \
+                        "0.276599, 0.297057, 0.345653, 0.496334, 0.922376", \
+                        "0.418587, 0.439601, 0.488621, 0.639128, 1.06519", \
+                        "0.700612, 0.723774, 0.775825, 0.927583, 1.35397");
+                }
+                rise_transition ("delay_5x5") {
+                    index_1("0.01, 0.04, 0.15, 0.5, 1.5");
+                    index_2("0.0005, 0.0015, 0.004, 0.012, 0.035");
+                    values("0.0983235, 0.120768, 0.181878, 0.38572, 0.979986", \
+                        "0.0975406, 0.121487, 0.181923, 0.385652, 0.979961", \
+                        "0.0982423, 0.121412, 0.182173, 0.385624, 0.979941", \
+                        "0.103206, 0.12563, 0.184906, 0.386413, 0.98011", \
+                        "0.115885, 0.138486, 0.194695, 0.390502, 0.981233");
+                }
+                cell_fall ("delay_5x5") {
+                    index_1("0.01, 0.04, 0.15, 0.5, 1.5");
+                    index_2("0.0005, 0.0015, 0.004, 0.012, 0.035");
+                    values("0.24834, 0.263131, 0.294035, 0.367562, 0.524582", \
+                        "0.25904, 0.273999, 0.305041, 0.378428, 0.535504", \
+                        "0.301429, 0.316569, 0.347224, 0.420716, 0.5778", \
+                        "0.458951, 0.474417, 0.506234, 0.580846, 0.739067", \
+                        "0.706979, 0.722579, 0.754187, 0.82909, 0.987208");
+                }
+                fall_transition ("delay_5x5") {
+                    index_1("0.01, 0.04, 0.15, 0.5, 1.5");
+                    index_2("0.0005, 0.0015, 0.004, 0.012, 0.035");
+                    values("0.0765323, 0.0864252, 0.107344, 0.165513, 0.321481", \
+                        "0.0772163, 0.0864608, 0.107366, 0.165699, 0.321629", \
+                        "0.0758696, 0.0853911, 0.106796, 0.165396, 0.321521", \
+                        "0.0792956, 0.0889561, 0.109873, 0.168002, 0.323061", \
+                        "0.0803695, 0.089955, 0.110815, 0.168094, 0.322435");
+                }
+            }
+        }
+    }
 }

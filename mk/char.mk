@@ -15,7 +15,7 @@ build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.cdl signoff/purlin.toml
 
 char: build/lib/char.done
 
-build/lib/char.done: $(CELLS:%=build/extracted/%.spice) $(CELLS:%=cells/%/char.tcl) $(CELLS:%=build/lef/%.lef) $(CHAR_SOURCES)
+build/lib/char.done: $(CELLS:%=build/extracted/%.spice) $(CELLS:%=cells/%/char.tcl) $(wildcard cells/common/*_char.tcl) $(CELLS:%=build/lef/%.lef) $(CHAR_SOURCES)
 	tclsh char/char.tcl $(CELLS)
 	touch $@
 

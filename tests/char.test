@@ -288,4 +288,34 @@ test cell-2 {an unknown option fails} -body {
     fails {cell::load unknown $path} "*unknown option -wrong*"
 } -result failed
 
+test cell-3 {a shared description is read from the cell's folder} -body {
+    file mkdir [file join $::scratch shared common]
+    set handle [open [file join $::scratch shared common latch.tcl] w]
+    puts $handle {pin D input
+pin GATE input -clock
+pin Q output -function IQ
+supply VPWR power
+supply VGND ground
+latch IQ IQ_N -data_in D -enable GATE}
+    close $handle
+    file mkdir [file join $::scratch shared cell]
+    set path [file join $::scratch shared cell char.tcl]
+    set handle [open $path w]
+    puts $handle {use ../common/latch.tcl
+storage n0 IQ
+storage n1 !IQ}
+    close $handle
+    cell::load shared $path
+    list [cell::inputs shared] [cell::get shared storage]
+} -result {{D GATE} {{n0 IQ} {n1 !IQ}}}
+
+test cell-4 {a shared description that is missing fails} -body {
+    set path [file join $::scratch missing_use.tcl]
+    set handle [open $path w]
+    puts $handle {use common/nothing.tcl
+storage n0 IQ}
+    close $handle
+    fails {cell::load missing $path} "*nothing.tcl*"
+} -result failed
+
 cleanupTests

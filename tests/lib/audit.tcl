@@ -1,9 +1,9 @@
 namespace eval audit {
     # Latches and flip-flops keep NMOS and PMOS in closed tap rings. Each
-    # storage cell's count of closed tap loops: dice_lat_1 has three rings
-    # and two tap bars across the middle one.
+    # storage cell's count of closed tap loops: three rings each, with two tap
+    # bars across the middle one of dice_lat_1 and one across that of ref_lat_1.
     variable storage_pattern {^(dice_|ref_lat_)}
-    variable loops {dice_lat_1 5}
+    variable loops {dice_lat_1 5 ref_lat_1 4}
 }
 
 proc audit::python {} {
