@@ -216,3 +216,75 @@ The locked leakage rows judge every corner at 1.8 V, which is why the study
 runs ss at 1.8 V too. The ss Liberty leakage is at the corner's own 1.6 V,
 where the off-currents are about three times lower, so a hand sum that checks
 a Liberty state must use figures taken at that state's supply.
+
+Hot corner
+----------
+
+The hold-leakage bench of dice_lat_1 holds every hold state of our cell and of
+the kit's dlxtp_1 in one deck, and signoff runs it at tt and ss, both at
+1.8 V. ``make leakage-hot`` runs the same deck at ff, 125 C and 1.8 V outside
+signoff, as the hot and fast bound. The runner gives the deck the header that
+signoff would give it: the kit's combined models, gmin and abstol of 1e-15,
+the supply, and the netlists of both cells from ``signoff extract``. ngspice
+runs with one thread and with the kit's start-up file as .spiceinit, which
+selects the HSPICE compatibility mode that the models are written for. When we
+ran the deck that ``make leakage-hot`` writes without that file, the worst
+state of dice_lat_1 came out at 469 pW instead of 276 pW, so the runner
+refuses a log that does not show the mode. It also fails when a figure is
+missing, unreadable or printed twice, when ngspice reports an error, and when
+a state does not read back its stored value. The figures are left in
+build/leakage_hot/BENCH.txt as well.
+
+.. leakage-hot leak_dice_lat_1 begin
+
+Written by ``make leakage-hot`` (tools/leakage_hot.tcl) from
+benches/leak_dice_lat_1.sp at ff, 125 C and 1.8 V, on commit "ref_lat_1: the
+reference latch on the shared strip-cell drawer, through the drawn and model
+checks" with uncommitted changes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - readback_errors
+     - 0
+   * - kit_readback_errors
+     - 0
+   * - d0_q0_pw
+     - 214
+   * - d0_q1_pw
+     - 251
+   * - d1_q0_pw
+     - 276
+   * - d1_q1_pw
+     - 161
+   * - worst_pw
+     - 276
+   * - best_pw
+     - 161
+   * - kit_d0_q0_pw
+     - 2991
+   * - kit_d0_q1_pw
+     - 3586
+   * - kit_d1_q0_pw
+     - 3905
+   * - kit_d1_q1_pw
+     - 3799
+   * - kit_worst_pw
+     - 3905
+   * - kit_best_pw
+     - 2991
+   * - ratio_to_kit
+     - 0.0706
+   * - offsum_pw
+     - 179
+   * - offsum_error_pct
+     - 35.1
+
+.. leakage-hot leak_dice_lat_1 end
+
+The off-device sum (offsum_pw) adds the lone devices that are off in the
+worst state, simulated with their schematic W and L and no drain diffusion. Their
+junction leakage is negligible at tt 25 C but grows with temperature, so the
+sum reads low at the hot corner and at ss 100 C.
