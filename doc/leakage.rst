@@ -238,9 +238,9 @@ build/leakage_hot/BENCH.txt as well.
 .. leakage-hot leak_dice_lat_1 begin
 
 Written by ``make leakage-hot`` (tools/leakage_hot.tcl) from
-benches/leak_dice_lat_1.sp at ff, 125 C and 1.8 V, on commit "ref_lat_1: the
-reference latch on the shared strip-cell drawer, through the drawn and model
-checks" with uncommitted changes.
+benches/leak_dice_lat_1.sp at ff, 125 C and 1.8 V, on commit "Hold-leakage
+bench of dice_lat_1 beside dlxtp_1, and make leakage-hot at ff 125 C" with
+uncommitted changes.
 
 .. list-table::
    :header-rows: 1
