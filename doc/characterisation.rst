@@ -209,6 +209,49 @@ In the same run signoff's arcs check passed all 44 of its items at tt and ss
 disturbed 30 % short of it, capacitance, energy and leakage within a factor of
 1.35).
 
+Figures of ref_lat_1
+--------------------
+
+The reference latch has the same function and description as dice_lat_1,
+with two storage nodes in place of four (cells/common/latch_char.tcl holds
+what the two share). The same entries, from ``make char`` at commit
+"ref_lat_1: the reference latch on the shared strip-cell drawer, through the
+drawn and model checks":
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+   * - D to Q rise / fall (ns)
+     - 0.376 / 0.479
+     - 0.640 / 0.691
+   * - GATE to Q rise / fall (ns)
+     - 0.346 / 0.347
+     - 0.581 / 0.550
+   * - setup, D rise / fall (ns)
+     - 0.283 / 0.304
+     - 0.430 / 0.353
+   * - hold, D rise / fall (ns)
+     - -0.253 / -0.219
+     - -0.376 / -0.277
+   * - pulse width of GATE (ns)
+     - 0.254
+     - 0.374
+   * - capacitance D / GATE (fF)
+     - 13.9 / 3.8
+     - 12.9 / 3.8
+   * - leakage, worst state (pW)
+     - 7.36
+     - 10.31
+   * - leakage, mean of six states (pW)
+     - 4.72
+     - 9.34
+
+In the same run signoff's arcs check passed all 88 items of the two cells at
+tt and ss.
+
 Time
 ----
 

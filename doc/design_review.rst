@@ -54,16 +54,21 @@ First review
      - medium
      - The deck integrates its own injected current, which must match within
        2 %, and the struck node must move toward its rail.
-     - For the pair-strike bench: row dice_lat_1_pair_strike_charge and the
-       faults pair_strike_double and pair_strike_sense. The strike benches are
-       not built yet.
+     - Rows ref_lat_1_strike_charge, dice_lat_1_strike_charge,
+       ref_lat_1_strike_sense and dice_lat_1_strike_sense of the strike benches,
+       with the faults strike_double and strike_sense, and for the pair-strike
+       bench row dice_lat_1_pair_strike_charge with the faults
+       pair_strike_double and pair_strike_sense. tests/strike_scripts.test
+       runs the shared strike scripts on a made-up cell, just past each limit.
    * - R6
      - Leakage summed over sources cancels to zero or doubles.
      - medium
      - Leakage is the sum of V times I over supply and input sources.
      - The characteriser's leakage (pick::leakage). tests/char.test case
        leakage-1 sums VPWR and VGND as sources and fails on a zero or doubled
-       figure. The leakage bench is not built yet.
+       figure. The leakage bench leak_dice_lat_1 sums V times I over each
+       copy's own sources, and row dice_lat_1_leak_offsum holds its worst state
+       within 30 % of the lone off devices at tt (1.85 % there).
    * - R7
      - Characteriser and signoff at different gmin disagree by a factor of
        four on dlxtp_1.
@@ -90,7 +95,9 @@ First review
      - Study at tt 25 C, ss 100 C and ff 125 C, an off-PMOS budget per
        storage cell, NMOS-only access.
      - benches/length_study.sp by make length-study, doc/leakage.rst, and the
-       write path of dice_lat_1 (LVS).
+       write path of dice_lat_1 (LVS). The leakage bench runs at tt 25 C and
+       ss 100 C in signoff and at ff 125 C under make leakage-hot, and the
+       datasheet gives all three beside dlxtp_1.
    * - R10
      - The sweep has 78 cases and the kit's KLayout deck takes about 8 s a
        cell.
@@ -105,9 +112,12 @@ First review
      - Transient writes the state, every node gets a .nodeset, then an
        operating point, and the storage nodes are read back.
      - The characteriser's two leakage passes. tests/char_readback.test reads
-       back both stored values of dice_lat_1 with the same inputs and fails
-       where they agree; tests/char.test covers the readback limit. The
-       leakage bench is not built yet.
+       back both stored values of dice_lat_1 and ref_lat_1 with the same
+       inputs and fails where they agree; tests/char.test covers the readback
+       limit. The leakage bench does the same in one session (alterparam sets
+       each .nodeset from the transient), and rows dice_lat_1_leak_readback and
+       dice_lat_1_leak_kit_readback count the states of either cell that do
+       not read back.
 
 Found while measuring
 ---------------------
@@ -237,7 +247,8 @@ ran short ngspice simulations of its own schematics, not of our cells.
        corner at 1.8 V, which the study matches. A hand sum that checks a
        Liberty state takes its currents at that state's supply
        (doc/cells.rst, doc/leakage.rst).
-     - Not built yet (leakage bench).
+     - The leakage bench runs every corner at 1.8 V with its lone off
+       devices at the same supply (row dice_lat_1_leak_offsum).
    * - V6
      - A cell with no well at its VPWR edge, such as dice_lat_1 with its top
        ptap ring, can meet a flipped neighbour's well that crosses the edge.
@@ -277,8 +288,10 @@ ran short ngspice simulations of its own schematics, not of our cells.
      - New strikes of every pair and internal node add to a CI budget with
        little slack on two cores (reasoned).
      - low
-     - The pair-strike bench uses one charge and one session per corner.
-     - Two-core timing in doc/ci.rst is not written yet.
+     - The pair-strike bench uses one charge and one session per corner; the
+       strike benches bisect in one session per cell and corner and share
+       their scripts.
+     - Two-core timing of the strike benches and their faults in doc/ci.rst.
    * - V12
      - The nwell reaches the side edges, so a standard cell placed against
        the latch with n+ diffusion within 0.34 um fails DRC (reasoned).

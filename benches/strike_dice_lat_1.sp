@@ -1,0 +1,105 @@
+strike on dice_lat_1 beside ref_lat_1, single-node strikes at ten times the reference's critical charge
+
+* Models and cells come from signoff, the strike scripts from benches/strike:
+*   signoff sim signoff/purlin.toml strike_dice_lat_1 --corner tt
+
+.param stored=0
+.param charge=100f
+.param tau_rise=5p
+.param tau_fall=50p
+.param amplitude={charge/(tau_fall-tau_rise)}
+* Near its critical charge the reference latch takes up to 2.2 ns to decide at ss, and
+* 0.5 ns more for each e-fold closer, so the settle is more than twice that.
+.param strike_at=1.5n
+.param settle=5n
+.param push_ref0=0 push_ref1=0
+.param push_dut0=0 push_dut1=0 push_dut2=0 push_dut3=0
+.csparam strike_at={strike_at}
+.csparam stop_at={strike_at+settle}
+* A 5 ps step integrates the pulse within 0.4 % of the named charge.
+.csparam time_step=5p
+
+* SUPPLIES AND INPUTS
+vpwr VPWR 0 {vdd}
+vgnd VGND 0 0
+vd D VGND {stored*vdd}
+* GATE pulses once, so a long settle never writes the cell again
+vgate GATE VGND pwl(0 0 0.1n 0 0.12n {vdd} 0.52n {vdd} 0.54n 0)
+
+xref D GATE QREF VPWR VGND ref_lat_1
+xdut D GATE Q VPWR VGND dice_lat_1
+
+* STRIKES
+* Each source draws current out of its node into VGND, so push = 1 (toward VPWR)
+* needs a negative current and push = -1 (toward VGND) a positive one.
+iref0 xref.n0 VGND exp(0 {-push_ref0*amplitude} {strike_at} {tau_rise} {strike_at} {tau_fall})
+iref1 xref.n1 VGND exp(0 {-push_ref1*amplitude} {strike_at} {tau_rise} {strike_at} {tau_fall})
+idut0 xdut.n0 VGND exp(0 {-push_dut0*amplitude} {strike_at} {tau_rise} {strike_at} {tau_fall})
+idut1 xdut.n1 VGND exp(0 {-push_dut1*amplitude} {strike_at} {tau_rise} {strike_at} {tau_fall})
+idut2 xdut.n2 VGND exp(0 {-push_dut2*amplitude} {strike_at} {tau_rise} {strike_at} {tau_fall})
+idut3 xdut.n3 VGND exp(0 {-push_dut3*amplitude} {strike_at} {tau_rise} {strike_at} {tau_fall})
+
+.control
+set num_threads=1
+set rndseed=1
+set scripts = $ROOT/benches/strike
+let undecided = 0
+let wrong_sense = 0
+let charge_error = 0
+
+* REFERENCE
+set prefix = "ref_"
+set tag = ref
+set instance = xref
+set output = qref
+set nodes = ( 0 1 )
+source $scripts/search.ctl
+let test_charge = 10*least
+let test_charge_fc = test_charge/1f
+echo "test_charge_fc = $&test_charge_fc"
+
+* SINGLE NODES AT THE TEST CHARGE
+set prefix = ""
+set tag = dut
+set instance = xdut
+set output = q
+set nodes = ( 0 1 2 3 )
+let flips_at_test = 0
+foreach stored 0 1
+  foreach node $nodes
+    set struck = $node
+    let strike_charge = test_charge
+    source $scripts/run.ctl
+    let flips_at_test = flips_at_test + $case_flipped
+  end
+end
+echo "flips_at_test = $&flips_at_test"
+
+* CRITICAL CHARGE
+source $scripts/search.ctl
+
+* SENSITIVE PAIRS
+* Entries 0 to 3 hold 0, entries 4 to 7 hold 1: the same-value pairs (0,2) and (1,3), then
+* the forward pairs, node k at 0 pushed up with node k+1 at 1 pushed down.
+compose pair_first values 0 1 0 2 0 1 1 3
+compose pair_second values 2 3 1 3 2 3 2 0
+let two_node_flips = 0
+foreach entry 0 1 2 3 4 5 6 7
+  let stored_now = floor($entry/4)
+  let first = pair_first[$entry]
+  let second = pair_second[$entry]
+  set stored = "$&stored_now"
+  set struck = ( "$&first" "$&second" )
+  let strike_charge = test_charge
+  source $scripts/run.ctl
+  let two_node_flips = two_node_flips + $case_flipped
+end
+echo "two_node_flips = $&two_node_flips"
+
+* SECOND SIMULATION
+echo "undecided = $&undecided"
+echo "wrong_sense = $&wrong_sense"
+echo "charge_error_pct = $&charge_error"
+.endc
+
+.end

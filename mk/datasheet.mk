@@ -1,0 +1,9 @@
+# DATASHEETS
+# Written from signoff's last run of signoff/purlin.toml, make leakage-hot,
+# the kit's Liberty and the layouts, so those come first; a missing input
+# stops the target with its name.
+DATASHEET_CELLS := dice_lat_1
+
+.PHONY: datasheets
+datasheets:
+	for cell in $(DATASHEET_CELLS); do tclsh doc/datasheet.tcl $$cell || exit 1; done

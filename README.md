@@ -21,8 +21,15 @@ netlists of `signoff extract`) with its Verilog in build/verilog. `make views`
 copies the built LEF, Liberty and Verilog into `lef/`, `lib/` and `verilog/`;
 run it before committing a change to a layout or a characterisation, because
 sign-off compares the committed views with the ones just built. `JOBS=N`
-limits the characteriser to N ngspice sessions at once. `make length-study` repeats the channel-length leakage study in
-doc/leakage.rst.
+limits the characteriser to N ngspice sessions at once.
+
+Three targets stand outside `make` and write committed documents:
+
+| Target | Writes |
+| --- | --- |
+| `make length-study` | the channel-length leakage study in doc/leakage.rst |
+| `make leakage-hot` | the hold-leakage bench at ff, 125 C and 1.8 V, into doc/leakage.rst |
+| `make datasheets` | doc/datasheets/CELL.rst from the last `make test` and `make leakage-hot` |
 
 ## Tools
 
@@ -47,12 +54,13 @@ installs what is missing, and runs both commands above.
 | Path | Contents |
 | --- | --- |
 | `pcell/` | PCell procs (`pcell::fet`, `tap`, `ring`, `via_stack`) and the rule values they use |
-| `tools/` | GDS audit (`gds_audit.py`), pair separation, the length study's reader, the Magic batch wrapper |
+| `tools/` | GDS audit (`gds_audit.py`), pair separation, the length study's reader, the hot-corner leakage runner, the Magic batch wrapper |
 | `slice/spec.tcl` | bit pitch, tracks, rails and rows of the slice |
 | `cells/CELL/` | layout generator of each cell, its CDL written apart from the layout, and its characterisation (`char.tcl`) |
+| `cells/common/` | the strip drawer shared by the latch layouts, and the latch description shared by their `char.tcl` |
 | `char/` | characteriser (`char.tcl`), its Liberty reader and the Verilog writer (`verilog.tcl`) |
 | `lef/`, `lib/`, `verilog/` | committed LEF, Liberty (tt and ss) and Verilog views |
-| `benches/` | ngspice decks |
+| `benches/` | ngspice decks run by signoff: hold leakage, strikes (with their shared scripts in `benches/strike/`), pair strikes, the length study |
 | `signoff/` | sign-off configurations (`purlin.toml` for the library, `pcells.toml` for the PCell sweep), the locked limits and the pending list |
 | `tests/` | own tests, test cases (the PCell sweep among them) and planted faults |
-| `doc/` | design notes |
+| `doc/` | design notes, the datasheet generator (`datasheet.tcl`) and the datasheets |
