@@ -157,11 +157,21 @@ build/gds/dice_lat_1.gds dice_lat_1``). tests/layout_rules.test requires at
 least 2.5 um, which holds only while one row lies between the drains of every
 upsetting pair.
 
+Leakage and hardness
+--------------------
+
+doc/datasheets/dice_lat_1.rst gives the hold leakage of every state at tt, ss
+and ff 125 C beside dlxtp_1, the critical charge of every storage node and
+the strikes at ten times the critical charge of ref_lat_1. The worst hold
+state leaks 0.76 times dlxtp_1's worst in the same deck at tt, and no single
+node flipped up to 500 fC. doc/strike.rst describes the strike benches.
+
 Known limits
 ------------
 
 - The area is large for a latch, because each row holds one strip. Two strips
   per row need a bus order in which their stubs do not cross, which this
   first layout does not attempt.
-- Every device is at the least width, so Q is a weak driver. The Liberty
-  view will give its real drive.
+- Every device is at the least width, so Q is a weak driver: D to Q takes
+  0.46 ns into 4 fF at tt, and max_capacitance is 35 fF
+  (doc/characterisation.rst).

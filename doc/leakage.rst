@@ -238,9 +238,8 @@ build/leakage_hot/BENCH.txt as well.
 .. leakage-hot leak_dice_lat_1 begin
 
 Written by ``make leakage-hot`` (tools/leakage_hot.tcl) from
-benches/leak_dice_lat_1.sp at ff, 125 C and 1.8 V, on commit "Hold-leakage
-bench of dice_lat_1 beside dlxtp_1, and make leakage-hot at ff 125 C" with
-uncommitted changes.
+benches/leak_dice_lat_1.sp at ff, 125 C and 1.8 V, at commit "Strike benches
+of ref_lat_1 and dice_lat_1, datasheet generator, and the DICE rewire fault".
 
 .. list-table::
    :header-rows: 1
