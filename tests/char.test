@@ -28,12 +28,12 @@ proc fails {script pattern} {
 
 # RESULT LINES
 test records-1 {a result line gives its fields as numbers} -body {
-    set records [ngspice::records [case_text delay.log]]
+    set records [ngspice::records [case_text delay.out]]
     dict get [ngspice::record $records rise.0.0] delay
 } -result 4.675E-10
 
 test records-2 {a failed measure leaves an empty field, which fails} -body {
-    fails {ngspice::records [case_text missing_measure.log]} "*field delay has no number*"
+    fails {ngspice::records [case_text missing_measure.out]} "*field delay has no number*"
 } -result failed
 
 test records-3 {a field that is not a number fails} -body {
@@ -45,7 +45,7 @@ test records-4 {a field without a value sign fails} -body {
 } -result failed
 
 test records-5 {a key that was never printed fails} -body {
-    fails {ngspice::record [ngspice::records [case_text delay.log]] rise.0.1} "*0 result lines*"
+    fails {ngspice::record [ngspice::records [case_text delay.out]] rise.0.1} "*0 result lines*"
 } -result failed
 
 test records-6 {a key printed twice fails} -body {
@@ -55,15 +55,15 @@ test records-6 {a key printed twice fails} -body {
 
 # LOGS
 test log-1 {a clean log with model warnings passes} -body {
-    ngspice::check_log [case_text delay.log]
+    ngspice::check_log [case_text delay.out]
 } -result {}
 
 test log-2 {a failed measure in the log fails} -body {
-    fails {ngspice::check_log [case_text missing_measure.log]} "*ngspice reported*"
+    fails {ngspice::check_log [case_text missing_measure.out]} "*ngspice reported*"
 } -result failed
 
 test log-3 {a run that stopped before its end fails} -body {
-    fails {ngspice::check_log [case_text crashed.log]} "*stopped before the end*"
+    fails {ngspice::check_log [case_text crashed.out]} "*stopped before the end*"
 } -result failed
 
 test log-4 {the pool fails a run that quits before its last line} -body {
@@ -81,24 +81,24 @@ test log-5 {the pool fails a deck that ngspice cannot read} -body {
 
 # RAW FILES
 test raw-1 {an operating point gives every variable} -body {
-    set values [dict get [lindex [ngspice::raw [file join $::cases op_point.raw]] 0] values]
+    set values [dict get [lindex [ngspice::raw [file join $::cases op_point_raw.txt]] 0] values]
     list [dict get $values i(vvpwr_s0)] [dict get $values v(xdut_s1.n0)]
 } -result {-1.000000000000000e-11 2.000000000000000e-04}
 
 test raw-2 {an empty raw file fails} -body {
-    fails {ngspice::raw [file join $::cases empty.raw]} "*empty raw file*"
+    fails {ngspice::raw [file join $::cases empty_raw.txt]} "*empty raw file*"
 } -result failed
 
 test raw-3 {a raw file cut short fails} -body {
-    fails {ngspice::raw [file join $::cases truncated.raw]} "*values*"
+    fails {ngspice::raw [file join $::cases truncated_raw.txt]} "*values*"
 } -result failed
 
 test raw-4 {a garbled value fails} -body {
-    fails {ngspice::raw [file join $::cases garbled.raw]} "*bad value line*"
+    fails {ngspice::raw [file join $::cases garbled_raw.txt]} "*bad value line*"
 } -result failed
 
 test raw-5 {a missing raw file fails} -body {
-    fails {ngspice::raw [file join $::cases absent.raw]} "*no raw file*"
+    fails {ngspice::raw [file join $::cases absent_raw.txt]} "*no raw file*"
 } -result failed
 
 # NODE FILES
@@ -111,7 +111,7 @@ test nodes-2 {a garbled node line fails} -body {
 } -result failed
 
 test nodes-3 {an empty node file fails} -body {
-    fails {ngspice::nodes [file join $::cases empty.raw]} "*no node voltages*"
+    fails {ngspice::nodes [file join $::cases empty_raw.txt]} "*no node voltages*"
 } -result failed
 
 # WORST AND LEAST
@@ -148,7 +148,7 @@ test leakage-1 {leakage with VGND as a source is V times I, neither zero nor dou
 } -result {1 1 1}
 
 test leakage-2 {the figure of the operating point file, read as the characteriser does} -body {
-    set values [dict get [lindex [ngspice::raw [file join $::cases op_point.raw]] 0] values]
+    set values [dict get [lindex [ngspice::raw [file join $::cases op_point_raw.txt]] 0] values]
     set power [pick::leakage [list VPWR 1.8 [groups::raw_value $values i(vVPWR_s0)] \
         VGND 0.0 [groups::raw_value $values i(vVGND_s0)] D 0.0 [groups::raw_value $values i(vD_s0)]]]
     format %.3g $power

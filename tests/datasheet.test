@@ -18,9 +18,13 @@ proc inputs {name args} {
     set folder [file join $::scratch $name]
     file delete -force $folder
     file copy $::cases $folder
-    # the layout stand-in is text, so it is committed under another name
+    # The layout stand-in and the run logs are text, committed under names
+    # that no build output has.
     file mkdir [file join $folder gds]
     file rename [file join $folder layout_stand_in.txt] [file join $folder gds dice_lat_1.gds]
+    foreach run [glob [file join $folder spec * * run.txt]] {
+        file rename $run [file join [file dirname $run] run.log]
+    }
     foreach edit $args {
         set path [file join $folder [lindex $edit 1]]
         switch -- [lindex $edit 0] {
@@ -54,7 +58,7 @@ proc inputs {name args} {
 }
 
 proc case_text {name} {
-    set handle [open [file join $::cases $name]]
+    set handle [open [file join $::cases [string map {run.log run.txt} $name]]]
     set text [read $handle]
     close $handle
     return $text
@@ -333,11 +337,11 @@ test garbled-13 {a leakage that is zero} -body {
 
 # NGSPICE ERRORS
 test error-1 {a run log that ngspice ended with an error fails though every figure is there} -body {
-    failure [inputs error-1 [list put $dice_tt strike_dice_error.log]]
+    failure [inputs error-1 [list put $dice_tt strike_dice_error.txt]]
 } -match glob -result "datasheet: ngspice ended with an error in */$dice_tt: doAnalyses: TRAN:  Timestep too small*"
 
 test error-2 {a failed measure fails} -body {
-    failure [inputs error-2 [list put $dice_tt strike_dice_failed_measure.log]]
+    failure [inputs error-2 [list put $dice_tt strike_dice_failed_measure.txt]]
 } -match glob -result "datasheet: ngspice failed a measure in */$dice_tt: Error: measure  tflip  when(WHEN) : out of interval"
 
 # ngspice writes errors on stderr, which can land in the middle of a line of
@@ -351,7 +355,7 @@ test error-3 {each error line alone voids a run} -body {
 } -result {1 1 1 1 1}
 
 test error-4 {a measure that the bench's search expects to fail passes} -body {
-    set text [case_text strike_dice_failed_measure.log]
+    set text [case_text strike_dice_failed_measure.txt]
     set datasheet::may_fail {strike_dice_lat_1 tflip}
     set result [list [catch {datasheet::log_errors $text run.log strike_dice_lat_1}] \
         [catch {datasheet::log_errors $text run.log strike_ref_lat_1}]]
@@ -365,7 +369,7 @@ test error-5 {model warnings and echo lines pass} -body {
 
 # NO FLIP
 test noflip-1 {without flags, a charge at the search limit is no flip} -body {
-    lassign [generate [inputs noflip-1 [list put $dice_tt strike_dice_no_flags.log]]] status message text
+    lassign [generate [inputs noflip-1 [list put $dice_tt strike_dice_no_flags.txt]]] status message text
     list $status [row $text "Critical charge of dice_lat_1 (fC)" n0 0] [row $text "Critical charge of dice_lat_1 (fC)" n3 1] \
         [string match "*Where a bench prints a flag for each case (flipped_NODE_storedVALUE), the flag decides this, and elsewhere a charge printed at the search limit does.*" [prose $text]]
 } -result {0 {n0 0 {no flip up to 500 fC} {no flip up to 500 fC}} {n3 1 288 {no flip up to 500 fC}} 1}
@@ -387,7 +391,7 @@ test noflip-5 {a charge just past the search limit fails} -body {
 } -match glob -result "datasheet: qcrit_n0_stored0_fc is 500.01 fC in */$dice_ss, outside the search from 0 to 500 fC"
 
 test noflip-6 {without flags, a charge just inside the search limit is a flip} -body {
-    lassign [generate [inputs noflip-6 [list put $dice_tt strike_dice_no_flags.log] \
+    lassign [generate [inputs noflip-6 [list put $dice_tt strike_dice_no_flags.txt] \
         [list line $dice_tt "qcrit_n0_stored0_fc = 5.000000e+02" "qcrit_n0_stored0_fc = 4.998779e+02"]]] status message text
     list $status [row $text "Critical charge of dice_lat_1 (fC)" n0 0]
 } -result {0 {n0 0 500 {no flip up to 500 fC}}}
