@@ -16,7 +16,7 @@ proc fail {message} {
 }
 
 proc case_text {name} {
-    read_text [file join $::cases $name]
+    fileutil::cat [file join $::cases $name]
 }
 
 # Apply string edits to a case, which must each change it.

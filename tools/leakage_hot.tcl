@@ -1,4 +1,5 @@
 package require Tcl 8.6
+package require fileutil
 
 # SETUP
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -28,19 +29,6 @@ set benches {
 proc fail {message} {
     puts stderr "leakage_hot: $message"
     exit 1
-}
-
-proc read_text {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc write_text {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
 }
 
 # DECK
@@ -248,7 +236,7 @@ dict for {bench description} $benches {
         }
         lappend netlists $netlist
     }
-    if {[catch {hot_deck [read_text $deck] $bench $netlists} text]} {
+    if {[catch {hot_deck [fileutil::cat $deck] $bench $netlists} text]} {
         fail $text
     }
     lappend jobs [dict create folder [file join $build $bench] deck $text]
@@ -266,15 +254,15 @@ foreach {bench description} $benches text $logs {
     dict set results $bench $figures
 }
 
-set rst [read_text $doc]
+set rst [fileutil::cat $doc]
 dict for {bench figures} $results {
     if {[catch {replace_block $rst $bench [doc_block $bench $figures $commit]} rst]} {
         fail $rst
     }
 }
 dict for {bench figures} $results {
-    write_text [file join $build $bench.txt] "[figures_file $bench $figures]\n"
+    fileutil::writeFile [file join $build $bench.txt] "[figures_file $bench $figures]\n"
     puts [figures_file $bench $figures]
 }
-write_text $doc $rst
+fileutil::writeFile $doc $rst
 puts "leakage_hot: wrote build/leakage_hot/*.txt and doc/leakage.rst"
