@@ -238,8 +238,9 @@ build/leakage_hot/BENCH.txt as well.
 .. leakage-hot leak_dice_lat_1 begin
 
 Written by ``make leakage-hot`` (tools/leakage_hot.tcl) from
-benches/leak_dice_lat_1.sp at ff, 125 C and 1.8 V, at commit "Strike benches
-of ref_lat_1 and dice_lat_1, datasheet generator, and the DICE rewire fault".
+benches/leak_dice_lat_1.sp at ff, 125 C and 1.8 V, on commit "Hot-corner
+runner reads and writes files with tcllib's fileutil" with uncommitted
+changes.
 
 .. list-table::
    :header-rows: 1
@@ -277,13 +278,29 @@ of ref_lat_1 and dice_lat_1, datasheet generator, and the DICE rewire fault".
    * - ratio_to_kit
      - 0.0706
    * - offsum_pw
-     - 179
+     - 276
    * - offsum_error_pct
-     - 35.1
+     - 0.000131
 
 .. leakage-hot leak_dice_lat_1 end
 
 The off-device sum (offsum_pw) adds the lone devices that are off in the
-worst state, simulated with their schematic W and L and no drain diffusion. Their
-junction leakage is negligible at tt 25 C but grows with temperature, so the
-sum reads low at the hot corner and at ss 100 C.
+worst state, each with its schematic W and L and the diffusions the strip
+drawer gives it. Without those diffusions the sum read 1.85 % low at tt 25 C
+but 51 % low at ss 100 C, because the drain junctions carry about half the
+cell's leakage there. signoff holds the sum within 10 % at tt and ss.
+
+The kit cell beside ours
+------------------------
+
+signoff supplies sky130_fd_sc_hd__dlxtp_1 to a bench as the extraction of the
+kit's layout, which it matches to the kit's SPICE netlist, and drops a deck's
+own include of that netlist. The bench therefore compares two extracted
+cells, each with the diffusion areas of its layout. The kit's SPICE netlist
+gives no diffusion areas, so its junctions add nothing: a review of the
+benches simulated it at 12.5 pW at tt 25 C, close to the extraction's
+12.4 pW, but at 21.3 pW at ss 100 C against the extraction's 35.3 pW, where our
+worst state (26.2 pW) would then stand at 1.2 times the kit. The kit's tt
+Liberty gives 8.62 pW for its worst state, below our 9.44 pW. The datasheet
+quotes the bench and the Liberty side by side. The comparison with the kit's
+SPICE netlist that the plan names is listed in signoff/pending.

@@ -9,3 +9,8 @@ leakage-hot: extract $(LEAK_KIT_CELLS:%=build/extracted/%.spice)
 
 $(LEAK_KIT_CELLS:%=build/extracted/%.spice): signoff/purlin.toml
 	signoff extract signoff/purlin.toml $(basename $(@F))
+
+# The committed hot-corner figures against a fresh run, for make test.
+.PHONY: leakage-check
+leakage-check: extract $(LEAK_KIT_CELLS:%=build/extracted/%.spice)
+	tclsh tools/leakage_hot.tcl -check

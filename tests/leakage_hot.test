@@ -50,7 +50,7 @@ test figures-4 {a garbled value fails} -body {
 } -returnCodes error -result {leak_test: unreadable figure line: worst_pw = 2.75000Oe+02}
 
 test figures-5 {a value of nan fails} -body {
-    read_figures [edited clean.out {"offsum_pw = 1.800000e+02" "offsum_pw = nan"}] leak_test $expected
+    read_figures [edited clean.out {"offsum_pw = 2.700000e+02" "offsum_pw = nan"}] leak_test $expected
 } -returnCodes error -result {leak_test: unreadable figure line: offsum_pw = nan}
 
 test figures-6 {an empty value fails} -body {
@@ -123,6 +123,14 @@ test deck-6 {a deck that sets one thread itself gets no second line} -body {
 } -result 1
 
 # DOC BLOCK
+test figures-10 {an off-device sum just past its limit fails} -body {
+    read_figures [edited clean.out {"offsum_error_pct = 1.818182e+00" "offsum_error_pct = 1.001000e+01"}] leak_test $expected
+} -returnCodes error -result {leak_test: offsum_error_pct = 1.001000e+01, over 10 %}
+
+test figures-11 {an off-device sum just inside its limit passes} -body {
+    dict get [read_figures [edited clean.out {"offsum_error_pct = 1.818182e+00" "offsum_error_pct = 9.990000e+00"}] leak_test $expected] offsum_error_pct
+} -result 9.990000e+00
+
 test block-1 {the block goes between the markers and the rest stays} -body {
     set figures [read_figures [case_text clean.out] leak_test $expected]
     set original [split [case_text doc.rst] \n]
@@ -163,6 +171,29 @@ test block-7 {a second block of the same bench fails} -body {
     set text [case_text doc.rst]
     replace_block "$text\n.. leakage-hot leak_test begin\n\n.. leakage-hot leak_test end" leak_test {new}
 } -returnCodes error -result {doc/leakage.rst needs one '.. leakage-hot leak_test begin' and one '.. leakage-hot leak_test end' line, found 2 and 2}
+
+test check-1 {the doc written from a run agrees with that run} -body {
+    set figures [read_figures [case_text clean.out] leak_test $expected]
+    set text [replace_block [case_text doc.rst] leak_test [doc_block leak_test $figures {at commit "Title"}]]
+    stale_figures $text leak_test [doc_block leak_test $figures {at commit "Other"}]
+} -result {}
+
+test check-2 {a doc figure that the run no longer gives fails} -body {
+    set figures [read_figures [case_text clean.out] leak_test $expected]
+    set text [replace_block [case_text doc.rst] leak_test [doc_block leak_test $figures {at commit "Title"}]]
+    dict set figures worst_pw 2.760000e+02
+    stale_figures $text leak_test [doc_block leak_test $figures {at commit "Title"}]
+} -returnCodes error -result {doc/leakage.rst gives other figures for leak_test than this run; run make leakage-hot and commit}
+
+test check-3 {a doc block with no table fails} -body {
+    set figures [read_figures [case_text clean.out] leak_test $expected]
+    stale_figures [case_text doc.rst] leak_test [doc_block leak_test $figures {at commit "Title"}]
+} -returnCodes error -result {no list-table in the block}
+
+test check-4 {a doc with no block fails} -body {
+    set figures [read_figures [case_text clean.out] leak_test $expected]
+    stale_figures [case_text doc_no_end.rst] leak_test [doc_block leak_test $figures {at commit "Title"}]
+} -returnCodes error -result {doc/leakage.rst has no single block for leak_test}
 
 # REAL RUN
 test child-1 {the runner exits non-zero without a PDK} -body {

@@ -81,6 +81,19 @@ foreach config {signoff/pcells.toml signoff/purlin.toml} {
     record "signoff:$config" [regexp {^SIGNOFF (PASS|OPEN) } $verdict] "($verdict)"
 }
 
+# FIGURES IN THE DOCUMENTS
+# The committed hot-corner figures and datasheets must be those a run gives
+# now, so a change that moves a figure also brings its document.
+proc run_check {name command} {
+    set log build/tests/$name.log
+    set status [catch {exec {*}$command </dev/null >& $log}]
+    set handle [open $log]
+    set output [string trimright [read $handle]]
+    close $handle
+    record $name [expr {!$status}] "([lindex [split $output \n] end]; see $log)"
+}
+run_check leakage_hot_current [list make -s leakage-check]
+
 puts "\nsignoff/pending:"
 if {[file exists signoff/pending]} {
     set handle [open signoff/pending]

@@ -10,6 +10,7 @@ set build [file join $root build leakage_hot]
 set doc [file join $root doc leakage.rst]
 set command "tclsh tools/leakage_hot.tcl"
 set corner {process ff temp 125 vdd 1.8}
+set offsum_limit 10         ;# percent, as signoff holds it at tt and ss
 
 # BENCHES
 # The cells each deck instantiates, from build/extracted, and every figure it
@@ -112,6 +113,9 @@ proc read_figures {text bench expected} {
         if {[string match *readback_errors $name] && $value != 0} {
             error "$bench: $name = $value, so a state did not hold"
         }
+        if {$name eq "offsum_error_pct" && $value > $::offsum_limit} {
+            error "$bench: offsum_error_pct = $value, over $::offsum_limit %"
+        }
         dict set figures $name $value
     }
     return $figures
@@ -183,6 +187,30 @@ proc replace_block {text bench block} {
     join [concat [lrange $lines 0 $begin] [list ""] $block [list ""] [lrange $lines $end end]] \n
 }
 
+# The table of a bench's block in the doc against the table a run gives, so a
+# committed figure that a run no longer gives is found.
+proc table_lines {lines} {
+    set start [lsearch -exact $lines ".. list-table::"]
+    if {$start < 0} {
+        error "no list-table in the block"
+    }
+    lrange $lines $start end
+}
+
+proc stale_figures {text bench block} {
+    set lines [split $text \n]
+    set begin [lsearch -all -exact $lines ".. leakage-hot $bench begin"]
+    set end [lsearch -all -exact $lines ".. leakage-hot $bench end"]
+    if {[llength $begin] != 1 || [llength $end] != 1 || $end < $begin} {
+        error "doc/leakage.rst has no single block for $bench"
+    }
+    set committed [string trim [join [table_lines [lrange $lines [expr {$begin + 1}] [expr {$end - 1}]]] \n]]
+    set run [string trim [join [table_lines $block] \n]]
+    if {$committed ne $run} {
+        error "doc/leakage.rst gives other figures for $bench than this run; run make leakage-hot and commit"
+    }
+}
+
 proc commit_words {} {
     global root
     set title [exec git -C $root log -1 --format=%s]
@@ -197,6 +225,12 @@ proc commit_words {} {
 # ngspice or the PDK.
 if {[file normalize [info script]] ne [file normalize $::argv0]} {
     return
+}
+
+# With -check the doc is compared with the run and left as it is.
+set check [expr {$argv eq "-check"}]
+if {!$check && [llength $argv]} {
+    fail "usage: tclsh tools/leakage_hot.tcl ?-check?"
 }
 
 if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
@@ -256,7 +290,11 @@ foreach {bench description} $benches text $logs {
 
 set rst [fileutil::cat $doc]
 dict for {bench figures} $results {
-    if {[catch {replace_block $rst $bench [doc_block $bench $figures $commit]} rst]} {
+    if {$check} {
+        if {[catch {stale_figures $rst $bench [doc_block $bench $figures $commit]} message]} {
+            fail $message
+        }
+    } elseif {[catch {replace_block $rst $bench [doc_block $bench $figures $commit]} rst]} {
         fail $rst
     }
 }
@@ -264,5 +302,9 @@ dict for {bench figures} $results {
     fileutil::writeFile [file join $build $bench.txt] "[figures_file $bench $figures]\n"
     puts [figures_file $bench $figures]
 }
-fileutil::writeFile $doc $rst
-puts "leakage_hot: wrote build/leakage_hot/*.txt and doc/leakage.rst"
+if {$check} {
+    puts "leakage_hot: doc/leakage.rst gives the figures of this run"
+} else {
+    fileutil::writeFile $doc $rst
+    puts "leakage_hot: wrote build/leakage_hot/*.txt and doc/leakage.rst"
+}
