@@ -53,6 +53,8 @@ set tag = ref
 set instance = xref
 set output = qref
 set nodes = ( 0 1 )
+set nets = ( n0 n1 )
+set inverted = ( 0 1 )
 source $scripts/search.ctl
 let test_charge = 10*least
 let test_charge_fc = test_charge/1f
@@ -64,18 +66,16 @@ set tag = dut
 set instance = xdut
 set output = q
 set nodes = ( 0 1 2 3 )
-let flips_at_test = 0
-foreach stored 0 1
-  foreach node $nodes
-    set struck = $node
-    let strike_charge = test_charge
-    source $scripts/run.ctl
-    let flips_at_test = flips_at_test + $case_flipped
-  end
-end
-echo "flips_at_test = $&flips_at_test"
+set nets = ( n0 n1 n2 n3 )
+set inverted = ( 0 1 0 1 )
+source $scripts/single.ctl
 
 * CRITICAL CHARGE
+* A flip at low charge would go unseen by a bisection that never flips, so each case is
+* first struck on a fixed grid. The DICE decided within 1.14 ns of every grid strike at
+* ss, so grid runs settle for 2.5 ns.
+set grid = ( 1 2 5 10 20 50 100 200 500 )
+set grid_settle = 2.5n
 source $scripts/search.ctl
 
 * SENSITIVE PAIRS

@@ -47,6 +47,8 @@ set tag = ref
 set instance = xref
 set output = q
 set nodes = ( 0 1 )
+set nets = ( n0 n1 )
+set inverted = ( 0 1 )
 source $scripts/search.ctl
 
 * SECOND SIMULATION

@@ -24,6 +24,19 @@ namespace eval datasheet {
         test_charge       test_charge_fc
         test_flips        flips_at_test
         pair_flips        two_node_flips
+        node_glitch       q_glitch_NODE_ps
+        glitch            q_glitch_ps
+        grid_flips        grid_flips
+        window_case       window_NET_storedVALUE_ps
+        window_case_latest window_latest_NET_storedVALUE_ps
+        window            window_ps
+        window_latest     window_latest_ps
+        window_upsets     window_upsets
+        window_undecided  window_undecided
+        window_edge       window_edge_upsets
+        window_from       window_from_ps
+        window_step       window_step_ps
+        window_points     window_points
         separation        pair_separation_um
     }
 
@@ -40,6 +53,7 @@ namespace eval datasheet {
     variable search_limit 500.0             ;# fC
     variable search_steps 12
     variable test_factor 10                 ;# test charge over the reference's
+    variable grid {1 2 5 10 20 50 100 200 500}  ;# fC, struck before each bisection
     variable agreement 1e-4                 ;# printed worst or least against the one picked here
 
     # RUNS
@@ -64,6 +78,9 @@ namespace eval datasheet {
             kit sky130_fd_sc_hd__dlxtp_1
             leakage leak_dice_lat_1
             strike strike_dice_lat_1
+            window strike_window_dice_lat_1
+            window_nets {n0 n1 n2 n3 db}
+            output_node n1
             columns {D Q}
             states {
                 d0_q0 {0 0 !D&!GATE&!Q}
@@ -502,12 +519,133 @@ proc datasheet::bench_least {run} {
     return $least
 }
 
-proc datasheet::charge_text {charge} {
+# A case that never flipped in the bisection is no flip up to the limit only
+# where the grid found no flip either.
+proc datasheet::charge_text {charge {grid_clean 1}} {
     variable search_limit
     if {$charge eq ""} {
+        if {!$grid_clean} {
+            return "no flip in the bisection"
+        }
         return "no flip up to [figure $search_limit] fC"
     }
     figure $charge
+}
+
+# Q GLITCH
+proc datasheet::glitch_names {nodes} {
+    concat [lmap node $nodes {name node_glitch NODE $node}] [list [name glitch]]
+}
+
+# Worst time past mid-rail per node, and the worst over the nodes checked
+# against the one the bench printed.
+proc datasheet::glitch {run nodes} {
+    variable agreement
+    set path [shown [dict get $run path]]
+    set values [dict get $run values]
+    set result [dict create]
+    set picked {}
+    foreach node $nodes {
+        set key [name node_glitch NODE $node]
+        set value [dict get $values $key]
+        if {$value < 0} {
+            fail "$key is $value in $path, not a time"
+        }
+        dict set result $node $value
+        lappend picked $value
+    }
+    set worst [pick::worst $picked "Q glitches in $path"]
+    set printed [dict get $values [name glitch]]
+    if {![agrees $printed $worst $agreement]} {
+        fail "[name glitch] is [format %g $printed] in $path but the worst node is [format %g $worst]"
+    }
+    dict set result worst $worst
+    return $result
+}
+
+# STRIKE WINDOW
+proc datasheet::window_names {nets} {
+    set wanted {}
+    foreach value {0 1} {
+        foreach net $nets {
+            lappend wanted [name window_case NET $net VALUE $value] [name window_case_latest NET $net VALUE $value]
+        }
+    }
+    concat $wanted [lmap key {window window_latest window_upsets window_undecided window_edge
+        window_from window_step window_points} {name $key}]
+}
+
+# The widest and the latest case, each checked against the one the bench
+# printed. A window that reaches either end of the grid of strike times has
+# no known width, so it voids the run.
+proc datasheet::window {run nets} {
+    variable agreement
+    set path [shown [dict get $run path]]
+    set values [dict get $run values]
+    set from [dict get $values [name window_from]]
+    set step [dict get $values [name window_step]]
+    set points [count [dict get $values [name window_points]] "[name window_points] in $path"]
+    if {$step <= 0 || $points < 2} {
+        fail "the strike times in $path are $points every [format %g $step] ps, not a grid"
+    }
+    set end [expr {$from + ($points - 1) * $step}]
+    set before [expr {$from - $step}]
+    set tolerance [expr {1e-6 * $step}]
+    set widths {}
+    set latests {}
+    set cases {}
+    foreach value {0 1} {
+        foreach net $nets {
+            set width_key [name window_case NET $net VALUE $value]
+            set latest_key [name window_case_latest NET $net VALUE $value]
+            set width [dict get $values $width_key]
+            set latest [dict get $values $latest_key]
+            set steps [expr {$width / $step}]
+            if {$width < 0 || abs($steps - round($steps)) * $step > $tolerance || $steps > $points} {
+                fail "$width_key is [format %g $width] ps in $path, not a span of the grid"
+            }
+            if {$width == 0} {
+                if {abs($latest - $before) > $tolerance} {
+                    fail "$latest_key is [format %g $latest] ps in $path, but the case has no upset"
+                }
+            } elseif {$latest < $from - $tolerance || $latest > $end + $tolerance} {
+                fail "$latest_key is [format %g $latest] ps in $path, outside the strike times"
+            } else {
+                lappend latests $latest
+                lappend cases "$net with $value stored"
+            }
+            lappend widths $width
+        }
+    }
+    set upsets [count [dict get $values [name window_upsets]] "[name window_upsets] in $path"]
+    set undecided [count [dict get $values [name window_undecided]] "[name window_undecided] in $path"]
+    set edge [count [dict get $values [name window_edge]] "[name window_edge] in $path"]
+    if {$edge > 0} {
+        fail "[name window_edge] is $edge in $path, so the window may be wider than the strike times"
+    }
+    if {$undecided > $upsets} {
+        fail "[name window_undecided] is $undecided in $path, more than [name window_upsets] ($upsets)"
+    }
+    if {($upsets == 0) != ([llength $latests] == 0)} {
+        fail "[name window_upsets] is $upsets in $path, which its cases contradict"
+    }
+    set widest [pick::worst $widths "window widths in $path"]
+    set printed [dict get $values [name window]]
+    if {![agrees $printed $widest $agreement]} {
+        fail "[name window] is [format %g $printed] in $path but the widest case is [format %g $widest]"
+    }
+    set latest ""
+    set expected $before
+    if {[llength $latests]} {
+        set latest [pick::worst $latests "latest upsets in $path"]
+        set expected $latest
+    }
+    set printed [dict get $values [name window_latest]]
+    if {abs($printed - $expected) > $tolerance} {
+        fail "[name window_latest] is [format %g $printed] in $path but the latest case is [format %g $expected]"
+    }
+    dict create width $widest latest $latest upsets $upsets undecided $undecided \
+        from $from step $step points $points cases $cases
 }
 
 # PAIR SEPARATION
@@ -588,6 +726,18 @@ proc datasheet::corner_text {corner {supply 1}} {
     return $text
 }
 
+# Strike times lie on a grid of whole picoseconds.
+proc datasheet::picoseconds {value} {
+    expr {round($value)}
+}
+
+proc datasheet::time_text {value} {
+    if {$value < 0} {
+        return "[picoseconds [expr {-$value}]] ps before"
+    }
+    return "[picoseconds $value] ps after"
+}
+
 proc datasheet::join_words {items} {
     if {[llength $items] < 2} {
         return [join $items]
@@ -606,6 +756,7 @@ proc datasheet::page {cell settings} {
     variable search_limit
     variable search_steps
     variable test_factor
+    variable grid
     variable kit_prefix
     variable liberty_corner
     variable agreement
@@ -625,9 +776,12 @@ proc datasheet::page {cell settings} {
     set leakage_bench [dict get $facts leakage]
     set strike_bench [dict get $facts strike]
     set reference_bench [dict get $reference_facts strike]
+    set window_bench [dict get $facts window]
+    set window_nets [dict get $facts window_nets]
     set leakage_runs [dict create]
     set strike_runs [dict create]
     set reference_runs [dict create]
+    set window_runs [dict create]
     foreach corner $signoff_corners {
         # signoff names the run folder of a row read at a set supply after it
         set run [run_log $runs_path $leakage_bench ${corner}_vdd_$leakage_vdd leakage [leakage_names $facts]]
@@ -641,10 +795,18 @@ proc datasheet::page {cell settings} {
         dict set run strike [cases $run [dict get $reference_facts nodes]]
         dict set reference_runs $corner $run
 
-        set run [run_log $runs_path $strike_bench $corner strike [list [name least_charge] [name least_flipped] \
-            [name reference_charge] [name test_charge] [name test_flips] [name pair_flips]]]
+        set run [run_log $runs_path $strike_bench $corner strike [concat [list [name least_charge] [name least_flipped] \
+            [name reference_charge] [name test_charge] [name test_flips] [name pair_flips] [name grid_flips]] \
+            [glitch_names [dict get $facts nodes]]]]
         dict set run strike [cases $run [dict get $facts nodes]]
+        dict set run glitch [glitch $run [dict get $facts nodes]]
+        dict set run grid_flips [count [dict get $run values [name grid_flips]] "[name grid_flips] in [shown [dict get $run path]]"]
         dict set strike_runs $corner $run
+
+        set run [run_log $runs_path $window_bench $corner strike [concat [list [name reference_charge] [name test_charge]] \
+            [window_names $window_nets]]]
+        dict set run window [window $run $window_nets]
+        dict set window_runs $corner $run
     }
     set hot_path [file join $hot_folder $leakage_bench.txt]
     set hot [leakage [hot_file $hot_path [leakage_names $facts]] $hot_path $facts]
@@ -669,9 +831,9 @@ proc datasheet::page {cell settings} {
         dict set liberty $corner [liberty_cell $path $facts $conditions]
     }
 
-    # The DICE deck bisects the reference again and strikes at ten times its
-    # least; that least must agree with the reference's own bench to within
-    # one bisection step.
+    # The DICE and window decks bisect the reference again and strike at ten
+    # times its least; that least must agree with the reference's own bench to
+    # within one bisection step.
     set step [expr {$search_limit / 2 ** $search_steps}]
     foreach corner $signoff_corners {
         set run [dict get $reference_runs $corner]
@@ -680,19 +842,32 @@ proc datasheet::page {cell settings} {
             fail "$reference did not flip up to [figure $search_limit] fC in $path, so there is no test charge"
         }
         dict set reference_runs $corner least [bench_least $run]
+        dict set strike_runs $corner least [bench_least [dict get $strike_runs $corner]]
 
-        set run [dict get $strike_runs $corner]
-        set own_path [shown [dict get $run path]]
-        dict set strike_runs $corner least [bench_least $run]
-        set values [dict get $run values]
-        set own [dict get $values [name reference_charge]]
-        set reference_least [dict get $reference_runs $corner least]
-        if {abs($own - $reference_least) > $step} {
-            fail "$reference's critical charge is [format %g $own] fC in $own_path but [format %g $reference_least] fC in $path"
+        foreach run [list [dict get $strike_runs $corner] [dict get $window_runs $corner]] {
+            set own_path [shown [dict get $run path]]
+            set values [dict get $run values]
+            set own [dict get $values [name reference_charge]]
+            set reference_least [dict get $reference_runs $corner least]
+            if {abs($own - $reference_least) > $step} {
+                fail "$reference's critical charge is [format %g $own] fC in $own_path but [format %g $reference_least] fC in $path"
+            }
+            set test [dict get $values [name test_charge]]
+            if {![agrees $test [expr {$test_factor * $own}] $agreement]} {
+                fail "[name test_charge] is [format %g $test] in $own_path, not $test_factor times [name reference_charge] ([format %g $own])"
+            }
         }
-        set test [dict get $values [name test_charge]]
-        if {![agrees $test [expr {$test_factor * $own}] $agreement]} {
-            fail "[name test_charge] is [format %g $test] in $own_path, not $test_factor times [name reference_charge] ([format %g $own])"
+    }
+
+    # One grid of strike times serves every corner, so the page names it once.
+    set first [dict get $window_runs [lindex $signoff_corners 0] window]
+    foreach corner $signoff_corners {
+        set window [dict get $window_runs $corner window]
+        foreach key {from step points} {
+            if {abs([dict get $window $key] - [dict get $first $key]) > 1e-6 * abs([dict get $first step])} {
+                fail "the strike times in [shown [dict get $window_runs $corner path]] are not those of
+                    [shown [dict get $window_runs [lindex $signoff_corners 0] path]]"
+            }
         }
     }
 
@@ -743,7 +918,7 @@ proc datasheet::page {cell settings} {
     set rows {}
     foreach {corner conditions figures} $leakage_corners {
         dict for {state row} [dict get $facts states] {
-            set entry [list [corner_text $conditions 0] {*}[lrange $row 0 end-1] \
+            set entry [list [corner_text $conditions] {*}[lrange $row 0 end-1] \
                 [figure [dict get $figures ours $state]] [figure [dict get $figures kit $state]]]
             if {[dict exists $liberty $corner]} {
                 lappend entry [figure [dict get $liberty $corner states $state]]
@@ -757,7 +932,7 @@ proc datasheet::page {cell settings} {
 
     set rows {}
     foreach {corner conditions figures} $leakage_corners {
-        set entry [list [corner_text $conditions 0] [figure [dict get $figures ours_worst]] \
+        set entry [list [corner_text $conditions] [figure [dict get $figures ours_worst]] \
             [figure [dict get $figures kit_worst]] [figure [dict get $figures ratio]]]
         if {[dict exists $liberty $corner]} {
             lappend entry [figure [dict get $liberty $corner worst]]
@@ -778,7 +953,9 @@ proc datasheet::page {cell settings} {
     }
     set text "Each storage node is struck with a current pulse while the cell holds, and the
         least charge that flips the stored bit is found by bisection between 0 and
-        [figure $search_limit] fC in $search_steps steps. A case that held at every charge of the search is
+        [figure $search_limit] fC in $search_steps steps. Before each bisection, every case of $cell
+        is also struck at [join_words $grid] fC, because a bisection that never flips
+        strikes only the upper half of the range. A case that held at every charge of the search is
         shown as no flip up to [figure $search_limit] fC."
     set flag [name case_flipped NODE NODE VALUE VALUE]
     switch -- [lsort -unique $methods] {
@@ -794,6 +971,19 @@ proc datasheet::page {cell settings} {
                 decides this, and elsewhere a charge printed at the search limit does."
         }
     }
+    set grid_flipped {}
+    foreach corner $signoff_corners {
+        set flips [dict get $strike_runs $corner grid_flips]
+        if {$flips} {
+            lappend grid_flipped "$flips at [dict get $strike_runs $corner corner process]"
+        }
+    }
+    if {[llength $grid_flipped]} {
+        append text " The grid found flips ([join_words $grid_flipped]), so there a case
+            that never flipped in the bisection is shown as no flip in the bisection."
+    } else {
+        append text " The grid found no flip at [join_words $signoff_corners]."
+    }
     lappend out [paragraph $text]
 
     set strike_corners [lmap corner $signoff_corners {
@@ -801,19 +991,23 @@ proc datasheet::page {cell settings} {
     }]
     foreach {who runs nodes} [list $cell $strike_runs [dict get $facts nodes] \
             $reference $reference_runs [dict get $reference_facts nodes]] {
+        set grid_clean [dict create]
+        foreach corner $signoff_corners {
+            dict set grid_clean $corner [expr {![dict exists $runs $corner grid_flips] || [dict get $runs $corner grid_flips] == 0}]
+        }
         set rows {}
         foreach node $nodes {
             foreach value {0 1} {
                 set entry [list $node $value]
                 foreach corner $signoff_corners {
-                    lappend entry [charge_text [dict get $runs $corner strike cases $node $value]]
+                    lappend entry [charge_text [dict get $runs $corner strike cases $node $value] [dict get $grid_clean $corner]]
                 }
                 lappend rows $entry
             }
         }
         set entry [list least either]
         foreach corner $signoff_corners {
-            lappend entry [charge_text [least [dict get $runs $corner strike cases]]]
+            lappend entry [charge_text [least [dict get $runs $corner strike cases]] [dict get $grid_clean $corner]]
         }
         lappend rows $entry
         lappend out [table "Critical charge of $who (fC)" [list Node Stored {*}$strike_corners] $rows]
@@ -822,8 +1016,9 @@ proc datasheet::page {cell settings} {
     lappend out [paragraph "Every storage node of $cell is then struck at the test
         charge, $test_factor times the least critical charge of $reference, and each pair of
         nodes that can upset the cell together is struck at the same charge.
-        Signoff requires no single-node flip, and at least one two-node flip to show
-        that the test charge is large enough to upset the cell."]
+        Signoff requires no single-node flip, and every such pair to flip, which
+        shows that the test charge is large enough to upset the cell and that every
+        struck net is a storage node."]
     set rows {}
     foreach corner $signoff_corners {
         set values [dict get $strike_runs $corner values]
@@ -836,6 +1031,58 @@ proc datasheet::page {cell settings} {
     lappend out [table "Strikes at the test charge" \
         [list Corner "$reference least (fC)" "Test charge (fC)" "Single-node flips" "Two-node flips"] $rows]
 
+    lappend out [paragraph "Q is buffered from [dict get $facts output_node] alone, so a strike that the
+        cell recovers from can still drive Q to the wrong side of mid-rail for a while. The
+        figure is the time that Q spends past mid-rail on the wrong side after a single-node
+        strike at the test charge, the worst of both stored values. A Q that never comes back
+        counts to the end of the run. No limit applies to this figure."]
+    set rows {}
+    foreach node [concat [dict get $facts nodes] worst] {
+        set entry [list $node]
+        foreach corner $signoff_corners {
+            lappend entry [figure [dict get $strike_runs $corner glitch $node]]
+        }
+        lappend rows $entry
+    }
+    lappend out [table "Q glitch at the test charge (ps)" [list "Struck node" {*}$strike_corners] $rows]
+
+    lappend out [heading "Strike window" -]
+    set window [dict get $window_runs [lindex $signoff_corners 0] window]
+    set from [dict get $window from]
+    set end [expr {$from + ([dict get $window points] - 1) * [dict get $window step]}]
+    set upset_cases {}
+    foreach corner $signoff_corners {
+        foreach item [dict get $window_runs $corner window cases] {
+            if {$item ni $upset_cases} {
+                lappend upset_cases $item
+            }
+        }
+    }
+    set text "Near the falling edge of GATE the access devices still tie the storage nodes
+        to D and db, so one strike can disturb two nodes of the same value at once. The deck
+        $window_bench strikes [join_words $window_nets] at the test charge, with each stored value,
+        every [picoseconds [dict get $window step]] ps from [time_text $from] to [time_text $end] the 50 % point
+        of GATE's fall. A strike time belongs to the window when the cell did not hold
+        afterwards, flipped or left undecided. The width spans the first to the last such time
+        of one case, and the latest time is given from the 50 % point, negative before it."
+    if {[llength $upset_cases]} {
+        append text " Upsets came from [join_words $upset_cases]."
+    }
+    lappend out [paragraph $text]
+    set rows {}
+    foreach corner $signoff_corners {
+        set run [dict get $window_runs $corner]
+        set window [dict get $run window]
+        set latest [dict get $window latest]
+        lappend rows [list [corner_text [dict get $run corner]] [figure [dict get $run values [name test_charge]]] \
+            [picoseconds [dict get $window width]] [expr {$latest eq "" ? "no upset" : [picoseconds $latest]}] \
+            [dict get $window upsets]]
+    }
+    lappend out [table "Strike window at the test charge" \
+        [list Corner "Test charge (fC)" "Width (ps)" "Latest upset (ps)" "Upset strikes"] $rows]
+    lappend out [paragraph "The critical charges, the strikes at the test charge and the Q
+        glitch above hold for strikes outside this window, with a clean GATE."]
+
     lappend out [heading "Pair separation" -]
     lappend out [paragraph "The layout keeps apart the two nodes of every pair that can
         upset the cell together. The figure is the least distance between the drains
@@ -847,7 +1094,7 @@ proc datasheet::page {cell settings} {
     lappend out [paragraph "The figures come from these runs, made at the commit \"$title\"."]
     set python_shown [expr {$python eq [default_python] ? {$PYTHON_EXE} : $python}]
     set rows [list \
-        [list "Area, hold leakage at [join_words $signoff_corners], critical charges and strikes" \
+        [list "Area, hold leakage at [join_words $signoff_corners], critical charges, strikes and strike window" \
             "``signoff run $signoff_config`` (signoff [dict get $signoff version], verdict [dict get $signoff verdict])"] \
         [list "Hold leakage at [corner_text $hot_corner 0]" "``make leakage-hot``"] \
         [list "$kit_short area and Liberty leakage" "the kit's Liberty, [join_words $files]"] \
@@ -866,7 +1113,18 @@ proc datasheet::default_python {} {
 }
 
 proc datasheet::usage {} {
-    fail "usage: tclsh doc/datasheet.tcl ?-report FILE? ?-runs DIR? ?-hot DIR? ?-kit DIR? ?-gds DIR? ?-python EXE? ?-tool SCRIPT? CELL ?OUTPUT?"
+    fail "usage: tclsh doc/datasheet.tcl ?-check? ?-report FILE? ?-runs DIR? ?-hot DIR? ?-kit DIR? ?-gds DIR? ?-python EXE? ?-tool SCRIPT? CELL ?OUTPUT?"
+}
+
+# A page against the one a run gives, in words, less the sentence that names
+# the commit, so a committed page whose figures a run no longer gives is found.
+proc datasheet::same_figures {committed run} {
+    set sentence {The figures come from these runs, made at the commit "[^"]*"\.}
+    foreach name {committed run} {
+        set words [string trim [regsub -all {\s+} [set $name] " "]]
+        set $name [regsub $sentence $words ""]
+    }
+    expr {$committed eq $run}
 }
 
 proc datasheet::main {arguments} {
@@ -883,6 +1141,10 @@ proc datasheet::main {arguments} {
         dict set options -kit [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib]
     }
     set words $arguments
+    set check [expr {[lindex $words 0] eq "-check"}]
+    if {$check} {
+        set words [lrange $words 1 end]
+    }
     while {[string match -* [lindex $words 0]]} {
         set option [lindex $words 0]
         if {![dict exists $options $option] || [llength $words] < 2} {
@@ -913,8 +1175,17 @@ proc datasheet::main {arguments} {
         gds_path [file join [dict get $options -gds] $cell.gds] \
         python [dict get $options -python] \
         tool [dict get $options -tool] \
-        arguments $arguments]
+        arguments [lsearch -all -inline -not -exact $arguments -check]]
     set text [page $cell $settings]
+
+    if {$check} {
+        set committed [read_file $output "committed page"]
+        if {![same_figures $committed $text]} {
+            fail "[shown $output] differs from the page this run gives; run make datasheets and commit"
+        }
+        puts "datasheet: [shown $output] gives the figures of this run"
+        return
+    }
 
     # The page is written whole or not at all.
     file mkdir [file dirname $output]

@@ -15,6 +15,11 @@ low, strikes at 1.5 ns and ends 5 ns later. The verdict is taken at the end:
 - held: Q and every storage node end within 10 % of their written levels;
 - undecided: anything else, or a cell that was not written before the strike.
 
+Every run also times how long Q stays past mid-rail on the wrong side from
+the strike on, with each crossing placed by linear interpolation within its
+time step. A Q that never comes back counts to the end of the run, so a flip
+shows as nearly the whole settle.
+
 Near its critical charge the reference latch regenerates slowly, with a time
 constant of about 0.47 ns at ss and 0.22 ns at tt, so the settle time is more
 than twice the slowest decision seen in the searches (2.24 ns at ss). A settle
@@ -40,10 +45,18 @@ Benches
    * - strike_dice_lat_1
      - bisects ref_lat_1 as above, strikes every node of dice_lat_1 at each
        stored value at the test charge (10 times the reference's least),
-       bisects every node of dice_lat_1 the same way, and strikes both nodes
-       of each sensitive pair together at the test charge
-     - ``ref_qcrit_fc``, ``test_charge_fc``, ``flips_at_test``, the DICE
+       strikes every node of dice_lat_1 on the charge grid and then bisects
+       it the same way, and strikes both nodes of each sensitive pair
+       together at the test charge
+     - ``ref_qcrit_fc``, ``test_charge_fc``, ``flips_at_test``,
+       ``q_glitch_NODE_ps`` and ``q_glitch_ps``, ``grid_flips``, the DICE
        cases and least, ``two_node_flips``
+   * - strike_window_dice_lat_1
+     - bisects ref_lat_1 as above, then strikes n0 to n3 and db of
+       dice_lat_1 at the test charge with each stored value, at strike times
+       across the falling edge of GATE
+     - ``ref_qcrit_fc``, ``test_charge_fc``, the window of each case, its
+       widest and latest, and the counts listed under Strike window
 
 The sensitive pairs are the same-value pairs (n0 with n2, n1 with n3) and the
 forward pairs, node k at 0 pushed up together with node k+1 at 1 pushed down.
@@ -53,26 +66,79 @@ A case that did not flip anywhere in the search prints the search limit with
 ``flipped = 0``, and the datasheet gives it as "no flip up to 500 fC". With 12
 halvings the highest charge struck is 499.88 fC.
 
+A bisection that never flips strikes only 250 to 499.88 fC, so a flip at a
+lower charge would go unseen. The DICE deck therefore strikes every case at 1,
+2, 5, 10, 20, 50, 100, 200 and 500 fC before its bisection and prints the
+flips as ``grid_flips``, which a row holds at 0. The grid's runs end 2.5 ns
+after the strike instead of 5 ns to keep the deck short. The DICE settles well
+within that at ss, and a run cut short before the cell settles ends
+undecided or as a flip, both of which fail the bench. The reference is bisected
+without a grid, because it flips on every node and the grid would add 36
+runs to its 48.
+
+Q is buffered from n1 alone, so a strike that the DICE recovers from can still
+drive Q to the wrong rail for a while. The DICE deck keeps the worst time
+past mid-rail of each node at the test charge over both stored values
+(``q_glitch_NODE_ps``) and the worst over the nodes (``q_glitch_ps``). It is
+a figure for the datasheet, and no row limits it.
+
 Every run also checks itself. The current of every strike source is
 integrated and must equal the charge the deck names for the struck nodes (and
 zero for the others) within 2 %, and each struck node must first move toward
-the rail it is pushed to. Both benches print the worst as
+the rail it is pushed to. Every bench prints the worst as
 ``charge_error_pct``, ``wrong_sense`` and ``undecided``, which rows of
 signoff/purlin.toml hold at 2 %, 0 and 0. The faults strike_double (pulse
 amplitude doubled) and strike_sense (sources of dice_lat_1 pushing the wrong
 way) must fail those rows.
 
+Strike window
+-------------
+
+While GATE is high the access devices tie n0 and n2 to D and n1 and n3 to db,
+the complement of D inside the cell. A strike on one node then pulls its
+same-value partner along through the access devices and db, and if GATE
+closes before the cell recovers, the wrong value is kept. The deck
+strike_window_dice_lat_1 bisects ref_lat_1 for the test charge exactly as the
+DICE deck does, then holds GATE high until 2 ns and strikes n0 to n3 and db at
+the test charge with each stored value, at 27 strike times 25 ps apart from
+575 ps before to 75 ps after the 50 % point of GATE's fall. The span was chosen
+from a scan at 10 ps steps, so that several strike times that held lie beyond
+either end of the window at tt and ss.
+
+A strike time belongs to the window when the cell did not hold: it flipped, or
+it was left undecided after a good write. A strike at the closing edge can
+leave the cell metastable for longer than the settle, and such a run counts as
+an upset (``window_undecided``) rather than voiding the bench. Every run checks
+the write at the earliest strike time of the grid, because the falling edge of
+GATE itself pulls db and the nodes off their levels for a while.
+
+The deck prints, per case, ``window_NET_storedVALUE_ps`` (first to last upset
+as grid points times the step, 0 when none) and
+``window_latest_NET_storedVALUE_ps`` (the latest upset from the 50 % point,
+negative before it, one step before the grid when none). It also prints the
+widest as ``window_ps``, the latest as ``window_latest_ps``, ``window_upsets``,
+``window_undecided``, ``window_edge_upsets`` (upsets at the first or last strike
+time, where the window may reach past the grid), the grid as
+``window_from_ps``, ``window_step_ps`` and ``window_points``, and
+``undecided``, ``wrong_sense`` and ``charge_error_pct`` as the other benches do.
+The critical charges, the strikes at the test charge and the Q glitch hold
+only for strikes outside this window.
+
 Shared scripts
 --------------
 
-The bisection and the verdict are written once, in benches/strike/search.ctl
-and benches/strike/run.ctl, and each deck sources them from ``$ROOT``, which
-signoff replaces with the project's root. The first line of each script is
-``*ng_script``, which makes ngspice run the file as commands on the loaded
-circuit; without it, ngspice reads the file as a netlist of its own and the
-circuit is replaced. ngspice loop variables are global, so the scripts loop
-with names that no caller uses. tests/strike_scripts.test runs both scripts
-on a made-up cell of sources, with cases just past each limit.
+The verdict of one strike (benches/strike/run.ctl), the bisection with its
+optional grid (search.ctl), the single-node strikes at the test charge
+(single.ctl) and the strike window (window.ctl) are written once, and each deck
+sources them from ``$ROOT``, which signoff replaces with the project's root.
+A deck names its strike sources by entry number and lists, for each entry, the
+net (``nets``) and whether it sits at the complement of the stored value
+(``inverted``), so db can be struck beside the storage nodes. The first line
+of each script is ``*ng_script``, which makes ngspice run the file as commands
+on the loaded circuit; without it, ngspice reads the file as a netlist of its
+own and the circuit is replaced. ngspice loop variables are global, so the
+scripts loop with names that no caller uses. tests/strike_scripts.test runs
+the scripts on a made-up cell of sources, with cases just past each limit.
 
 Results
 -------
@@ -126,5 +192,10 @@ Limits
   the row. The points are fixed, so a given netlist either does this every
   time or never.
 - The DICE bench simulates both cells in every run, because ngspice cannot
-  drop an instance between runs; it takes about 32 s a corner against 4.5 s
-  for the reference bench alone.
+  drop an instance between runs; it takes about 41 s a corner against 4.5 s
+  for the reference bench alone, and the window bench about 59 s.
+- The grid sees a flip only at its own charges, so a flip band that lies
+  between two of them is still missed.
+- The strike window is resolved to one step of 25 ps, and a window whose
+  upsets reach the first or last strike time may be wider than the grid, which
+  the datasheet refuses.

@@ -7,3 +7,8 @@ DATASHEET_CELLS := dice_lat_1
 .PHONY: datasheets
 datasheets:
 	for cell in $(DATASHEET_CELLS); do tclsh doc/datasheet.tcl $$cell || exit 1; done
+
+# The committed datasheets against the last runs, for make test.
+.PHONY: datasheets-check
+datasheets-check:
+	for cell in $(DATASHEET_CELLS); do tclsh doc/datasheet.tcl -check $$cell || exit 1; done

@@ -93,6 +93,7 @@ proc run_check {name command} {
     record $name [expr {!$status}] "([lindex [split $output \n] end]; see $log)"
 }
 run_check leakage_hot_current [list make -s leakage-check]
+run_check datasheets_current [list make -s datasheets-check]
 
 puts "\nsignoff/pending:"
 if {[file exists signoff/pending]} {

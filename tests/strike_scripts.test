@@ -31,17 +31,43 @@ proc single {stored struck charge settings} {
         append lines "alterparam $param = $value\n"
     }
     append lines "set stored = $stored\nset struck = ( $struck )\nlet strike_charge = $charge\n"
-    append lines "source \$scripts/run.ctl\necho \"verdict \$case_result\"\n"
+    append lines "source \$scripts/run.ctl\necho \"verdict \$case_result\"\necho \"glitch \$case_glitch\"\n"
     return $lines
 }
 
-proc search {settings} {
+proc search {settings {extra {}}} {
     set lines {}
     foreach {param value} $settings {
         append lines "alterparam $param = $value\n"
     }
-    append lines "source \$scripts/search.ctl\n"
+    append lines "$extra\nsource \$scripts/search.ctl\n"
     return $lines
+}
+
+proc params {settings} {
+    set lines {}
+    foreach {param value} $settings {
+        append lines "alterparam $param = $value\n"
+    }
+    return $lines
+}
+
+# Single strikes at a 20 fC test charge on both nodes and stored values.
+proc singles {settings} {
+    return "[params $settings]let test_charge = 20f\nsource \$scripts/single.ctl\n"
+}
+
+# Strikes at a 20 fC test charge at 12 times from 200 ps before the made-up GATE fall
+# to 75 ps after it, 25 ps apart.
+proc window {settings} {
+    append lines [params $settings] "let test_charge = 20f\n" \
+        "let window_from = -200p\nlet window_step = 25p\nlet window_points = 12\n" \
+        "source \$scripts/window.ctl\n"
+    return $lines
+}
+
+proc glitches {output} {
+    lmap {line glitch} [regexp -all -inline -line {^glitch (\S+)$} $output] {set glitch}
 }
 
 # The value printed as "name = number", which must stand exactly once.
@@ -187,6 +213,188 @@ test search-7 {the search runs exactly 12 halvings for each case} -body {
     regexp -all -line {^strike xfake } $output
 } -result 48
 
+# Q GLITCH
+# A glitch of height h (fraction of the rail) with 10 ps ramps around a 100 ps top is past
+# mid-rail for 100 + 20*(1 - 0.5/h) ps.
+test glitch-1 {Q 51 % of the rail toward the other rail is timed from its mid-rail crossings} -body {
+    set output [strike_session glitch_1 [single 0 0 20f {glitch 0.51}]]
+    list [verdicts $output] [within [glitches $output] 100.3 100.5]
+} -result {held 1}
+
+test glitch-2 {Q 49 % of the rail toward the other rail is no glitch} -body {
+    set output [strike_session glitch_2 [single 0 0 20f {glitch 0.49}]]
+    list [verdicts $output] [glitches $output]
+} -result {held 0}
+
+test glitch-3 {with 1 stored the glitch is timed below mid-rail} -body {
+    set output [strike_session glitch_3 "[single 1 1 20f {glitch 0.51}][single 1 1 20f {glitch 0.49}]"]
+    list [within [lindex [glitches $output] 0] 100.3 100.5] [lindex [glitches $output] 1]
+} -result {1 0}
+
+test glitch-4 {a Q that stays past mid-rail counts to the end of the run} -body {
+    set output [strike_session glitch_4 [single 0 0 20f {q_shift_end 0.6}]]
+    list [verdicts $output] [within [glitches $output] 458.2 458.5]
+} -result {undecided 1}
+
+test glitch-5 {a flip counts from the crossing to the end of the run} -body {
+    set output [strike_session glitch_5 [single 0 0 20f {thr0_0 5f}]]
+    list [verdicts $output] [within [glitches $output] 474.9 475.1]
+} -result {flipped 1}
+
+test glitch-6 {time past mid-rail before the strike is not counted} -body {
+    set output [strike_session glitch_6 [single 0 0 20f {q_shift_start 0.6}]]
+    list [verdicts $output] [within [glitches $output] 108.2 108.5]
+} -result {unwritten 1}
+
+# SINGLE NODES AT THE TEST CHARGE
+test single-1 {the worst glitch per node and over nodes, each worst last} -body {
+    set output [strike_session single_1 [singles {glitch 1 width0_0 150p width0_1 100p width1_0 50p width1_1 300p}]]
+    list [within [figure $output q_glitch_n0_ps] 159.9 160.1] [within [figure $output q_glitch_n1_ps] 309.9 310.1] \
+        [within [figure $output q_glitch_ps] 309.9 310.1] [figure $output flips_at_test]
+} -result {1 1 1 0}
+
+test single-2 {the worst glitch per node and over nodes, each worst first} -body {
+    set output [strike_session single_2 [singles {glitch 1 width0_0 100p width0_1 300p width1_0 150p width1_1 50p}]]
+    list [within [figure $output q_glitch_n0_ps] 309.9 310.1] [within [figure $output q_glitch_n1_ps] 159.9 160.1] \
+        [within [figure $output q_glitch_ps] 309.9 310.1]
+} -result {1 1 1}
+
+test single-3 {a flip at the test charge is counted and is the worst glitch} -body {
+    set output [strike_session single_3 [singles {thr0_1 5f glitch 1}]]
+    list [figure $output flips_at_test] [within [figure $output q_glitch_n0_ps] 474.9 475.1] \
+        [within [figure $output q_glitch_n1_ps] 109.9 110.1] [within [figure $output q_glitch_ps] 474.9 475.1]
+} -result {1 1 1 1}
+
+test single-4 {no glitch anywhere prints zeros} -body {
+    set output [strike_session single_4 [singles {}]]
+    list [figure $output q_glitch_n0_ps] [figure $output q_glitch_n1_ps] [figure $output q_glitch_ps] \
+        [figure $output flips_at_test] [figure $output undecided]
+} -result {0 0 0 0 0}
+
+test single-5 {each node and stored value is struck once at the test charge} -body {
+    set output [strike_session single_5 [singles {}]]
+    regexp -all -line {^strike xfake nodes [01] stored [01] at 20 fC } $output
+} -result 4
+
+# GRID
+test grid-1 {a flip band at 40 to 60 fC that the bisection misses is found on the grid} -body {
+    set output [strike_session grid_1 [search {thr0_0 600f thr1_0 600f thr0_1 600f thr1_1 600f band_low 40f band_high 60f} \
+        "set grid = ( 1 2 5 10 20 50 100 200 500 )\nset grid_settle = 600p"]]
+    list [figure $output grid_flips] [figure $output qcrit_fc] [figure $output flipped] [figure $output undecided]
+} -result {4 500 0 0}
+
+test grid-2 {a threshold between the bisection's highest strike and 500 fC flips on the grid only} -body {
+    set output [strike_session grid_2 [search {thr0_0 600f thr1_0 600f thr0_1 600f thr1_1 499.9f} \
+        "set grid = ( 1 2 5 10 20 50 100 200 500 )\nset grid_settle = 600p"]]
+    list [figure $output grid_flips] [figure $output qcrit_n1_stored1_fc] [figure $output flipped_n1_stored1]
+} -result {1 500 0}
+
+test grid-3 {a cell that flips nowhere gives no grid flips} -body {
+    set output [strike_session grid_3 [search {thr0_0 600f thr1_0 600f thr0_1 600f thr1_1 600f} \
+        "set grid = ( 1 2 5 10 20 50 100 200 500 )\nset grid_settle = 600p"]]
+    list [figure $output grid_flips] [figure $output flipped] [figure $output undecided]
+} -result {0 0 0}
+
+test grid-4 {a band between two grid points is not seen} -body {
+    set output [strike_session grid_4 [search {thr0_0 600f thr1_0 600f thr0_1 600f thr1_1 600f band_low 50.5f band_high 99f} \
+        "set grid = ( 1 2 5 10 20 50 100 200 500 )\nset grid_settle = 600p"]]
+    figure $output grid_flips
+} -result 0
+
+test grid-5 {grid runs end grid_settle after the strike, the bisection's at the deck's settle} -body {
+    set output [strike_session grid_5 [search {thr0_0 100f thr1_0 100f thr0_1 100f thr1_1 100f flip_delay 350p} \
+        "set grid = ( 200 500 )\nset grid_settle = 300p"]]
+    list [figure $output grid_flips] [within [figure $output qcrit_fc] 100 100.123] \
+        [regexp -all -line {^strike xfake .* at 200 fC and 100 ps: held,} $output]
+} -result {0 1 4}
+
+test grid-6 {each case runs the grid and then exactly 12 halvings} -body {
+    set output [strike_session grid_6 [search {thr0_0 100f thr1_0 50f thr0_1 200f thr1_1 300f} \
+        "set grid = ( 1 2 5 10 20 50 100 200 500 )\nset grid_settle = 600p"]]
+    list [regexp -all -line {^strike xfake } $output] [regexp -all -line {^strike xfake nodes 1 stored 0 at 5 fC } $output]
+} -result {84 1}
+
+test grid-7 {without a grid no grid flips are printed} -body {
+    set output [strike_session grid_7 [search {thr0_0 100f thr1_0 50f thr0_1 200f thr1_1 300f}]]
+    figure $output grid_flips
+} -result {0 lines for grid_flips}
+
+test grid-8 {a grid without grid_settle fails in ngspice} -body {
+    set output [strike_session grid_8 [search {} "set grid = ( 1 2 )"]]
+    regexp -line {^Error} $output
+} -result 1
+
+# STRIKE WINDOW
+test window-1 {the widest and the latest case first} -body {
+    set output [strike_session window_1 [window {thr0_0 5f thr1_0 5f thr0_1 5f thr1_1 5f
+        open0 -110p close0 -40p open1 -160p close1 -140p}]]
+    list [figure $output window_n0_stored0_ps] [figure $output window_latest_n0_stored0_ps] \
+        [figure $output window_n1_stored1_ps] [figure $output window_latest_n1_stored1_ps] \
+        [figure $output window_ps] [figure $output window_latest_ps] [figure $output window_upsets] \
+        [figure $output window_edge_upsets] [figure $output undecided]
+} -result {75 -50 25 -150 75 -50 8 0 0}
+
+test window-2 {the widest and the latest case last} -body {
+    set output [strike_session window_2 [window {thr0_0 5f thr1_0 5f thr0_1 5f thr1_1 5f
+        open0 -160p close0 -140p open1 -110p close1 -40p}]]
+    list [figure $output window_ps] [figure $output window_latest_ps]
+} -result {75 -50}
+
+test window-3 {the widest and the latest come from different cases} -body {
+    set output [strike_session window_3 [window {thr0_0 5f thr1_0 5f thr0_1 5f thr1_1 5f
+        open0 -190p close0 -90p open1 -10p close1 10p}]]
+    list [figure $output window_n0_stored1_ps] [figure $output window_latest_n1_stored0_ps] \
+        [figure $output window_ps] [figure $output window_latest_ps]
+} -result {100 0 100 0}
+
+test window-4 {no upset gives a width of 0 and a latest time one step before the grid} -body {
+    set output [strike_session window_4 [window {}]]
+    list [figure $output window_n1_stored0_ps] [figure $output window_latest_n1_stored0_ps] \
+        [figure $output window_ps] [figure $output window_latest_ps] [figure $output window_upsets]
+} -result {0 -225 0 -225 0}
+
+test window-5 {upsets at the first and the last strike time are edge upsets} -body {
+    set output [strike_session window_5 [window {thr0_0 5f thr1_0 5f thr0_1 5f thr1_1 5f
+        open0 -210p close0 -190p open1 65p close1 85p}]]
+    list [figure $output window_edge_upsets] [figure $output window_latest_ps] [figure $output window_ps]
+} -result {4 75 25}
+
+test window-6 {upsets one step inside both ends are not edge upsets} -body {
+    set output [strike_session window_6 [window {thr0_0 5f thr1_0 5f thr0_1 5f thr1_1 5f
+        open0 -185p close0 -165p open1 40p close1 60p}]]
+    list [figure $output window_edge_upsets] [figure $output window_upsets]
+} -result {0 4}
+
+test window-7 {a strike that leaves Q at mid-rail widens the window and voids nothing} -body {
+    set output [strike_session window_7 [window {thr0_0 5f thr1_0 5f thr0_1 5f thr1_1 5f
+        open0 -110p close0 -40p open1 1 close1 1 stall_open -30p stall_close -20p}]]
+    list [figure $output window_n0_stored0_ps] [figure $output window_latest_n0_stored0_ps] \
+        [figure $output window_n1_stored1_ps] [figure $output window_latest_ps] \
+        [figure $output window_undecided] [figure $output undecided]
+} -result {100 -25 25 -25 4 0}
+
+test window-8 {the write is checked at the earliest strike, so GATE's edge voids nothing} -body {
+    set lines [window {edge_dip 0.2}]
+    append lines "alterparam strike_delay = 25p\n" [single 0 0 20f {}]
+    set output [strike_session window_8 $lines]
+    list [figure $output window_upsets] [figure $output undecided] [lindex [verdicts $output] end]
+} -result {0 1 unwritten}
+
+test window-9 {a cell that was not written still voids every run} -body {
+    set output [strike_session window_9 [window {n0_shift_start 0.2}]]
+    list [figure $output window_upsets] [figure $output window_undecided] [figure $output undecided]
+} -result {0 0 48}
+
+test window-10 {each case is struck exactly once at each strike time} -body {
+    set output [strike_session window_10 [window {}]]
+    list [regexp -all -line {^strike xfake } $output] [regexp -all -line {^strike xfake nodes 1 stored 1 at 20 fC and 375 ps:} $output]
+} -result {48 1}
+
+test window-11 {a window without its number of strike times fails in ngspice} -body {
+    set output [strike_session window_11 [string map {"let window_points = 12" ""} [window {}]]]
+    regexp -line {^Error} $output
+} -result 1
+
 # MISSING AND GARBLED INPUT
 test input-1 {a strike without the source tag fails in ngspice} -body {
     set lines [string map {"set tag = fake" ""} [single 0 0 20f {}]]
@@ -201,6 +409,16 @@ test input-2 {a node list that is not numbers fails in ngspice} -body {
 
 test input-3 {a strike on a node the cell does not have fails in ngspice} -body {
     set output [strike_session input_3 [single 0 2 20f {}]]
+    regexp -line {^Error} $output
+} -result 1
+
+test input-4 {a cell without net names fails in ngspice} -body {
+    set output [strike_session input_4 "unset nets\n[single 0 0 20f {}]"]
+    regexp -line {^Error} $output
+} -result 1
+
+test input-5 {a cell without levels fails in ngspice} -body {
+    set output [strike_session input_5 "unset inverted\n[single 0 0 20f {}]"]
     regexp -line {^Error} $output
 } -result 1
 

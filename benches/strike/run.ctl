@@ -1,8 +1,12 @@
 *ng_script
 * The first line makes ngspice run this file as commands on the loaded circuit;
 * without it the file is read as a netlist of its own and replaces the circuit.
-* One strike. The caller sets tag, instance, output, nodes, stored, struck and
-* strike_charge (in C), and reads case_flipped and case_result afterwards.
+* One strike. The caller sets tag, instance, output, nodes, nets, inverted, stored, struck
+* and strike_charge (in C), and reads case_flipped, case_open (undecided or unwritten),
+* case_written, case_result and case_glitch (in ps).
+* Entry k of nodes is the net named by word k+1 of nets, which sits at the stored value
+* when word k+1 of inverted is 0 and at its complement when it is 1. The write is checked
+* just before the strike, or write_lead (in s) before it when the caller sets that.
 
 * PUSHES
 alterparam stored = $stored
@@ -11,7 +15,8 @@ foreach each $nodes
   alterparam push_$tag$each = 0
 end
 foreach each $struck
-  let push = 1 - 2*abs($each % 2 - $stored)
+  let word = $each + 1
+  let push = 1 - 2*abs($inverted[$&word] - $stored)
   alterparam push_$tag$each = $&push
 end
 
@@ -30,23 +35,31 @@ let last = length(time) - 1
 let index = vector(length(time))
 let before = vecmax((time lt strike_at) * index)
 let probe = vecmax((time lt strike_at + 5p) * index) + 1
+let written = before
+if $?write_lead
+  let written = vecmax((time lt strike_at - $write_lead) * index)
+end
 let rail = v(vpwr)[last]
 let tolerance = 0.1*rail
 
 * VERDICT
-* Q = !n1 sits at the stored level, n0 = n2 = stored and n1 = n3 = its complement.
-let unwritten = abs(v($output)[before] - $stored*rail) gt tolerance
+* Q sits at the stored level.
+let unwritten = abs(v($output)[written] - $stored*rail) gt tolerance
 let unheld = abs(v($output)[last] - $stored*rail) gt tolerance
 foreach each $nodes
-  let level = abs($each % 2 - $stored)
-  let unwritten = unwritten + (abs(v({$instance}.n$each)[before] - level*rail) gt tolerance)
-  let unheld = unheld + (abs(v({$instance}.n$each)[last] - level*rail) gt tolerance)
+  let word = $each + 1
+  set net = $nets[$&word]
+  let level = abs($inverted[$&word] - $stored)
+  let unwritten = unwritten + (abs(v({$instance}.{$net})[written] - level*rail) gt tolerance)
+  let unheld = unheld + (abs(v({$instance}.{$net})[last] - level*rail) gt tolerance)
 end
 let flip_error = abs(v($output)[last] - (1 - $stored)*rail)
 set case_flipped = 0
 set case_open = 1
+set case_written = 1
 set case_result = undecided
 if unwritten gt 0
+  set case_written = 0
   set case_result = unwritten
 else
   if flip_error le tolerance
@@ -61,11 +74,26 @@ else
   end
 end
 
+* Q GLITCH
+* Time that Q spends past mid-rail on the wrong side from the strike on, with each crossing
+* placed by linear interpolation within its step. A Q that never comes back counts to the
+* end of the run.
+let beyond = (1 - 2*$stored)*(v($output) - rail/2)
+let early = beyond[0,last-1]
+let late = beyond[1,last]
+let share = (early + abs(early) + late + abs(late))/(2*(abs(early) + abs(late)) + 1e-12)
+let start = time[0,last-1]
+let start = start + (strike_at - start)*(start lt strike_at)
+let span = (time[1,last] - start)*(time[1,last] gt strike_at)
+let glitch = mean(share*span)*last/1p
+
 * FIRST MOVES
 let wrong = 0
 foreach each $struck
-  let push = 1 - 2*abs($each % 2 - $stored)
-  let move = v({$instance}.n$each)[probe] - v({$instance}.n$each)[before]
+  let word = $each + 1
+  set net = $nets[$&word]
+  let push = 1 - 2*abs($inverted[$&word] - $stored)
+  let move = v({$instance}.{$net})[probe] - v({$instance}.{$net})[before]
   let wrong = wrong + (move*push le 0)
 end
 
@@ -83,9 +111,11 @@ end
 let charge_miss = vecmax(miss)
 
 let charge_fc = strike_charge/1f
-echo "strike $instance nodes $struck stored $stored at $&charge_fc fC: $case_result"
+let strike_ps = strike_at/1p
+echo "strike $instance nodes $struck stored $stored at $&charge_fc fC and $&strike_ps ps: $case_result, Q wrong for $&glitch ps"
 set case_wrong = "$&wrong"
 set case_charge_miss = "$&charge_miss"
+set case_glitch = "$&glitch"
 
 * TALLY
 destroy all

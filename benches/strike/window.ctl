@@ -1,0 +1,86 @@
+*ng_script
+* The first line makes ngspice run this file as commands on the loaded circuit;
+* without it the file is read as a netlist of its own and replaces the circuit.
+* Every entry of nodes struck at test_charge with each stored value, at window_points
+* strike times window_step apart from window_from. The deck places its strike at
+* strike_delay after the 50 % point of GATE's fall. The caller sets tag, instance, output,
+* nodes, nets, inverted, test_charge, window_from, window_step and window_points.
+* A strike time is in the window when the cell did not hold, flipped or undecided. A case
+* with no such time prints a width of 0 and a latest time one step before the grid.
+* Every run checks the write at the earliest strike time, because GATE's falling edge
+* itself pushes the nodes off their levels for a while.
+
+let window_widest = 0
+let window_latest = window_from - window_step
+let window_upsets = 0
+let window_undecided = 0
+let window_edge_upsets = 0
+foreach stored 0 1
+  foreach node $nodes
+    let first_hit = -1
+    let last_hit = -1
+    let point = 0
+    repeat $&window_points
+      let delay = window_from + point*window_step
+      alterparam strike_delay = $&delay
+      let lead = point*window_step
+      set write_lead = "$&lead"
+      set struck = $node
+      let strike_charge = test_charge
+      source $scripts/run.ctl
+
+      * An undecided run after a good write is a strike the cell did not hold near the
+      * edge of the window, so it widens the window instead of voiding the run.
+      let undecided_here = $case_written*$case_open
+      let undecided = undecided - undecided_here
+      let window_undecided = window_undecided + undecided_here
+      if $case_flipped + undecided_here
+        if first_hit lt 0
+          let first_hit = point
+        end
+        let last_hit = point
+        let window_upsets = window_upsets + 1
+        if point eq 0 | point eq window_points - 1
+          let window_edge_upsets = window_edge_upsets + 1
+        end
+      end
+      let point = point + 1
+    end
+
+    * CASE
+    * The width spans the first to the last upset, gaps included.
+    let width = 0
+    let latest = window_from - window_step
+    if last_hit ge 0
+      let width = (last_hit - first_hit + 1)*window_step
+      let latest = window_from + last_hit*window_step
+    end
+    let word = $node + 1
+    set net = $nets[$&word]
+    let width_ps = width/1p
+    let latest_ps = latest/1p
+    echo "window_{$net}_stored{$stored}_ps = $&width_ps"
+    echo "window_latest_{$net}_stored{$stored}_ps = $&latest_ps"
+    if width gt window_widest
+      let window_widest = width
+    end
+    if latest gt window_latest
+      let window_latest = latest
+    end
+  end
+end
+unset write_lead
+
+* WIDEST AND LATEST
+let width_ps = window_widest/1p
+let latest_ps = window_latest/1p
+let from_ps = window_from/1p
+let step_ps = window_step/1p
+echo "window_from_ps = $&from_ps"
+echo "window_step_ps = $&step_ps"
+echo "window_points = $&window_points"
+echo "window_ps = $&width_ps"
+echo "window_latest_ps = $&latest_ps"
+echo "window_upsets = $&window_upsets"
+echo "window_undecided = $&window_undecided"
+echo "window_edge_upsets = $&window_edge_upsets"

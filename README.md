@@ -31,6 +31,9 @@ Three targets stand outside `make` and write committed documents:
 | `make leakage-hot` | the hold-leakage bench at ff, 125 C and 1.8 V, into doc/leakage.rst |
 | `make datasheets` | doc/datasheets/CELL.rst from the last `make test` and `make leakage-hot` |
 
+`make test` runs both again and fails where a committed figure is no longer
+the one a run gives, so a change that moves a figure must bring its document.
+
 ## Tools
 
 | Tool | Used for |
