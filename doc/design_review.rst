@@ -398,3 +398,116 @@ rows below, and reasoned the rest.
      - low
      - doc/ci.rst gives each step on two cores and on eight.
      - doc/ci.rst.
+
+Review of the benches
+---------------------
+
+ref_lat_1, the leakage bench, the strike benches and the datasheet were
+described to a reviewer that had no part in them, together with the
+requirements and the plan. It read nothing else of the project. Where a row
+says simulated, it ran ngspice on schematics of its own, built from the
+described devices, and not on our extracted cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - B1
+     - Struck near the falling edge of GATE, where the access devices still
+       join the nodes to D and db, the DICE flipped at 30 fC on n1 or on db
+       up to 0.2 ns before the fall (simulated).
+     - high
+     - The case holds on our cell. The window is measured across the fall and
+       given in the datasheet, and the hardness figures are stated for
+       strikes outside it. No design change here: separate data drivers for
+       n1 and n3 would be weighed in the dense redraw.
+     - Bench strike_window_dice_lat_1 (375 ps at tt, 425 ps at ss) with rows
+       dice_lat_1_window_inside_grid, _decided, _charge and _sense, and the
+       stretch row dice_lat_1_window_width, which is missed.
+   * - B2
+     - A strike the loop recovers from still swings Q full rail, and the
+       verdict at the end of the run calls it held (simulated: 400 ps at
+       129 fC).
+     - high
+     - The case holds: Q follows n1 alone, as the plan has it. The glitch
+       width at the test charge is measured and given in the datasheet. A
+       C-element output from n1 and n3 would remove it and is a change of the
+       plan, not made here.
+     - strike_dice_lat_1 prints q_glitch_ps (584 ps at tt, 749 ps at ss);
+       tests/strike_scripts.test checks the measurement.
+   * - B3
+     - At least one of eight pairs flipping does not show that every struck
+       net is a storage node.
+     - medium
+     - Every sensitive pair must flip.
+     - Row dice_lat_1_pairs_all_flip (8 of 8 at tt and ss).
+   * - B4
+     - A bisection that never flips strikes only 250 to 499.88 fC, so a flip
+       at lower charge is unseen.
+     - medium
+     - Every DICE case is struck on a grid from 1 to 500 fC before its
+       bisection. A band between grid points is still missed.
+     - Row dice_lat_1_grid_flips; tests/strike_scripts.test.
+   * - B5
+     - The leakage cross-check at 30 % cannot tell two states 22 % apart.
+     - medium
+     - The limit is 10 %. One state is checked.
+     - Row dice_lat_1_leak_offsum (under 0.01 % at tt and ss).
+   * - B6
+     - The lone devices have no drain diffusion, so the cross-check misses
+       the junction leakage that makes up about half the ss figure.
+     - high
+     - The lone devices take the diffusions the strip drawer gives, and the
+       check is judged at tt and ss. The areas must follow a redrawn layout.
+     - Row dice_lat_1_leak_offsum; make leakage-hot fails above 10 % at ff
+       125 C (tests/leakage_hot.test).
+   * - B7
+     - Without its nodesets the kit copy settled at the other stored value,
+       and the ratio to the kit reversed (simulated).
+     - medium
+     - The kit copy's storage nodes are read back in every state.
+     - Row dice_lat_1_leak_kit_readback.
+   * - B8
+     - The kit figure depends on the netlist: the kit's SPICE netlist has no
+       diffusion areas and reads 21.3 pW at ss against the extraction's
+       35.3 pW (simulated), and the kit's tt Liberty (8.62 pW) is below our
+       9.44 pW.
+     - medium
+     - signoff supplies the extraction of the kit's layout and drops the
+       SPICE netlist, so two extracted cells are compared. The datasheet
+       gives the bench and the kit's Liberty side by side.
+     - doc/leakage.rst; pending row plan:bench:kit_spice_netlist.
+   * - B9
+     - The extracted ref_lat_1 needs about twice the charge of its schematic
+       (12.9 against 6.96 fC) because of its sparse drawing, so the test
+       charge follows the drawing.
+     - low
+     - A higher test charge makes the single-node row harder to pass, not
+       easier. The schematic figure is quoted beside it.
+     - doc/strike.rst.
+   * - B10
+     - How an undecided strike counts in a bisection is not stated.
+     - low
+     - Any undecided strike outside the window fails the bench.
+     - Rows ref_lat_1_strike_decided and dice_lat_1_strike_decided.
+   * - B11
+     - The ff 125 C figures come from a run outside signoff, with no check
+       that they are current.
+     - low
+     - make test runs the hot corner again and fails where doc/leakage.rst
+       differs, and does the same for the datasheet.
+     - leakage_hot_current and datasheets_current in tests/run.tcl;
+       tests/leakage_hot.test check-1 to check-4, tests/datasheet.test
+       check-1 to check-4.
+   * - B12
+     - The ss leakage runs at 1.8 V while the ss corner and its Liberty are
+       at 1.6 V, so the two figures disagree.
+     - low
+     - The locked rows judge every corner at 1.8 V. The datasheet labels the
+       leakage corners with their supply.
+     - doc/datasheets/dice_lat_1.rst.

@@ -164,7 +164,12 @@ doc/datasheets/dice_lat_1.rst gives the hold leakage of every state at tt, ss
 and ff 125 C beside dlxtp_1, the critical charge of every storage node and
 the strikes at ten times the critical charge of ref_lat_1. The worst hold
 state leaks 0.76 times dlxtp_1's worst in the same deck at tt, and no single
-node flipped up to 500 fC. doc/strike.rst describes the strike benches.
+node flipped up to 500 fC while the latch holds. Two weaknesses remain. A
+strike in the last 375 ps (tt) to 425 ps (ss) before GATE closes can upset
+the cell, because the access devices still join n1 and n3 through db. And Q
+follows n1 alone, so a strike that the loop recovers from still sends a glitch
+of up to 584 ps (tt) to the output. doc/strike.rst describes the strike
+benches.
 
 Known limits
 ------------

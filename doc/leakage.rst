@@ -238,9 +238,9 @@ build/leakage_hot/BENCH.txt as well.
 .. leakage-hot leak_dice_lat_1 begin
 
 Written by ``make leakage-hot`` (tools/leakage_hot.tcl) from
-benches/leak_dice_lat_1.sp at ff, 125 C and 1.8 V, on commit "Hot-corner
-runner reads and writes files with tcllib's fileutil" with uncommitted
-changes.
+benches/leak_dice_lat_1.sp at ff, 125 C and 1.8 V, at commit "Strike window
+across GATE's fall, Q glitch width, charge grid before each DICE bisection,
+and make test holds the datasheet to the last runs".
 
 .. list-table::
    :header-rows: 1

@@ -143,8 +143,9 @@ the scripts on a made-up cell of sources, with cases just past each limit.
 Results
 -------
 
-From ``signoff run signoff/purlin.toml`` at commit "Strike benches of
-ref_lat_1 and dice_lat_1, datasheet generator, and the DICE rewire fault":
+From ``signoff run signoff/purlin.toml`` at commit "Strike window across
+GATE's fall, Q glitch width, charge grid before each DICE bisection, and make
+test holds the datasheet to the last runs":
 
 .. list-table::
    :header-rows: 1
@@ -164,22 +165,39 @@ ref_lat_1 and dice_lat_1, datasheet generator, and the DICE rewire fault":
    * - dice_lat_1 critical charge, every node and stored value
      - no flip up to 500 fC
      - no flip up to 500 fC
+   * - dice_lat_1 flips on the charge grid (of 72 strikes)
+     - 0
+     - 0
    * - dice_lat_1 two-node flips at the test charge (of 8)
      - 8
      - 8
+   * - worst Q glitch at the test charge, strike on n1 (ps)
+     - 584
+     - 749
+   * - strike window across GATE's fall, widest case (ps)
+     - 375
+     - 425
+   * - latest upset from the 50 % point of GATE's fall (ps)
+     - -50
+     - -50
    * - worst charge error (%)
-     - 0.41
-     - 0.40
+     - 0.52
+     - 0.52
+
+Only strikes with 0 stored upset the cell inside the window, on n1, n3 and
+db, which are the nodes at 1 that D's complement feeds through the access
+devices.
 
 On its schematic, without the extracted wiring capacitance, ref_lat_1 needs
 about half these charges: 6.96 fC at tt and 5.74 fC at ss (``signoff sim
-signoff/purlin.toml strike_ref_lat_1 --schematic`` at the same commit). The
-per-case figures are in doc/datasheets/dice_lat_1.rst.
+signoff/purlin.toml strike_ref_lat_1 --schematic`` at commit "Strike benches
+of ref_lat_1 and dice_lat_1, datasheet generator, and the DICE rewire fault").
+The per-case figures are in doc/datasheets/dice_lat_1.rst.
 
 The fault dice_rewired gates the n2 pull-down by n1 instead of n3, in layout
 and CDL together, so LVS passes and n1 and n2 become a plain cross-coupled
 pair. On a copy with the patch applied and its layout drawn again, ``signoff
-sim signoff/purlin.toml strike_dice_lat_1`` gave three single-node flips at
+sim signoff/purlin.toml strike_dice_lat_1`` at that commit gave three single-node flips at
 the test charge at tt and at ss (least critical charge 22.5 fC and 16.8 fC),
 and signoff's faults check finds the locked row dice_lat_1_single_node
 failing.
