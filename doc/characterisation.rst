@@ -255,8 +255,8 @@ tt and ss.
 Time
 ----
 
-The characterisation of dice_lat_1 at both corners (``make char``) takes
-96 s on two cores and 42 s on eight, as timed for doc/ci.rst.
+The characterisation of dice_lat_1 and ref_lat_1 at both corners (``make
+char``) takes 220 s on two cores and 70 s on eight, as timed for doc/ci.rst.
 
 Verilog
 -------
