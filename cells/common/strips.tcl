@@ -122,12 +122,9 @@ proc strips::cell {root cell layout} {
         set y [dict get $row_y [dict get $strip row]]
         set ends [two_finger $device 0.42 $lengths $y [dict get $strip nets] $column]
         dict for {net span} $ends {
-            if {[dict exists $reach $net]} {
-                lassign [dict get $reach $net] low high
-                lassign $span a b
-                set span [list [expr {min($low, $a)}] [expr {max($high, $b)}]]
+            foreach y $span {
+                extend reach $net $y
             }
-            dict set reach $net $span
         }
     }
 
