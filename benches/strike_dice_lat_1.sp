@@ -42,7 +42,8 @@ idut3 xdut.n3 VGND exp(0 {-push_dut3*amplitude} {strike_at} {tau_rise} {strike_a
 .control
 set num_threads=1
 set rndseed=1
-set scripts = $ROOT/benches/strike
+* ngspice folds a control line to lower case; setcs keeps the checkout path as written.
+setcs scripts = "$ROOT/benches/strike"
 let undecided = 0
 let wrong_sense = 0
 let charge_error = 0

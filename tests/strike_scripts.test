@@ -3,7 +3,13 @@ namespace import ::tcltest::*
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set scratch [file join $root build tests strike_scripts]
+file delete -force $scratch
 file mkdir $scratch
+
+# The scripts run from a copy whose path holds capitals and a space, as a
+# user's checkout may, because ngspice folds control lines to lower case.
+set scripts [file join $scratch "Strike Scripts"]
+file copy [file join $root benches strike] $scripts
 
 proc case_text {name} {
     set handle [open [file join $::root tests cases strike $name]]
@@ -15,7 +21,7 @@ proc case_text {name} {
 # One ngspice session on the made-up cell with the given control lines in
 # place of CASE; returns its output.
 proc strike_session {name lines} {
-    set deck [string map [list SCRIPTS [file join $::root benches strike] CASE $lines] \
+    set deck [string map [list SCRIPTS $::scripts CASE $lines] \
         [case_text fake_cell.sp]]
     set path [file join $::scratch $name.sp]
     set handle [open $path w]
@@ -394,6 +400,37 @@ test window-11 {a window without its number of strike times fails in ngspice} -b
     set output [strike_session window_11 [string map {"let window_points = 12" ""} [window {}]]]
     regexp -line {^Error} $output
 } -result 1
+
+# CHECKOUT PATHS
+test path-1 {the scripts' folder holds capitals and a space} -body {
+    list [expr {[string tolower $scripts] ne $scripts}] [string match "* *" $scripts]
+} -result {1 1}
+
+test path-2 {a quoted plain set of the scripts' folder loses its case and fails} -body {
+    set deck [string map [list {setcs scripts = "SCRIPTS"} "set scripts = \"$scripts\"" CASE [single 0 0 20f {}]] \
+        [case_text fake_cell.sp]]
+    set path [file join $scratch path_2.sp]
+    set handle [open $path w]
+    puts -nonewline $handle $deck
+    close $handle
+    catch {exec ngspice -b $path 2>@1} output
+    regexp {No such file or directory} $output
+} -result 1
+
+test path-3 {every bench deck names the project's folder only in a quoted setcs} -body {
+    set wrong {}
+    foreach deck [lsort [glob -directory [file join $root benches] *.sp]] {
+        set handle [open $deck]
+        set lines [split [read $handle] \n]
+        close $handle
+        foreach line $lines {
+            if {[string first {$ROOT} $line] >= 0 && ![regexp {^setcs\s+\w+\s*=\s*"\$ROOT/[^"]*"\s*$} $line]} {
+                lappend wrong "[file tail $deck]: $line"
+            }
+        }
+    }
+    set wrong
+} -result {}
 
 # MISSING AND GARBLED INPUT
 test input-1 {a strike without the source tag fails in ngspice} -body {

@@ -70,7 +70,7 @@ ifake1 xfake.n1 0 exp(0 {-sense*(push_fake1 + stray)*amplitude} {strike_at} {tau
 
 .control
 set num_threads=1
-set scripts = SCRIPTS
+setcs scripts = "SCRIPTS"
 let undecided = 0
 let wrong_sense = 0
 let charge_error = 0
