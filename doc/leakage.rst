@@ -233,14 +233,16 @@ state of dice_lat_1 came out at 469 pW instead of 276 pW, so the runner
 refuses a log that does not show the mode. It also fails when a figure is
 missing, unreadable or printed twice, when ngspice reports an error, and when
 a state does not read back its stored value. The figures are left in
-build/leakage_hot/BENCH.txt as well.
+build/leakage_hot/BENCH.txt as well, and those of the runs described in the
+next section in build/leakage_hot/BENCH_REFERENCE_CORNER.txt.
 
 .. leakage-hot leak_dice_lat_1 begin
 
 Written by ``make leakage-hot`` (tools/leakage_hot.tcl) from
-benches/leak_dice_lat_1.sp at ff, 125 C and 1.8 V, at commit "Strike window
-across GATE's fall, Q glitch width, charge grid before each DICE bisection,
-and make test holds the datasheet to the last runs".
+benches/leak_dice_lat_1.sp at ff, 125 C and 1.8 V, on commit "Strike benches
+name the scripts' folder with setcs, so a checkout path with capitals or a
+space keeps its case; the script tests run from such a folder" with
+uncommitted changes.
 
 .. list-table::
    :header-rows: 1
@@ -295,12 +297,67 @@ The kit cell beside ours
 
 signoff supplies sky130_fd_sc_hd__dlxtp_1 to a bench as the extraction of the
 kit's layout, which it matches to the kit's SPICE netlist, and drops a deck's
-own include of that netlist. The bench therefore compares two extracted
-cells, each with the diffusion areas of its layout. The kit's SPICE netlist
-gives no diffusion areas, so its junctions add nothing: a review of the
-benches simulated it at 12.5 pW at tt 25 C, close to the extraction's
-12.4 pW, but at 21.3 pW at ss 100 C against the extraction's 35.3 pW, where our
-worst state (26.2 pW) would then stand at 1.2 times the kit. The kit's tt
-Liberty gives 8.62 pW for its worst state, below our 9.44 pW. The datasheet
-quotes the bench and the Liberty side by side. The comparison with the kit's
-SPICE netlist that the plan names is listed in signoff/pending.
+own include of that netlist. The judged comparison is therefore between two
+extracted cells, each with the diffusion areas of its layout, which is the
+fair one. ``make leakage-hot`` also runs the same deck at tt 25 C, ss 100 C
+and ff 125 C (all 1.8 V) with dlxtp_1 taken from the kit's SPICE netlist
+under ``$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice``, as a second
+reference. The runner copies the cell's subcircuit out of that file and drops
+the '#' from its inner net names, which is how the extraction names them and
+how the deck reads its storage nodes back.
+
+The two references differ only by the diffusions. The netlist gives each
+device W and L but no ad, as, pd or ps, and the kit's device subcircuits take 0
+for each, so no drain or source junction leaks. To show that this is the whole
+difference, the runner also runs the extraction with those four parameters
+taken out. That run gives the netlist's figures at every state and corner
+within 0.01 %, and the runner fails where the two are more than 1 % apart. It
+also fails where our own cell's figures move by more than 1 % between the runs
+of one corner, since only the kit cell is swapped.
+
+At tt 25 C the junctions hardly count, and the extraction reads 1 % to 3 %
+below the netlist. At ss 100 C they carry a large share, and the extraction
+reads 1.66 to 1.99 times the netlist. At ff 125 C the channel current
+dominates again, and the extraction reads 3 % to 4 % above the netlist. Against
+the netlist our worst state stands at 1.23 times dlxtp_1 at ss, where against
+the extraction it stands at 0.743. The locked ratio row is judged by signoff
+on the extracted cells. The kit's tt Liberty gives 8.62 pW for dlxtp_1's worst
+state, below both simulations (12.4 and 12.5 pW) and below our 9.44 pW. The
+datasheet quotes the extraction, the netlist and the Liberty side by side.
+
+.. leakage-hot leak_dice_lat_1 kit netlist begin
+
+Written by ``make leakage-hot`` (tools/leakage_hot.tcl) from
+benches/leak_dice_lat_1.sp at 1.8 V, with sky130_fd_sc_hd__dlxtp_1 as signoff
+extracts it, from the kit's SPICE netlist and as extracted without diffusion
+areas, on commit "Strike benches name the scripts' folder with setcs, so a
+checkout path with capitals or a space keeps its case; the script tests run
+from such a folder" with uncommitted changes.
+
+.. csv-table:: sky130_fd_sc_hd__dlxtp_1 hold leakage (pW)
+   :header: "Corner", "D", "Q", "Extracted", "Netlist", "No diffusions", "Extracted / netlist"
+
+   "tt, 25 C", 0, 0, 9.83, 9.98, 9.98, 0.985
+   "tt, 25 C", 0, 1, 5.76, 5.92, 5.92, 0.974
+   "tt, 25 C", 1, 0, 12.4, 12.5, 12.5, 0.988
+   "tt, 25 C", 1, 1, 8.22, 8.40, 8.40, 0.979
+   "tt, 25 C", "worst", "", 12.4, 12.5, 12.5, 0.988
+   "ss, 100 C", 0, 0, 31.4, 18.0, 18.0, 1.74
+   "ss, 100 C", 0, 1, 28.0, 14.1, 14.1, 1.99
+   "ss, 100 C", 1, 0, 35.3, 21.3, 21.3, 1.66
+   "ss, 100 C", 1, 1, 31.7, 16.8, 16.8, 1.89
+   "ss, 100 C", "worst", "", 35.3, 21.3, 21.3, 1.66
+   "ff, 125 C", 0, 0, 2991, 2888, 2888, 1.04
+   "ff, 125 C", 0, 1, 3586, 3490, 3490, 1.03
+   "ff, 125 C", 1, 0, 3905, 3803, 3803, 1.03
+   "ff, 125 C", 1, 1, 3799, 3689, 3689, 1.03
+   "ff, 125 C", "worst", "", 3905, 3803, 3803, 1.03
+
+.. csv-table:: Worst hold state of ours against each reference
+   :header: "Corner", "Ours (pW)", "Over extracted", "Over netlist"
+
+   "tt, 25 C", 9.44, 0.764, 0.754
+   "ss, 100 C", 26.2, 0.743, 1.23
+   "ff, 125 C", 276, 0.0706, 0.0725
+
+.. leakage-hot leak_dice_lat_1 kit netlist end

@@ -8,6 +8,7 @@ file mkdir $scratch
 
 source [file join $root tools leakage_hot.tcl]
 set expected [dict get $benches leak_dice_lat_1 figures]
+set hot [dict get $corners $hot_corner]
 
 # The tool's fail exits, which would end this file. Here it raises the same
 # message instead, and child-1 checks the real exit.
@@ -90,35 +91,35 @@ test format-1 {three significant digits, counts as integers} -body {
 
 test format-2 {the figure file says which command wrote it} -body {
     set figures [read_figures [case_text clean.out] leak_test $expected]
-    lrange [split [figures_file leak_test $figures] \n] 0 1
+    lrange [split [figures_file leak_test $figures $hot] \n] 0 1
 } -result {{# written by tclsh tools/leakage_hot.tcl (make leakage-hot) from benches/leak_test.sp at ff 125 C 1.8 V} {readback_errors = 0.000000e+00}}
 
 # DECK
 test deck-1 {header, cells, one thread and the end line} -body {
-    set lines [split [hot_deck [case_text deck.sp] leak_test {a.spice b.spice}] \n]
+    set lines [split [hot_deck [case_text deck.sp] leak_test {a.spice b.spice} $hot] \n]
     list [lindex $lines 0] [lrange $lines 2 6] [lrange $lines end-3 end-1] [llength [lsearch -all $lines "set num_threads=1"]]
 } -result [list "bench deck made up as a test input of tests/leakage_hot.test, ff 125 C 1.8 V, written by tclsh tools/leakage_hot.tcl from benches/leak_test.sp" \
     {{.temp 125} {.option gmin=1e-15 abstol=1e-15} {.param vdd=1.8} {.include "a.spice"} {.include "b.spice"}} \
     {{print load_pw} {echo "@char done"} .endc} 1]
 
 test deck-2 {the models come from the kit's combined library at ff} -body {
-    lindex [split [hot_deck [case_text deck.sp] leak_test {}] \n] 1
+    lindex [split [hot_deck [case_text deck.sp] leak_test {} $hot] \n] 1
 } -match glob -result {.lib "*/sky130A/libs.tech/combined/sky130.lib.spice" ff}
 
 test deck-3 {a deck with its own include fails} -body {
-    hot_deck [edited deck.sp {"rload" ".include cells.spice\nrload"}] leak_test {}
+    hot_deck [edited deck.sp {"rload" ".include cells.spice\nrload"}] leak_test {} $hot
 } -returnCodes error -result {benches/leak_test.sp has its own .include line; the runner supplies it}
 
 test deck-4 {a deck that sets vdd fails} -body {
-    hot_deck [edited deck.sp {"rload" ".param vdd=1.6\nrload"}] leak_test {}
+    hot_deck [edited deck.sp {"rload" ".param vdd=1.6\nrload"}] leak_test {} $hot
 } -returnCodes error -result {benches/leak_test.sp sets vdd; the runner supplies it}
 
 test deck-5 {a deck without a control section fails} -body {
-    hot_deck [edited deck.sp {".control\n" "" ".endc\n" ""}] leak_test {}
+    hot_deck [edited deck.sp {".control\n" "" ".endc\n" ""}] leak_test {} $hot
 } -returnCodes error -result {benches/leak_test.sp needs exactly one .control section}
 
 test deck-6 {a deck that sets one thread itself gets no second line} -body {
-    set lines [split [hot_deck [edited deck.sp {".control\n" ".control\nset num_threads=1\n"}] leak_test {}] \n]
+    set lines [split [hot_deck [edited deck.sp {".control\n" ".control\nset num_threads=1\n"}] leak_test {} $hot] \n]
     llength [lsearch -all $lines "set num_threads=1"]
 } -result 1
 
@@ -134,7 +135,7 @@ test figures-11 {an off-device sum just inside its limit passes} -body {
 test block-1 {the block goes between the markers and the rest stays} -body {
     set figures [read_figures [case_text clean.out] leak_test $expected]
     set original [split [case_text doc.rst] \n]
-    set lines [split [replace_block [case_text doc.rst] leak_test [doc_block leak_test $figures {at commit "Title"}]] \n]
+    set lines [split [replace_block [case_text doc.rst] leak_test [doc_block leak_test $figures {at commit "Title"} $hot]] \n]
     set begin [lsearch -exact $lines ".. leakage-hot leak_test begin"]
     set end [lsearch -exact $lines ".. leakage-hot leak_test end"]
     set worst [lsearch -exact $lines "   * - worst_pw"]
@@ -146,7 +147,7 @@ test block-1 {the block goes between the markers and the rest stays} -body {
 
 test block-2 {replacing twice gives the same text} -body {
     set figures [read_figures [case_text clean.out] leak_test $expected]
-    set block [doc_block leak_test $figures {at commit "Title"}]
+    set block [doc_block leak_test $figures {at commit "Title"} $hot]
     set once [replace_block [case_text doc.rst] leak_test $block]
     expr {[replace_block $once leak_test $block] eq $once}
 } -result 1
@@ -174,26 +175,170 @@ test block-7 {a second block of the same bench fails} -body {
 
 test check-1 {the doc written from a run agrees with that run} -body {
     set figures [read_figures [case_text clean.out] leak_test $expected]
-    set text [replace_block [case_text doc.rst] leak_test [doc_block leak_test $figures {at commit "Title"}]]
-    stale_figures $text leak_test [doc_block leak_test $figures {at commit "Other"}]
+    set text [replace_block [case_text doc.rst] leak_test [doc_block leak_test $figures {at commit "Title"} $hot]]
+    stale_figures $text leak_test [doc_block leak_test $figures {at commit "Other"} $hot]
 } -result {}
 
 test check-2 {a doc figure that the run no longer gives fails} -body {
     set figures [read_figures [case_text clean.out] leak_test $expected]
-    set text [replace_block [case_text doc.rst] leak_test [doc_block leak_test $figures {at commit "Title"}]]
+    set text [replace_block [case_text doc.rst] leak_test [doc_block leak_test $figures {at commit "Title"} $hot]]
     dict set figures worst_pw 2.760000e+02
-    stale_figures $text leak_test [doc_block leak_test $figures {at commit "Title"}]
+    stale_figures $text leak_test [doc_block leak_test $figures {at commit "Title"} $hot]
 } -returnCodes error -result {doc/leakage.rst gives other figures for leak_test than this run; run make leakage-hot and commit}
 
 test check-3 {a doc block with no table fails} -body {
     set figures [read_figures [case_text clean.out] leak_test $expected]
-    stale_figures [case_text doc.rst] leak_test [doc_block leak_test $figures {at commit "Title"}]
-} -returnCodes error -result {no list-table in the block}
+    stale_figures [case_text doc.rst] leak_test [doc_block leak_test $figures {at commit "Title"} $hot]
+} -returnCodes error -result {no table in the block}
 
 test check-4 {a doc with no block fails} -body {
     set figures [read_figures [case_text clean.out] leak_test $expected]
-    stale_figures [case_text doc_no_end.rst] leak_test [doc_block leak_test $figures {at commit "Title"}]
+    stale_figures [case_text doc_no_end.rst] leak_test [doc_block leak_test $figures {at commit "Title"} $hot]
 } -returnCodes error -result {doc/leakage.rst has no single block for leak_test}
+
+# KIT NETLIST
+test subckt-1 {only the named cell is copied, continuation joined and '#' dropped} -body {
+    split [kit_subckt [case_text kit_netlist.spice] lib__cell_1] \n
+} -result {{.subckt lib__cell_1 A B VGND VNB VPB VPWR Y} {X0 a_27_47 A VGND VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u} {X1 Y B a_27_47 VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u} {X2 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=640000u l=150000u} .ends}
+
+test subckt-2 {a cell whose name begins another's is found alone} -body {
+    lindex [split [kit_subckt [case_text kit_netlist.spice] lib__cell_10] \n] 0
+} -result {.subckt lib__cell_10 A Y VGND VNB VPB VPWR}
+
+test subckt-3 {a cell the netlist lacks fails} -body {
+    kit_subckt [case_text kit_netlist.spice] lib__cell_3
+} -returnCodes error -result {the kit's netlist holds 0 subcircuits named lib__cell_3}
+
+test subckt-4 {a cell given twice fails} -body {
+    set text [case_text kit_netlist.spice]
+    kit_subckt "$text\n$text" lib__cell_2
+} -returnCodes error -result {the kit's netlist holds 2 subcircuits named lib__cell_2}
+
+test subckt-5 {a cell cut short of its .ends fails} -body {
+    set text [case_text kit_netlist.spice]
+    kit_subckt [string range $text 0 [expr {[string last .ends $text] - 1}]] lib__cell_2
+} -returnCodes error -result {the kit's subcircuit lib__cell_2 has no .ends}
+
+test subckt-6 {a cell that runs into the next one fails} -body {
+    kit_subckt [edited kit_netlist.spice {"VPWR Y\nX0 a_27_47# A VGND VNB sky130_fd_pr__nfet_01v8 w=420000u\n+ l=150000u\nX1 Y B a_27_47# VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u\nX2 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=640000u l=150000u\n.ends" "VPWR Y\n"}] lib__cell_1
+} -returnCodes error -result {the kit's subcircuit lib__cell_1 holds another .subckt before its .ends}
+
+test subckt-7 {a cell without devices fails} -body {
+    kit_subckt ".subckt lib__empty A\n* nothing\n.ends\n" lib__empty
+} -returnCodes error -result {the kit's subcircuit lib__empty has no devices}
+
+test bare-1 {diffusions go in either case, W, L and the rest stay} -body {
+    lrange [split [bare_diffusions [case_text extracted.spice]] \n] 2 4
+} -result {{X0 a_27_47 A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15} {X1 Y B a_27_47 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15} {Cw0 A VGND 1.886e-17}}
+
+test bare-2 {a netlist with no diffusions to take out fails} -body {
+    bare_diffusions [kit_subckt [case_text kit_netlist.spice] lib__cell_1]
+} -returnCodes error -result {no device of the extracted netlist has diffusion areas to take out}
+
+# CROSS-CHECKS
+# Three runs of one corner, all alike, which a test then edits.
+proc runs_alike {} {
+    set figures [read_figures [case_text clean.out] leak_test $::expected]
+    dict create extracted $figures netlist $figures bare $figures
+}
+
+test states-1 {the hold states come from the kit figures, in order} -body {
+    bench_states $expected
+} -result {d0_q0 d0_q1 d1_q0 d1_q1}
+
+test states-2 {a bench without kit state figures fails} -body {
+    bench_states {worst_pw ratio_to_kit}
+} -returnCodes error -result {no kit_dX_qY_pw figures listed}
+
+test same-1 {our cell 0.99 % apart between runs passes} -body {
+    set runs [runs_alike]
+    dict set runs netlist d1_q0_pw [expr {275 * 1.0099}]
+    same_cell leak_test tt $runs [bench_states $expected]
+} -result {}
+
+test same-2 {our cell 1.01 % apart in the netlist run fails} -body {
+    set runs [runs_alike]
+    dict set runs netlist d1_q0_pw [expr {275 * 1.0101}]
+    same_cell leak_test tt $runs [bench_states $expected]
+} -returnCodes error -match glob -result {leak_test at tt: d1_q0_pw of our cell is 1.01 % apart between the netlist and extracted runs}
+
+test same-3 {our cell 1.01 % low in the bare run fails} -body {
+    set runs [runs_alike]
+    dict set runs bare d0_q0_pw [expr {210 * 0.9899}]
+    same_cell leak_test ss $runs [bench_states $expected]
+} -returnCodes error -match glob -result {leak_test at ss: d0_q0_pw of our cell is 1.01 % apart between the bare and extracted runs}
+
+test agree-1 {the bare extraction 0.99 % above the netlist passes} -body {
+    set runs [runs_alike]
+    dict set runs bare kit_d0_q1_pw [expr {3500 * 1.0099}]
+    bare_agrees leak_test ff $runs [bench_states $expected]
+} -result {}
+
+test agree-2 {the bare extraction 1.01 % above the netlist fails} -body {
+    set runs [runs_alike]
+    dict set runs bare kit_d0_q1_pw [expr {3500 * 1.0101}]
+    bare_agrees leak_test ff $runs [bench_states $expected]
+} -returnCodes error -match glob -result {leak_test at ff: kit_d0_q1_pw is 1.01 % apart between the bare extraction and the kit's netlist, over 1 %}
+
+test agree-3 {the netlist 1.01 % above the bare extraction fails} -body {
+    set runs [runs_alike]
+    dict set runs netlist kit_d1_q1_pw [expr {3800 * 1.0102}]
+    bare_agrees leak_test ff $runs [bench_states $expected]
+} -returnCodes error -match glob -result {leak_test at ff: kit_d1_q1_pw is 1.01 % apart between the bare extraction and the kit's netlist, over 1 %}
+
+test percent-1 {a base of zero cannot be compared} -body {
+    percent_apart 1.0 0
+} -returnCodes error -result {cannot compare 1.0 with 0}
+
+test percent-2 {a figure that is not a number cannot be compared} -body {
+    percent_apart abc 1.0
+} -returnCodes error -result {cannot compare abc with 1.0}
+
+# KIT BLOCK
+# Runs at every corner in which the extraction reads twice the netlist at
+# d0_q0, so the ratio column shows which way it was taken.
+proc kit_results {} {
+    set results [dict create]
+    dict for {name corner} $::corners {
+        set runs [runs_alike]
+        dict set runs netlist kit_d0_q0_pw 1500.0
+        dict set runs bare kit_d0_q0_pw 1500.0
+        dict set results $name $runs
+    }
+    return $results
+}
+
+test kit-1 {state rows give extraction over netlist} -body {
+    set lines [kit_block leak_test lib__cell_1 [kit_results] {at commit "Title"}]
+    lsearch -inline -all -glob $lines {*"tt, 25 C", 0, 0,*}
+} -result {{   "tt, 25 C", 0, 0, 3000, 1500, 1500, 2.00}}
+
+test kit-2 {every corner has its worst row and our worst against both} -body {
+    set lines [kit_block leak_test lib__cell_1 [kit_results] {at commit "Title"}]
+    list [lsearch -inline -all -glob $lines {*"worst"*}] [lsearch -inline -all -glob $lines {*"ss, 100 C", 275*}]
+} -result {{{   "tt, 25 C", "worst", "", 3900, 3900, 3900, 1.00} {   "ss, 100 C", "worst", "", 3900, 3900, 3900, 1.00} {   "ff, 125 C", "worst", "", 3900, 3900, 3900, 1.00}} {{   "ss, 100 C", 275, 0.0705, 0.0705}}}
+
+test kit-3 {a moved figure in a csv-table block is found} -body {
+    set results [kit_results]
+    set block [kit_block leak_test lib__cell_1 $results {at commit "Title"}]
+    set text [replace_block [case_text doc.rst] leak_test $block]
+    dict set results ss netlist kit_d1_q0_pw 3910.0
+    stale_figures $text leak_test [kit_block leak_test lib__cell_1 $results {at commit "Title"}]
+} -returnCodes error -result {doc/leakage.rst gives other figures for leak_test than this run; run make leakage-hot and commit}
+
+test kit-4 {a corner without runs fails} -body {
+    set results [kit_results]
+    dict unset results ff
+    kit_block leak_test lib__cell_1 $results {at commit "Title"}
+} -returnCodes error -match glob -result {key "ff" not known in dictionary}
+
+test run-1 {the extracted run at the hot corner keeps the bench's own name} -body {
+    list [run_name leak_test ff extracted] [run_name leak_test tt extracted] [run_name leak_test ff netlist]
+} -result {leak_test leak_test_extracted_tt leak_test_netlist_ff}
+
+test deck-7 {a run at tt gets the tt models and 25 C} -body {
+    lrange [split [hot_deck [case_text deck.sp] leak_test {} [dict get $corners tt]] \n] 1 2
+} -match glob -result {{.lib "*/sky130.lib.spice" tt} {.temp 25}}
 
 # REAL RUN
 test child-1 {the runner exits non-zero without a PDK} -body {

@@ -9,15 +9,23 @@ foreach file {ngspice pool} {
 set build [file join $root build leakage_hot]
 set doc [file join $root doc leakage.rst]
 set command "tclsh tools/leakage_hot.tcl"
-set corner {process ff temp 125 vdd 1.8}
+set corners {
+    tt {process tt temp 25 vdd 1.8}
+    ss {process ss temp 100 vdd 1.8}
+    ff {process ff temp 125 vdd 1.8}
+}
+set hot_corner ff
 set offsum_limit 10         ;# percent, as signoff holds it at tt and ss
+set same_cell_limit 1       ;# percent, our cell between runs of one corner
+set bare_limit 1            ;# percent, bare extraction against the kit's netlist
 
 # BENCHES
-# The cells each deck instantiates, from build/extracted, and every figure it
-# must print.
+# The cells each deck instantiates, from build/extracted, the kit cell among
+# them, and every figure it must print.
 set benches {
     leak_dice_lat_1 {
         cells {dice_lat_1 sky130_fd_sc_hd__dlxtp_1}
+        kit sky130_fd_sc_hd__dlxtp_1
         figures {
             readback_errors kit_readback_errors
             d0_q0_pw d0_q1_pw d1_q0_pw d1_q1_pw worst_pw best_pw
@@ -36,8 +44,8 @@ proc fail {message} {
 # The bench keeps its title and body. Models, temperature, options, the
 # supply and the cells come from the header, as signoff supplies them, so a
 # deck that brings its own fails rather than being silently overridden.
-proc hot_deck {text bench netlists} {
-    global corner command env
+proc hot_deck {text bench netlists corner} {
+    global command env
     set lines [split [string trimright $text] \n]
     set models [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
     set out [list "[lindex $lines 0], [dict get $corner process] [dict get $corner temp] C [dict get $corner vdd] V, written by $command from benches/$bench.sp"]
@@ -134,16 +142,145 @@ proc figure_text {name value} {
     format "%.${decimals}f" $value
 }
 
-proc figures_file {bench figures} {
-    global command corner
-    set lines [list "# written by $command (make leakage-hot) from benches/$bench.sp at [dict get $corner process] [dict get $corner temp] C [dict get $corner vdd] V"]
+# A corner as words, "ff 125 C 1.8 V"
+proc corner_words {corner} {
+    return "[dict get $corner process] [dict get $corner temp] C [dict get $corner vdd] V"
+}
+
+proc figures_file {bench figures corner {source ""}} {
+    global command
+    set line "# written by $command (make leakage-hot) from benches/$bench.sp at [corner_words $corner]"
+    if {$source ne ""} {
+        append line " $source"
+    }
+    set lines [list $line]
     dict for {name value} $figures {
         lappend lines "$name = $value"
     }
     join $lines \n
 }
 
-# DOC BLOCK
+# KIT NETLISTS
+# The kit's SPICE netlist names its inner nets as Magic does (a_560_47#), and
+# signoff's extraction drops the '#', which is how the decks name them. The
+# cell's subcircuit is copied out with the '#' dropped, continuation lines
+# joined and every other cell of the library left out.
+proc kit_subckt {text cell} {
+    set lines {}
+    foreach line [split [string map {\r ""} $text] \n] {
+        if {[regexp {^\+(.*)$} $line -> rest] && [llength $lines]} {
+            lset lines end "[lindex $lines end] [string trim $rest]"
+        } else {
+            lappend lines $line
+        }
+    }
+    set starts [lsearch -all -regexp $lines "^\\s*\\.subckt\\s+${cell}(\\s|\$)"]
+    if {[llength $starts] != 1} {
+        error "the kit's netlist holds [llength $starts] subcircuits named $cell"
+    }
+    set start [lindex $starts 0]
+    set end [lsearch -start $start -regexp $lines {^\s*\.ends\M}]
+    if {$end < 0} {
+        error "the kit's subcircuit $cell has no .ends"
+    }
+    set body [lrange $lines $start $end]
+    if {[llength [lsearch -all -regexp $body {^\s*\.subckt\M}]] != 1} {
+        error "the kit's subcircuit $cell holds another .subckt before its .ends"
+    }
+    set devices [lsearch -all -regexp $body {^\s*[xXmM]}]
+    if {![llength $devices]} {
+        error "the kit's subcircuit $cell has no devices"
+    }
+    string map {# ""} [join $body \n]
+}
+
+# The extracted cell with its diffusion areas and perimeters taken out, which
+# should leak as the kit's netlist does.
+proc bare_diffusions {text} {
+    set out {}
+    set stripped 0
+    foreach line [split $text \n] {
+        if {[regexp {^\s*[xXmM]} $line]} {
+            set bare [regsub -all -nocase {\s+(ad|as|pd|ps)\s*=\s*\S+} $line ""]
+            if {$bare ne $line} {
+                incr stripped
+            }
+            set line $bare
+        }
+        lappend out $line
+    }
+    if {!$stripped} {
+        error "no device of the extracted netlist has diffusion areas to take out"
+    }
+    join $out \n
+}
+
+# RUNS
+# Each bench runs at every corner with the kit cell as signoff extracts it,
+# and with the same cell from the kit's SPICE netlist and from the extraction
+# without diffusions. The extracted run at the hot corner is the hot-corner
+# figure.
+set references {
+    extracted {words "with the kit cell as extracted"}
+    netlist {words "with the kit cell from the kit's SPICE netlist"}
+    bare {words "with the kit cell as extracted, without diffusion areas"}
+}
+
+proc run_name {bench corner reference} {
+    if {$corner eq $::hot_corner && $reference eq "extracted"} {
+        return $bench
+    }
+    return ${bench}_${reference}_$corner
+}
+
+# CROSS-CHECKS
+proc percent_apart {value base} {
+    if {![string is double -strict $value] || ![string is double -strict $base] || $base <= 0} {
+        error "cannot compare $value with $base"
+    }
+    expr {100.0 * abs($value - $base) / $base}
+}
+
+# Our cell is the same in every run of one corner, so its figures must agree;
+# a run whose kit cell was swapped wrongly disturbs them first.
+proc same_cell {bench corner runs states} {
+    set base [dict get $runs extracted]
+    foreach reference {netlist bare} {
+        foreach state $states {
+            set apart [percent_apart [dict get $runs $reference ${state}_pw] [dict get $base ${state}_pw]]
+            if {$apart > $::same_cell_limit} {
+                error "$bench at $corner: ${state}_pw of our cell is [format %.3g $apart] % apart between the $reference and extracted runs"
+            }
+        }
+    }
+}
+
+# The extraction without diffusions against the netlist, state by state, so
+# the gap between the two references is the diffusions alone.
+proc bare_agrees {bench corner runs states} {
+    foreach state $states {
+        set apart [percent_apart [dict get $runs bare kit_${state}_pw] [dict get $runs netlist kit_${state}_pw]]
+        if {$apart > $::bare_limit} {
+            error "$bench at $corner: kit_${state}_pw is [format %.3g $apart] % apart between the bare extraction and the kit's netlist, over $::bare_limit %"
+        }
+    }
+}
+
+# The hold states a bench prints, from its kit figures
+proc bench_states {figures} {
+    set states {}
+    foreach name $figures {
+        if {[regexp {^kit_(d\d+_q\d+)_pw$} $name -> state]} {
+            lappend states $state
+        }
+    }
+    if {![llength $states]} {
+        error "no kit_dX_qY_pw figures listed"
+    }
+    return $states
+}
+
+# DOC BLOCKS
 proc wrap {text width} {
     set lines {}
     set line ""
@@ -160,8 +297,7 @@ proc wrap {text width} {
     lappend lines $line
 }
 
-proc doc_block {bench figures commit} {
-    global corner
+proc doc_block {bench figures commit corner} {
     set lines [wrap "Written by ``make leakage-hot`` (tools/leakage_hot.tcl) from benches/$bench.sp at\
         [dict get $corner process], [dict get $corner temp] C and [dict get $corner vdd] V, $commit." 78]
     lappend lines "" ".. list-table::" "   :header-rows: 1" "" "   * - Figure" "     - Value"
@@ -171,7 +307,60 @@ proc doc_block {bench figures commit} {
     return $lines
 }
 
-# The block sits between ".. leakage-hot BENCH begin" and ".. leakage-hot BENCH
+# Numbers bare, as printed, and words quoted
+proc csv_row {items} {
+    set cells {}
+    foreach item $items {
+        if {[string is double -strict $item]} {
+            lappend cells $item
+        } else {
+            lappend cells "\"$item\""
+        }
+    }
+    join $cells ", "
+}
+
+# The kit cell per corner and state from both references, with our worst
+# state against each. results holds corner, then reference, then figures.
+proc kit_block {bench kit results commit} {
+    global corners
+    set states [bench_states [dict keys [dict get $results tt extracted]]]
+    set lines [wrap "Written by ``make leakage-hot`` (tools/leakage_hot.tcl) from benches/$bench.sp at\
+        1.8 V, with $kit as signoff extracts it, from the kit's SPICE netlist and as extracted\
+        without diffusion areas, $commit." 78]
+    lappend lines "" ".. csv-table:: $kit hold leakage (pW)" \
+        "   :header: [csv_row {Corner D Q Extracted Netlist {No diffusions} {Extracted / netlist}}]" ""
+    dict for {name corner} $corners {
+        set where "$name, [dict get $corner temp] C"
+        set runs [dict get $results $name]
+        foreach state [concat $states worst] {
+            set key [expr {$state eq "worst" ? "kit_worst_pw" : "kit_${state}_pw"}]
+            set extracted [dict get $runs extracted $key]
+            set netlist [dict get $runs netlist $key]
+            if {$state eq "worst"} {
+                set levels {worst {}}
+            } else {
+                regexp {^d(\d+)_q(\d+)$} $state -> data stored
+                set levels [list $data $stored]
+            }
+            lappend lines "   [csv_row [concat [list $where] $levels [list [figure_text $key $extracted] \
+                [figure_text $key $netlist] [figure_text $key [dict get $runs bare $key]] \
+                [figure_text ratio [expr {$extracted / $netlist}]]]]]"
+        }
+    }
+    lappend lines "" ".. csv-table:: Worst hold state of ours against each reference" \
+        "   :header: [csv_row {Corner {Ours (pW)} {Over extracted} {Over netlist}}]" ""
+    dict for {name corner} $corners {
+        set runs [dict get $results $name]
+        set ours [dict get $runs extracted worst_pw]
+        lappend lines "   [csv_row [list "$name, [dict get $corner temp] C" [figure_text worst_pw $ours] \
+            [figure_text ratio [expr {$ours / [dict get $runs extracted kit_worst_pw]}]] \
+            [figure_text ratio [expr {$ours / [dict get $runs netlist kit_worst_pw]}]]]]"
+    }
+    return $lines
+}
+
+# A block sits between ".. leakage-hot NAME begin" and ".. leakage-hot NAME
 # end", each once and in that order; the markers stay.
 proc replace_block {text bench block} {
     set lines [split $text \n]
@@ -187,12 +376,12 @@ proc replace_block {text bench block} {
     join [concat [lrange $lines 0 $begin] [list ""] $block [list ""] [lrange $lines $end end]] \n
 }
 
-# The table of a bench's block in the doc against the table a run gives, so a
-# committed figure that a run no longer gives is found.
+# The tables of a block in the doc against those a run gives, so a committed
+# figure that a run no longer gives is found.
 proc table_lines {lines} {
-    set start [lsearch -exact $lines ".. list-table::"]
+    set start [lsearch -regexp $lines {^\.\. (list|csv)-table::}]
     if {$start < 0} {
-        error "no list-table in the block"
+        error "no table in the block"
     }
     lrange $lines $start end
 }
@@ -236,8 +425,9 @@ if {!$check && [llength $argv]} {
 if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
     fail "PDK_ROOT is not set"
 }
+set kit_netlist [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
 foreach path [list [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice] \
-        [file join $env(PDK_ROOT) sky130A libs.tech ngspice spinit] $doc] {
+        [file join $env(PDK_ROOT) sky130A libs.tech ngspice spinit] $kit_netlist $doc] {
     if {![file readable $path]} {
         fail "cannot read $path"
     }
@@ -254,53 +444,97 @@ if {[catch {pool::size} size]} {
 
 # RUN
 # A failed run leaves no figure file behind, and the doc is written only
-# once every bench has passed.
+# once every run has passed.
+file mkdir [file join $build netlists]
 set jobs {}
+set order {}
 dict for {bench description} $benches {
-    file delete [file join $build $bench.txt]
     set deck [file join $root benches $bench.sp]
     if {![file readable $deck]} {
         fail "cannot read benches/$bench.sp"
     }
-    set netlists {}
+    set kit [dict get $description kit]
+    set netlists [dict create]
     foreach cell [dict get $description cells] {
         set netlist [file join $root build extracted $cell.spice]
         if {![file readable $netlist]} {
             fail "build/extracted/$cell.spice is missing (signoff extract signoff/purlin.toml $cell)"
         }
-        lappend netlists $netlist
+        dict set netlists $cell $netlist
     }
-    if {[catch {hot_deck [fileutil::cat $deck] $bench $netlists} text]} {
+    set inputs [dict create extracted [dict values $netlists]]
+
+    if {[catch {kit_subckt [fileutil::cat $kit_netlist] $kit} text]} {
         fail $text
     }
-    lappend jobs [dict create folder [file join $build $bench] deck $text]
+    set path [file join $build netlists $kit.spice]
+    fileutil::writeFile $path "* $kit copied by $command from [file tail $kit_netlist], '#' dropped from net names\n$text\n"
+    dict set inputs netlist [dict values [dict replace $netlists $kit $path]]
+
+    if {[catch {bare_diffusions [fileutil::cat [dict get $netlists $kit]]} text]} {
+        fail "build/extracted/$kit.spice: $text"
+    }
+    set path [file join $build netlists $kit.bare.spice]
+    fileutil::writeFile $path "* $kit written by $command from build/extracted/$kit.spice without ad, as, pd and ps\n$text\n"
+    dict set inputs bare [dict values [dict replace $netlists $kit $path]]
+
+    dict for {corner_name corner} $corners {
+        foreach reference {extracted netlist bare} {
+            set name [run_name $bench $corner_name $reference]
+            file delete [file join $build $name.txt]
+            if {[catch {hot_deck [fileutil::cat $deck] $bench [dict get $inputs $reference] $corner} text]} {
+                fail $text
+            }
+            lappend jobs [dict create folder [file join $build $name] deck $text]
+            lappend order [list $bench $corner_name $reference $name]
+        }
+    }
 }
-puts "leakage_hot: running [join [dict keys $benches] {, }] at [dict get $corner process] [dict get $corner temp] C"
+puts "leakage_hot: running [join [dict keys $benches] {, }] at [join [dict keys $corners] {, }], [llength $jobs] runs"
 if {[catch {pool::run $jobs $size} logs]} {
     fail $logs
 }
 
 set results [dict create]
-foreach {bench description} $benches text $logs {
-    if {[catch {read_figures $text $bench [dict get $description figures]} figures]} {
-        fail "$figures (see build/leakage_hot/$bench/deck.log)"
+foreach run $order text $logs {
+    lassign $run bench corner_name reference name
+    if {[catch {read_figures $text $bench [dict get $benches $bench figures]} figures]} {
+        fail "$figures (see build/leakage_hot/$name/deck.log)"
     }
-    dict set results $bench $figures
+    dict set results $bench $corner_name $reference $figures
+}
+dict for {bench by_corner} $results {
+    set states [bench_states [dict get $benches $bench figures]]
+    dict for {corner_name runs} $by_corner {
+        if {[catch {same_cell $bench $corner_name $runs $states; bare_agrees $bench $corner_name $runs $states} message]} {
+            fail $message
+        }
+    }
 }
 
 set rst [fileutil::cat $doc]
-dict for {bench figures} $results {
-    if {$check} {
-        if {[catch {stale_figures $rst $bench [doc_block $bench $figures $commit]} message]} {
-            fail $message
+dict for {bench by_corner} $results {
+    set kit [dict get $benches $bench kit]
+    set blocks [list $bench [doc_block $bench [dict get $by_corner $hot_corner extracted] $commit [dict get $corners $hot_corner]] \
+        "$bench kit netlist" [kit_block $bench $kit $by_corner $commit]]
+    foreach {name block} $blocks {
+        if {$check} {
+            if {[catch {stale_figures $rst $name $block} message]} {
+                fail $message
+            }
+        } elseif {[catch {replace_block $rst $name $block} rst]} {
+            fail $rst
         }
-    } elseif {[catch {replace_block $rst $bench [doc_block $bench $figures $commit]} rst]} {
-        fail $rst
     }
 }
-dict for {bench figures} $results {
-    fileutil::writeFile [file join $build $bench.txt] "[figures_file $bench $figures]\n"
-    puts [figures_file $bench $figures]
+foreach run $order {
+    lassign $run bench corner_name reference name
+    set source [expr {$corner_name eq $hot_corner && $reference eq "extracted" ? "" : [dict get $references $reference words]}]
+    set text [figures_file $bench [dict get $results $bench $corner_name $reference] [dict get $corners $corner_name] $source]
+    fileutil::writeFile [file join $build $name.txt] "$text\n"
+    if {$name eq $bench} {
+        puts $text
+    }
 }
 if {$check} {
     puts "leakage_hot: doc/leakage.rst gives the figures of this run"
