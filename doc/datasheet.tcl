@@ -43,6 +43,7 @@ namespace eval datasheet {
     # Figures that void a run unless they are 0.
     variable guards {
         leakage {readback_errors kit_readback_errors}
+        netlist {kit_readback_errors}
         strike {undecided wrong_sense}
     }
 
@@ -59,27 +60,73 @@ namespace eval datasheet {
     # RUNS
     variable signoff_config signoff/purlin.toml
     variable signoff_name purlin
-    variable signoff_corners {tt ss}
+    variable signoff_corners {
+        tt {process tt temp 25 vdd 1.8}
+        ss {process ss temp 100 vdd 1.6}
+    }
     variable hot_corner {name ff process ff temp 125 vdd 1.8}
     variable leakage_vdd 1.8
+    variable netlist_file BENCH_netlist_PROCESS.txt  ;# the kit cell from its SPICE netlist, beside the hot corner
+    variable library_prefix purlin_guard__
     variable kit_prefix sky130_fd_sc_hd__
     variable liberty_corner tt              ;# the kit's Liberty must have this corner
 
+    # TIMING
+    # Every timing table is read at one point, which lies on our grid and
+    # inside the kit's.
+    variable slew 0.15                      ;# ns, input, related and constrained pins alike
+    variable load 0.004                     ;# pF
+    variable table_variables {
+        delay {input_net_transition total_output_net_capacitance}
+        constraint {related_pin_transition constrained_pin_transition}
+        width {related_pin_transition}
+    }
+    # Both libraries must measure delay and slew alike for their figures to
+    # stand side by side.
+    variable thresholds {
+        input_threshold_pct_rise input_threshold_pct_fall
+        output_threshold_pct_rise output_threshold_pct_fall
+        slew_lower_threshold_pct_rise slew_lower_threshold_pct_fall
+        slew_upper_threshold_pct_rise slew_upper_threshold_pct_fall
+        slew_derate_from_library
+    }
+
     # CELLS
-    # The kit cell beside each storage cell, its benches, its hold states with
-    # the kit's Liberty state for each, and its storage nodes.
+    # Per cell: its pins and timing figures, the kit cell beside it, its
+    # leakage bench and hold states with the kit's Liberty state for each. A
+    # storage cell adds its strike benches, storage nodes and reference, and
+    # the window keys where it has a window bench. A timing figure with "kit
+    # none" has no arc in the kit cell. Where several tables are named, the
+    # worst is given.
     variable cells {
         dice_lat_1 {
-            summary {dice_lat_1 is a DICE latch, transparent while GATE is high
-                and holding while GATE is low. Its bit is stored on four nodes
-                (n0 to n3), and a charge collected on any one of them is
-                restored by the other three.}
-            hold {GATE low}
+            function {DICE latch, transparent while GATE is high}
+            summary {Its bit is stored on four nodes (n0 to n3), and a
+                charge collected on any one of them is restored by the other three.}
+            pins {
+                D    {data}
+                GATE {gate, transparent while high}
+                Q    {stored bit}
+            }
+            timing {
+                {D to Q, rise (ns)}               {kind delay pin Q related D type combinational tables cell_rise}
+                {D to Q, fall (ns)}               {kind delay pin Q related D type combinational tables cell_fall}
+                {GATE to Q, rise (ns)}            {kind delay pin Q related GATE type rising_edge tables cell_rise}
+                {GATE to Q, fall (ns)}            {kind delay pin Q related GATE type rising_edge tables cell_fall}
+                {Setup, D to GATE falling (ns)}   {kind constraint pin D related GATE type setup_falling
+                                                   tables {rise_constraint fall_constraint}}
+                {Hold, D to GATE falling (ns)}    {kind constraint pin D related GATE type hold_falling
+                                                   tables {rise_constraint fall_constraint}}
+                {GATE high, minimum width (ns)}   {kind width pin GATE related GATE type min_pulse_width
+                                                   tables rise_constraint}
+            }
+            hold {while the cell holds (GATE low)}
             kit sky130_fd_sc_hd__dlxtp_1
             leakage leak_dice_lat_1
             strike strike_dice_lat_1
             window strike_window_dice_lat_1
             window_nets {n0 n1 n2 n3 db}
+            window_edge {GATE fall}
             output_node n1
             columns {D Q}
             states {
@@ -264,36 +311,51 @@ proc datasheet::report {path cell} {
 }
 
 # HOLD LEAKAGE
-proc datasheet::leakage_names {facts} {
+proc datasheet::leakage_names {facts {sides {ours kit}}} {
     set wanted {}
-    foreach state [dict keys [dict get $facts states]] {
-        lappend wanted [name state STATE $state] [name kit_state STATE $state]
+    foreach side $sides {
+        set state_key [expr {$side eq "ours" ? "state" : "kit_state"}]
+        foreach state [dict keys [dict get $facts states]] {
+            lappend wanted [name $state_key STATE $state]
+        }
+        lappend wanted [name [expr {$side eq "ours" ? "worst" : "kit_worst"}]]
     }
-    lappend wanted [name worst] [name kit_worst] [name ratio]
+    if {$sides eq {ours kit}} {
+        lappend wanted [name ratio]
+    }
+    return $wanted
 }
 
-# Per state figures of ours and the kit's, each worst picked here and
-# checked against the one the bench printed.
+# One side's states, its worst picked here and checked against the one the
+# bench printed.
+proc datasheet::side {values path facts side} {
+    variable agreement
+    set state_key [expr {$side eq "ours" ? "state" : "kit_state"}]
+    set worst_key [expr {$side eq "ours" ? "worst" : "kit_worst"}]
+    set states [dict create]
+    foreach state [dict keys [dict get $facts states]] {
+        set key [name $state_key STATE $state]
+        set value [dict get $values $key]
+        if {$value <= 0} {
+            fail "$key is $value in [shown $path], not a leakage"
+        }
+        dict set states $state $value
+    }
+    set worst [pick::worst [dict values $states] "hold states in [shown $path]"]
+    set printed [dict get $values [name $worst_key]]
+    if {![agrees $printed $worst $agreement]} {
+        fail "[name $worst_key] is $printed in [shown $path] but the worst state is $worst"
+    }
+    dict create states $states worst $worst
+}
+
 proc datasheet::leakage {values path facts} {
     variable agreement
     set result [dict create]
-    foreach side {ours kit} worst_key {worst kit_worst} {
-        set picked {}
-        foreach state [dict keys [dict get $facts states]] {
-            set key [name [expr {$side eq "ours" ? "state" : "kit_state"}] STATE $state]
-            set value [dict get $values $key]
-            if {$value <= 0} {
-                fail "$key is $value in [shown $path], not a leakage"
-            }
-            dict set result $side $state $value
-            lappend picked $value
-        }
-        set worst [pick::worst $picked "hold states in [shown $path]"]
-        set printed [dict get $values [name $worst_key]]
-        if {![agrees $printed $worst $agreement]} {
-            fail "[name $worst_key] is $printed in [shown $path] but the worst state is $worst"
-        }
-        dict set result ${side}_worst $worst
+    foreach side {ours kit} {
+        set figures [side $values $path $facts $side]
+        dict set result $side [dict get $figures states]
+        dict set result ${side}_worst [dict get $figures worst]
     }
     set ratio [expr {[dict get $result ours_worst] / [dict get $result kit_worst]}]
     set printed [dict get $values [name ratio]]
@@ -304,11 +366,21 @@ proc datasheet::leakage {values path facts} {
     return $result
 }
 
-proc datasheet::hot_file {path wanted} {
-    set text [read_file $path "hot-corner leakage"]
+# Figure files of make leakage-hot: a comment line that names the corner,
+# then one "name = value" line per figure.
+proc datasheet::hot_file {path wanted kind corner what} {
+    set text [read_file $path $what]
     set lines [split [string trimright $text] \n]
-    if {![regexp {^\s*[*#]} [lindex $lines 0]]} {
+    set first [lindex $lines 0]
+    if {![regexp {^\s*[*#]} $first]} {
         fail "[shown $path] does not begin with a comment line"
+    }
+    if {![regexp {\m([a-z]+)\s+(-?[0-9]+(?:\.[0-9]+)?)\s*C\s+([0-9]+(?:\.[0-9]+)?)\s*V\M} $first -> process temp vdd]} {
+        fail "the first line of [shown $path] does not name its corner"
+    }
+    if {$process ne [dict get $corner process] || abs($temp - [dict get $corner temp]) > 1e-6
+            || abs($vdd - [dict get $corner vdd]) > 1e-6} {
+        fail "[shown $path] is at $process, $temp C, $vdd V, not [corner_text $corner]"
     }
     foreach line [lrange $lines 1 end] {
         if {[string trim $line] eq ""} continue
@@ -316,22 +388,32 @@ proc datasheet::hot_file {path wanted} {
             fail "garbled line in [shown $path]: [string trim $line]"
         }
     }
-    set values [figures [join [lrange $lines 1 end] \n] [shown $path] [concat $wanted [guard_names leakage]]]
-    guard $values leakage [shown $path]
+    set values [figures [join [lrange $lines 1 end] \n] [shown $path] [concat $wanted [guard_names $kind]]]
+    guard $values $kind [shown $path]
     return $values
 }
 
-# KIT LIBERTY
-# Kit Liberty files are named PROCESS_TEMPC_VOLTAGE, as tt_025C_1v80 or
-# ss_n40C_1v60; only a file of the corner's process, temperature and supply
-# is quoted.
-proc datasheet::kit_liberty {folder corner} {
-    variable kit_prefix
+# The kit cell from its SPICE netlist, run by make leakage-hot in the deck of
+# our cell. Our figures in that file repeat the extracted cell, so only the
+# kit's are read.
+proc datasheet::netlist_leakage {folder bench facts corner} {
+    variable netlist_file
+    set path [file join $folder [string map [list BENCH $bench PROCESS [dict get $corner process]] $netlist_file]]
+    set values [hot_file $path [leakage_names $facts kit] netlist $corner "kit netlist leakage"]
+    side $values $path $facts kit
+}
+
+# LIBERTY
+# Liberty files are named PREFIXPROCESS_TEMPC_VOLTAGE.lib, as tt_025C_1v80
+# or ss_n40C_1v60; only a file of the corner's process, temperature and
+# supply is read.
+proc datasheet::liberty_path {folder prefix corner what} {
     if {![file isdirectory $folder]} {
-        fail "missing kit Liberty folder: $folder"
+        fail "missing $what folder: $folder"
     }
-    foreach path [lsort [glob -nocomplain -directory $folder $kit_prefix*.lib]] {
-        if {![regexp "^[string map {. \\.} $kit_prefix](\[a-z\]+)_(n?)(\[0-9\]+)C_(\[0-9\]+)v(\[0-9\]+)\\.lib\$" [file tail $path] -> process minus temp whole fraction]} continue
+    set pattern "^[string map {. \\.} $prefix](\[a-z\]+)_(n?)(\[0-9\]+)C_(\[0-9\]+)v(\[0-9\]+)\\.lib\$"
+    foreach path [lsort [glob -nocomplain -directory $folder $prefix*.lib]] {
+        if {![regexp $pattern [file tail $path] -> process minus temp whole fraction]} continue
         scan $temp %d temp
         if {$minus ne ""} {
             set temp [expr {-$temp}]
@@ -352,10 +434,54 @@ proc datasheet::power_unit {text path} {
     expr {$scale * [dict get {pW 1.0 nW 1e3 uW 1e6 mW 1e9 W 1e12} $unit]}
 }
 
-# The group of one cell, found by its braces, so that only it is parsed.
-proc datasheet::cell_text {text cell path} {
-    if {![regexp -indices "\\mcell\\s*\\(\\s*\"?$cell\"?\\s*\\)\\s*\\x7b" $text found]} {
-        fail "no cell $cell in [shown $path]"
+# Factors to ns and to pF.
+proc datasheet::time_unit {text path} {
+    if {![regexp {\mtime_unit\s*:\s*"?(1|10|100)(ps|ns|us)"?\s*;} $text -> scale unit]} {
+        fail "no time_unit in [shown $path]"
+    }
+    expr {$scale * [dict get {ps 1e-3 ns 1.0 us 1e3} $unit]}
+}
+
+proc datasheet::capacitance_unit {text path} {
+    if {![regexp -nocase {\mcapacitive_load_unit\s*\(\s*([0-9.eE+-]+)\s*,\s*"?(ff|pf)"?\s*\)\s*;} $text -> scale unit]
+            || ![is_number $scale] || $scale <= 0} {
+        fail "no capacitive_load_unit in [shown $path]"
+    }
+    expr {$scale * [dict get {ff 1e-3 pf 1.0} [string tolower $unit]]}
+}
+
+proc datasheet::thresholds {text path} {
+    variable thresholds
+    set result [dict create]
+    foreach key $thresholds {
+        set found [regexp -all -inline "\\m$key\\s*:\\s*\"?(\[^;\"\]*)\"?\\s*;" $text]
+        if {[llength $found] != 2} {
+            fail "[shown $path] gives $key [expr {[llength $found] / 2}] times, not once"
+        }
+        set value [string trim [lindex $found 1]]
+        if {![is_number $value]} {
+            fail "$key is '$value' in [shown $path], not a number"
+        }
+        dict set result $key [expr {double($value)}]
+    }
+    return $result
+}
+
+proc datasheet::same_thresholds {ours kit} {
+    dict for {key value} [dict get $ours thresholds] {
+        set other [dict get $kit thresholds $key]
+        if {$value != $other} {
+            fail "$key is [format %g $value] in [shown [dict get $ours path]] but [format %g $other]
+                in [shown [dict get $kit path]], so their timing does not compare"
+        }
+    }
+}
+
+# One group found by its braces, so that only it is parsed.
+proc datasheet::group_text {text type name path} {
+    set quoted [regsub -all {[][\\.*+?(){}^$|]} $name {\\&}]
+    if {![regexp -indices "\\m$type\\s*\\(\\s*\"?$quoted\"?\\s*\\)\\s*\\x7b" $text found]} {
+        fail "no $type $name in [shown $path]"
     }
     set start [lindex $found 0]
     set position [expr {[lindex $found 1] + 1}]
@@ -372,7 +498,47 @@ proc datasheet::cell_text {text cell path} {
             incr depth -1
         }
     }
-    fail "cell $cell is not closed in [shown $path]"
+    fail "$type $name is not closed in [shown $path]"
+}
+
+proc datasheet::parsed {text what path} {
+    if {[catch {liberty_read::parse $text} group]} {
+        fail "$what in [shown $path]: $group"
+    }
+    return $group
+}
+
+# One cell of a Liberty file at the corner it must be at, with the units and
+# thresholds of its library. The library's attributes are read from the text
+# ahead of its first cell.
+proc datasheet::liberty {path cell corner what} {
+    set text [read_file $path $what]
+    foreach {key want} [list nom_temperature [dict get $corner temp] nom_voltage [dict get $corner vdd]] {
+        if {![regexp "\\m$key\\s*:\\s*(\[-+0-9.eE\]+)\\s*;" $text -> value] || ![is_number $value]
+                || abs($value - $want) > 1e-6} {
+            fail "[shown $path] is not at $key $want"
+        }
+    }
+    set header $text
+    if {[regexp -indices {\mcell\s*\(} $text found]} {
+        set header [string range $text 0 [lindex $found 0]-1]
+    }
+    dict create path $path file [file tail $path] cell $cell conditions $corner header $header \
+        group [parsed [group_text $text cell $cell $path] "cell $cell" $path] \
+        power [power_unit $header $path] time [time_unit $header $path] \
+        capacitance [capacitance_unit $header $path] thresholds [thresholds $header $path]
+}
+
+proc datasheet::liberty_area {liberty} {
+    set cell [dict get $liberty cell]
+    set path [dict get $liberty path]
+    if {[catch {liberty_read::attribute [dict get $liberty group] area} area]} {
+        fail "cell $cell in [shown $path]: $area"
+    }
+    if {![is_number $area] || $area <= 0} {
+        fail "area of $cell is '$area' in [shown $path]"
+    }
+    expr {double($area)}
 }
 
 # A when written in another order of its terms is the same state.
@@ -380,54 +546,247 @@ proc datasheet::state_key {when} {
     join [lsort [split [string map {" " ""} $when] &]] &
 }
 
-proc datasheet::liberty_cell {path facts corner} {
-    set text [read_file $path "kit Liberty"]
-    foreach {key want} [list nom_temperature [dict get $corner temp] nom_voltage [dict get $corner vdd]] {
-        if {![regexp "\\m$key\\s*:\\s*(\[-+0-9.eE\]+)\\s*;" $text -> value] || ![is_number $value]
-                || abs($value - $want) > 1e-6} {
-            fail "[shown $path] is not at $key $want"
-        }
-    }
-    set scale [power_unit $text $path]
-    set kit [dict get $facts kit]
-    set group_text [cell_text $text $kit $path]
-    set groups {}
+# The kit cell's leakage in each hold state, in pW, and the worst of them.
+proc datasheet::liberty_leakage {liberty facts} {
+    set cell [dict get $liberty cell]
+    set path [dict get $liberty path]
+    set states [dict create]
     if {[catch {
-        set group [liberty_read::parse $group_text]
-        set area [liberty_read::attribute $group area]
-        foreach leakage [liberty_read::children $group leakage_power] {
-            lappend groups [state_key [liberty_read::attribute $leakage when ""]] \
-                [liberty_read::attribute $leakage value]
+        foreach leakage [liberty_read::children [dict get $liberty group] leakage_power] {
+            set key [state_key [liberty_read::attribute $leakage when ""]]
+            if {[dict exists $states $key]} {
+                error "two leakage_power groups when \"$key\""
+            }
+            dict set states $key [liberty_read::attribute $leakage value]
         }
     } message]} {
-        fail "cell $kit in [shown $path]: $message"
+        fail "cell $cell in [shown $path]: $message"
     }
-    if {![is_number $area] || $area <= 0} {
-        fail "area of $kit is '$area' in [shown $path]"
-    }
-    set states [dict create]
-    foreach {key value} $groups {
-        if {[dict exists $states $key]} {
-            fail "$kit has two leakage_power groups when \"$key\" in [shown $path]"
-        }
-        dict set states $key $value
-    }
-    set result [dict create area [expr {double($area)}] file [file tail $path]]
-    set picked {}
+    set result [dict create]
     dict for {state row} [dict get $facts states] {
         set when [lindex $row end]
         if {![dict exists $states [state_key $when]]} {
-            fail "$kit has no leakage_power when \"$when\" in [shown $path]"
+            fail "$cell has no leakage_power when \"$when\" in [shown $path]"
         }
         set value [dict get $states [state_key $when]]
         if {![is_number $value] || $value <= 0} {
-            fail "leakage of $kit when \"$when\" is '$value' in [shown $path]"
+            fail "leakage of $cell when \"$when\" is '$value' in [shown $path]"
         }
-        set power [expr {$value * $scale}]
-        dict set result states $state $power
-        lappend picked $power
+        dict set result states $state [expr {$value * [dict get $liberty power]}]
     }
-    dict set result worst [pick::worst $picked "$kit states in [shown $path]"]
+    dict set result worst [pick::worst [dict values [dict get $result states]] "$cell states in [shown $path]"]
+    return $result
+}
+
+# TIMING TABLES
+# Where a value lies in an index: the entries on either side and the weight
+# of the upper one. A value on an entry gives that entry alone, so a grid
+# point reads the table exactly. The point is converted to each library's
+# units, so an entry is matched to within a rounding error.
+proc datasheet::bracket {index value what} {
+    foreach entry $index position [lsearch -all $index *] {
+        if {abs($value - $entry) <= 1e-9 * max(abs($value), abs($entry))} {
+            return [list $position $position 0.0]
+        }
+    }
+    if {$value < [lindex $index 0] || $value > [lindex $index end]} {
+        fail "[format %g $value] is outside $what, from [format %g [lindex $index 0]] to [format %g [lindex $index end]]"
+    }
+    foreach low [lrange $index 0 end-1] high [lrange $index 1 end] position [lsearch -all $index *] {
+        if {$value > $low && $value < $high} {
+            return [list $position [expr {$position + 1}] [expr {($value - $low) / ($high - $low)}]]
+        }
+    }
+}
+
+# Linear in each index between the four entries around the point (two for a
+# table of one index). A point outside the table fails rather than being
+# extrapolated. Returns the value and whether the point is a grid point.
+proc datasheet::interpolate {table point what} {
+    set indices [dict get $table index]
+    set rows [dict get $table values]
+    if {[llength $point] != [llength $indices]} {
+        fail "$what has [llength $indices] indices, not [llength $point]"
+    }
+    lassign [bracket [lindex $indices 0] [lindex $point 0] "index_1 of $what"] low high weight
+    if {[llength $indices] == 1} {
+        set rows [lmap value [lindex $rows 0] {list $value}]
+        lassign {0 0 0.0} left right share
+    } else {
+        lassign [bracket [lindex $indices 1] [lindex $point 1] "index_2 of $what"] left right share
+    }
+    set value [expr {(1 - $weight) * (1 - $share) * [lindex $rows $low $left]
+        + $weight * (1 - $share) * [lindex $rows $high $left]
+        + (1 - $weight) * $share * [lindex $rows $low $right]
+        + $weight * $share * [lindex $rows $high $right]}]
+    list $value [expr {$low == $high && $left == $right}]
+}
+
+proc datasheet::index_values {group key what} {
+    if {[catch {liberty_read::attribute $group $key} arguments]} {
+        fail "$what has no $key"
+    }
+    set index {}
+    foreach entry [split [join $arguments ,] ,] {
+        set entry [string trim $entry]
+        if {![is_number $entry]} {
+            fail "$key of $what has '$entry', not a number"
+        }
+        lappend index [expr {double($entry)}]
+    }
+    foreach low [lrange $index 0 end-1] high [lrange $index 1 end] {
+        if {$high <= $low} {
+            fail "$key of $what does not rise: [join $index {, }]"
+        }
+    }
+    return $index
+}
+
+# The variables of a table's template must be those the point is given in.
+proc datasheet::template {liberty name kind what} {
+    variable table_variables
+    set path [dict get $liberty path]
+    set group [parsed [group_text [dict get $liberty header] lu_table_template $name $path] "template $name" $path]
+    set want [dict get $table_variables $kind]
+    set found {}
+    for {set number 1} {$number <= [llength $want]} {incr number} {
+        lappend found [liberty_read::attribute $group variable_$number ""]
+    }
+    if {$found ne $want || [liberty_read::attribute $group variable_[expr {[llength $want] + 1}] ""] ne ""} {
+        fail "template $name of $what in [shown $path] has the variables [join $found {, }], not [join $want {, }]"
+    }
+}
+
+proc datasheet::liberty_table {liberty timing name kind what} {
+    set tables [liberty_read::children $timing $name]
+    if {[llength $tables] != 1} {
+        fail "$what has [llength $tables] $name tables in [shown [dict get $liberty path]], not one"
+    }
+    set group [lindex $tables 0]
+    set where "$name of $what in [shown [dict get $liberty path]]"
+    template $liberty [lindex [dict get $group names] 0] $kind $what
+    set count [expr {$kind eq "width" ? 1 : 2}]
+    set indices [lmap key [lrange {index_1 index_2} 0 $count-1] {index_values $group $key $where}]
+    if {[catch {liberty_read::table $group} rows]} {
+        fail "$where: $rows"
+    }
+    set shape [expr {$count == 1 ? [list 1 [llength [lindex $indices 0]]] : [lmap index $indices {llength $index}]}]
+    if {[llength $rows] != [lindex $shape 0] || [lsort -unique [lmap row $rows {llength $row}]] != [lindex $shape 1]} {
+        fail "$where has values of another shape than its indices ([join $shape { by }])"
+    }
+    dict create index $indices values $rows
+}
+
+proc datasheet::pin_group {liberty pin} {
+    set found [lmap group [liberty_read::children [dict get $liberty group] pin] {
+        if {$pin ni [dict get $group names]} continue
+        set group
+    }]
+    if {[llength $found] != 1} {
+        fail "[dict get $liberty cell] has [llength $found] pins $pin in [shown [dict get $liberty path]], not one"
+    }
+    lindex $found 0
+}
+
+# Liberty leaves out timing_type where it is combinational.
+proc datasheet::timing_group {liberty pin related type} {
+    set found [lmap group [liberty_read::children [pin_group $liberty $pin] timing] {
+        if {[liberty_read::attribute $group related_pin ""] ne $related
+            || [liberty_read::attribute $group timing_type combinational] ne $type} continue
+        set group
+    }]
+    if {[llength $found] != 1} {
+        fail "[dict get $liberty cell] has [llength $found] timing groups $related to $pin ($type)
+            in [shown [dict get $liberty path]], not one"
+    }
+    lindex $found 0
+}
+
+# A timing figure of a cell in ns, and whether every table was read at a
+# grid point.
+proc datasheet::arc {liberty figure arc} {
+    variable slew
+    variable load
+    variable table_variables
+    set kind [dict get $arc kind]
+    if {![dict exists $table_variables $kind]} {
+        fail "$figure is of the kind $kind, which has no tables"
+    }
+    set what "$figure of [dict get $liberty cell]"
+    set timing [timing_group $liberty [dict get $arc pin] [dict get $arc related] [dict get $arc type]]
+    set slew_here [expr {$slew / [dict get $liberty time]}]
+    set point [dict get [list delay [list $slew_here [expr {$load / [dict get $liberty capacitance]}]] \
+        constraint [list $slew_here $slew_here] width [list $slew_here]] $kind]
+    set values {}
+    set exact 1
+    foreach name [dict get $arc tables] {
+        lassign [interpolate [liberty_table $liberty $timing $name $kind $what] $point "$name of $what"] value on_grid
+        lappend values $value
+        set exact [expr {$exact && $on_grid}]
+    }
+    list [expr {[pick::worst $values $what] * [dict get $liberty time]}] $exact
+}
+
+# Every timing figure of the cell's facts, as figure {value exact}, or
+# "none" where the kit cell has no such arc.
+proc datasheet::timing {liberty facts kit} {
+    set result [dict create]
+    dict for {figure arc} [dict get $facts timing] {
+        if {$kit && [dict exists $arc kit] && [dict get $arc kit] eq "none"} {
+            dict set result $figure none
+            continue
+        }
+        dict set result $figure [arc $liberty $figure $arc]
+    }
+    return $result
+}
+
+proc datasheet::capacitance {liberty pin} {
+    set value [liberty_read::attribute [pin_group $liberty $pin] capacitance ""]
+    if {![is_number $value] || $value <= 0} {
+        fail "capacitance of pin $pin is '$value' in [shown [dict get $liberty path]]"
+    }
+    expr {$value * [dict get $liberty capacitance] * 1e3}
+}
+
+# Direction from the Liberty, and the capacitance of each input in fF. Every
+# pin of the Liberty cell must be in the facts, and the other way round.
+proc datasheet::pins {liberty facts} {
+    set listed [dict keys [dict get $facts pins]]
+    set given [concat {*}[lmap group [liberty_read::children [dict get $liberty group] pin] {dict get $group names}]]
+    foreach pin $given {
+        if {$pin ni $listed} {
+            fail "pin $pin of [dict get $liberty cell] in [shown [dict get $liberty path]] is not in its facts"
+        }
+    }
+    set result [dict create]
+    foreach pin $listed {
+        set direction [liberty_read::attribute [pin_group $liberty $pin] direction ""]
+        if {$direction ni {input output inout}} {
+            fail "pin $pin has direction '$direction' in [shown [dict get $liberty path]]"
+        }
+        set capacitance ""
+        if {$direction eq "input"} {
+            set capacitance [capacitance $liberty $pin]
+        }
+        dict set result $pin [dict create direction $direction capacitance $capacitance]
+    }
+    return $result
+}
+
+# The kit cell's capacitance of each of our inputs, or "none" where it has
+# no such pin.
+proc datasheet::kit_pins {liberty pins} {
+    set given [concat {*}[lmap group [liberty_read::children [dict get $liberty group] pin] {dict get $group names}]]
+    set result [dict create]
+    dict for {pin entry} $pins {
+        if {[dict get $entry direction] ne "input"} continue
+        if {$pin in $given} {
+            dict set result $pin [capacitance $liberty $pin]
+        } else {
+            dict set result $pin none
+        }
+    }
     return $result
 }
 
@@ -612,7 +971,7 @@ proc datasheet::window {run nets} {
                 fail "$latest_key is [format %g $latest] ps in $path, outside the strike times"
             } else {
                 lappend latests $latest
-                lappend cases "$net with $value stored"
+                lappend cases [list $net $value]
             }
             lappend widths $width
         }
@@ -680,20 +1039,118 @@ proc datasheet::commit_title {} {
 }
 
 # RESTRUCTUREDTEXT
-proc datasheet::table {title header rows} {
-    set lines [list [string trimright ".. list-table:: $title"] "   :header-rows: 1" ""]
-    foreach row [linsert $rows 0 $header] {
-        set first 1
+# A grid table, named only in messages. An entry "<" joins the cell on its
+# left and "^" the cell above, so that a heading can span columns or rows,
+# and an entry may break its lines with a newline.
+proc datasheet::grid {name header body} {
+    set rows [concat $header $body]
+    set count [llength [lindex $rows 0]]
+    set heads [llength $header]
+    set last [expr {[llength $rows] - 1}]
+    foreach row $rows {
+        if {[llength $row] != $count} {
+            fail "table $name has a row of [llength $row] entries, not $count"
+        }
         foreach entry $row {
             if {[string trim $entry] eq ""} {
-                fail "table $title would have a blank entry in the row [join $row { | }]"
+                fail "table $name would have a blank entry in the row [join $row { | }]"
             }
-            lappend lines [expr {$first ? "   * - $entry" : "     - $entry"}]
-            set first 0
         }
     }
-    lappend lines ""
-    join $lines \n
+
+    # each cell, named by its top left place, and the place that ends it
+    set cells {}
+    foreach row $rows r [lsearch -all $rows *] {
+        foreach entry $row c [lsearch -all $row *] {
+            if {$entry eq "<" && $c > 0} {
+                set owner($r,$c) $owner($r,[expr {$c - 1}])
+            } elseif {$entry eq "^" && $r > 0 && $r != $heads} {
+                set owner($r,$c) $owner([expr {$r - 1}],$c)
+            } elseif {$entry in {< ^}} {
+                fail "table $name joins an entry to nothing in the row [join $row { | }]"
+            } else {
+                set owner($r,$c) $r,$c
+                set lines($r,$c) [split $entry \n]
+                lappend cells $r,$c
+            }
+            set end($owner($r,$c)) $r,$c
+        }
+    }
+
+    # sizes from the cells of one column or row first; a spanning cell then
+    # shares what it lacks among its columns or rows
+    for {set c 0} {$c < $count} {incr c} {
+        set size(x,$c) 1
+    }
+    for {set r 0} {$r <= $last} {incr r} {
+        set size(y,$r) 1
+    }
+    foreach pass {single spanning} {
+        foreach cell $cells {
+            lassign [split $cell ,] r c
+            lassign [split $end($cell) ,] r_end c_end
+            # headings are set in bold, so they get a character more
+            set width [expr {[tcl::mathfunc::max {*}[lmap line $lines($cell) {string length $line}]] + ($r < $heads)}]
+            foreach {axis from to need gap} [list x $c $c_end $width 3 y $r $r_end [llength $lines($cell)] 1] {
+                if {($pass eq "single") != ($from == $to)} continue
+                set room [expr {($to - $from) * $gap}]
+                for {set index $from} {$index <= $to} {incr index} {
+                    incr room $size($axis,$index)
+                }
+                set lack [expr {$need - $room}]
+                for {set index $from} {$lack > 0} {incr index} {
+                    set share [expr {($lack + $to - $index) / ($to - $index + 1)}]
+                    incr size($axis,$index) $share
+                    incr lack -$share
+                }
+            }
+        }
+    }
+
+    # drawn on a canvas of characters, each cell as its own box
+    set x(0) 0
+    for {set c 0} {$c < $count} {incr c} {
+        set x([expr {$c + 1}]) [expr {$x($c) + $size(x,$c) + 3}]
+    }
+    set y(0) 0
+    for {set r 0} {$r <= $last} {incr r} {
+        set y([expr {$r + 1}]) [expr {$y($r) + $size(y,$r) + 1}]
+    }
+    set canvas [lrepeat [expr {$y([expr {$last + 1}]) + 1}] [string repeat " " [expr {$x($count) + 1}]]]
+    foreach phase {edges corners} {
+        foreach cell $cells {
+            lassign [split $cell ,] r c
+            lassign [split $end($cell) ,] r_end c_end
+            set left $x($c)
+            set right $x([expr {$c_end + 1}])
+            set top $y($r)
+            set bottom $y([expr {$r_end + 1}])
+            if {$phase eq "corners"} {
+                # after every edge, so that no edge runs over a corner
+                foreach line [list $top $bottom] {
+                    foreach column [list $left $right] {
+                        lset canvas $line [string replace [lindex $canvas $line] $column $column +]
+                    }
+                }
+                continue
+            }
+            foreach line [list $top $bottom] {
+                set mark [expr {$heads > 0 && $line == $y($heads) ? "=" : "-"}]
+                lset canvas $line [string replace [lindex $canvas $line] $left+1 $right-1 \
+                    [string repeat $mark [expr {$right - $left - 1}]]]
+            }
+            for {set line [expr {$top + 1}]} {$line < $bottom} {incr line} {
+                foreach column [list $left $right] {
+                    lset canvas $line [string replace [lindex $canvas $line] $column $column |]
+                }
+            }
+            foreach text $lines($cell) line [lsearch -all $lines($cell) *] {
+                set row [expr {$top + 1 + $line}]
+                lset canvas $row [string replace [lindex $canvas $row] $left+2 [expr {$left + 1 + [string length $text]}] $text]
+            }
+        }
+    }
+    return "[join [lmap line $canvas {string trimright $line}] \n]\n"
 }
 
 proc datasheet::heading {text mark} {
@@ -718,12 +1175,26 @@ proc datasheet::paragraph {text} {
     return "[join $lines \n]\n"
 }
 
+# A field list, as name and text pairs.
+proc datasheet::fields {items} {
+    set lines {}
+    foreach {field text} $items {
+        set words [string trimright [paragraph ":$field: $text"]]
+        lappend lines [join [split $words \n] "\n   "]
+    }
+    return "[join $lines \n]\n"
+}
+
 proc datasheet::corner_text {corner {supply 1}} {
     set text "[dict get $corner process], [format %g [dict get $corner temp]] C"
     if {$supply} {
         append text ", [format %g [dict get $corner vdd]] V"
     }
     return $text
+}
+
+proc datasheet::corner_named {name corner} {
+    return "$name ([format %g [dict get $corner temp]] C, [format %g [dict get $corner vdd]] V)"
 }
 
 # Strike times lie on a grid of whole picoseconds.
@@ -745,82 +1216,54 @@ proc datasheet::join_words {items} {
     return "[join [lrange $items 0 end-1] {, }] and [lindex $items end]"
 }
 
-# PAGE
-proc datasheet::page {cell settings} {
-    variable cells
-    variable references
+proc datasheet::bold {text} {
+    return "**$text**"
+}
+
+# INPUTS
+# A run must be at the corner signoff runs it at.
+proc datasheet::at_corner {run conditions} {
+    set corner [dict get $run corner]
+    if {[dict get $corner process] ne [dict get $conditions process]
+            || abs([dict get $corner temp] - [dict get $conditions temp]) > 1e-6
+            || abs([dict get $corner vdd] - [dict get $conditions vdd]) > 1e-6} {
+        fail "[shown [dict get $run path]] ran at [corner_text $corner], not at [corner_text $conditions]"
+    }
+}
+
+# The leakage, the Liberty figures and the timing of a cell, each checked
+# against its run.
+proc datasheet::gather {cell facts settings} {
     variable signoff_corners
-    variable signoff_config
     variable hot_corner
     variable leakage_vdd
-    variable search_limit
-    variable search_steps
-    variable test_factor
-    variable grid
+    variable library_prefix
     variable kit_prefix
     variable liberty_corner
-    variable agreement
-
-    if {![dict exists $cells $cell]} {
-        fail "no facts for cell $cell; cells known: [join [dict keys $cells] {, }]"
-    }
-    set facts [dict get $cells $cell]
-    set reference [dict get $facts reference]
-    set reference_facts [dict get $references $reference]
-    set kit [dict get $facts kit]
-    set kit_short [string range $kit [string length $kit_prefix] end]
     dict with settings {}
+    set corners [dict keys $signoff_corners]
 
-    # INPUTS
     set signoff [report $report_path $cell]
     set leakage_bench [dict get $facts leakage]
-    set strike_bench [dict get $facts strike]
-    set reference_bench [dict get $reference_facts strike]
-    set window_bench [dict get $facts window]
-    set window_nets [dict get $facts window_nets]
-    set leakage_runs [dict create]
-    set strike_runs [dict create]
-    set reference_runs [dict create]
-    set window_runs [dict create]
-    foreach corner $signoff_corners {
+    set leakage_corners {}
+    foreach corner $corners {
         # signoff names the run folder of a row read at a set supply after it
         set run [run_log $runs_path $leakage_bench ${corner}_vdd_$leakage_vdd leakage [leakage_names $facts]]
-        if {abs([dict get $run corner vdd] - $leakage_vdd) > 1e-6} {
-            fail "[shown [dict get $run path]] ran at [dict get $run corner vdd] V, not $leakage_vdd V"
-        }
-        dict set run leakage [leakage [dict get $run values] [dict get $run path] $facts]
-        dict set leakage_runs $corner $run
-
-        set run [run_log $runs_path $reference_bench $corner strike [list [name least_charge] [name least_flipped]]]
-        dict set run strike [cases $run [dict get $reference_facts nodes]]
-        dict set reference_runs $corner $run
-
-        set run [run_log $runs_path $strike_bench $corner strike [concat [list [name least_charge] [name least_flipped] \
-            [name reference_charge] [name test_charge] [name test_flips] [name pair_flips] [name grid_flips]] \
-            [glitch_names [dict get $facts nodes]]]]
-        dict set run strike [cases $run [dict get $facts nodes]]
-        dict set run glitch [glitch $run [dict get $facts nodes]]
-        dict set run grid_flips [count [dict get $run values [name grid_flips]] "[name grid_flips] in [shown [dict get $run path]]"]
-        dict set strike_runs $corner $run
-
-        set run [run_log $runs_path $window_bench $corner strike [concat [list [name reference_charge] [name test_charge]] \
-            [window_names $window_nets]]]
-        dict set run window [window $run $window_nets]
-        dict set window_runs $corner $run
+        at_corner $run [dict merge [dict get $signoff_corners $corner] [list vdd $leakage_vdd]]
+        lappend leakage_corners $corner [dict get $run corner] [leakage [dict get $run values] [dict get $run path] $facts]
     }
     set hot_path [file join $hot_folder $leakage_bench.txt]
-    set hot [leakage [hot_file $hot_path [leakage_names $facts]] $hot_path $facts]
+    lappend leakage_corners hot $hot_corner \
+        [leakage [hot_file $hot_path [leakage_names $facts] leakage $hot_corner "hot-corner leakage"] $hot_path $facts]
 
-    set leakage_corners {}
-    foreach corner $signoff_corners {
-        lappend leakage_corners $corner [dict get $leakage_runs $corner corner] [dict get $leakage_runs $corner leakage]
-    }
-    lappend leakage_corners hot $hot_corner $hot
-
+    # the kit cell from its SPICE netlist and from its Liberty, per corner
+    set netlist [dict create]
     set liberty [dict create]
+    set kit_leakage [dict create]
     set missing_liberty {}
     foreach {corner conditions figures} $leakage_corners {
-        set path [kit_liberty $kit_folder $conditions]
+        dict set netlist $corner [netlist_leakage $hot_folder $leakage_bench $facts $conditions]
+        set path [liberty_path $kit_folder $kit_prefix $conditions "kit Liberty"]
         if {$path eq ""} {
             if {$corner eq $liberty_corner} {
                 fail "no kit Liberty at [corner_text $conditions] in $kit_folder"
@@ -828,14 +1271,99 @@ proc datasheet::page {cell settings} {
             lappend missing_liberty "[dict get $conditions process] at [format %g [dict get $conditions temp]] C"
             continue
         }
-        dict set liberty $corner [liberty_cell $path $facts $conditions]
+        dict set liberty $corner [liberty $path [dict get $facts kit] $conditions "kit Liberty"]
+        dict set kit_leakage $corner [liberty_leakage [dict get $liberty $corner] $facts]
+    }
+
+    # our Liberty at each corner that signoff runs, beside the kit's
+    set kit_liberty [dict get $liberty $liberty_corner]
+    set ours [dict create]
+    foreach corner $corners {
+        set conditions [dict get $signoff_corners $corner]
+        set path [liberty_path $library_folder $library_prefix $conditions "Liberty"]
+        if {$path eq ""} {
+            fail "no Liberty of ours at [corner_text $conditions] in $library_folder"
+        }
+        set library [liberty $path $cell $conditions "Liberty"]
+        same_thresholds $library $kit_liberty
+        set pins [pins $library $facts]
+        if {[dict size $ours]} {
+            set first [lindex $corners 0]
+            dict for {pin entry} $pins {
+                set direction [dict get $ours $first pins $pin direction]
+                if {[dict get $entry direction] ne $direction} {
+                    fail "pin $pin is an [dict get $entry direction] in [shown $path] but an $direction at $first"
+                }
+            }
+        }
+        dict set ours $corner [dict create conditions $conditions liberty $library pins $pins \
+            timing [timing $library $facts 0]]
+    }
+
+    set data [dict create facts $facts signoff $signoff leakage_corners $leakage_corners netlist $netlist \
+        liberty $liberty kit_leakage $kit_leakage missing_liberty $missing_liberty ours $ours \
+        kit_pins [kit_pins $kit_liberty [dict get $ours [lindex $corners 0] pins]] \
+        kit_timing [timing $kit_liberty $facts 1]]
+    if {[dict exists $facts strike]} {
+        set data [dict merge $data [strikes $cell $facts $settings]]
+    }
+    dict set data title [commit_title]
+}
+
+# The critical charges, the strikes at the test charge and the strike window
+# of a storage cell, and the pair separation of its layout.
+proc datasheet::strikes {cell facts settings} {
+    variable references
+    variable signoff_corners
+    variable search_limit
+    variable search_steps
+    variable test_factor
+    variable agreement
+    dict with settings {}
+    set corners [dict keys $signoff_corners]
+    set reference [dict get $facts reference]
+    set reference_facts [dict get $references $reference]
+    set strike_bench [dict get $facts strike]
+    set reference_bench [dict get $reference_facts strike]
+    set windowed [dict exists $facts window]
+
+    set strike_runs [dict create]
+    set reference_runs [dict create]
+    set window_runs [dict create]
+    foreach corner $corners {
+        set conditions [dict get $signoff_corners $corner]
+        set run [run_log $runs_path $reference_bench $corner strike [list [name least_charge] [name least_flipped]]]
+        at_corner $run $conditions
+        dict set run strike [cases $run [dict get $reference_facts nodes]]
+        dict set reference_runs $corner $run
+
+        set run [run_log $runs_path $strike_bench $corner strike [concat [list [name least_charge] [name least_flipped] \
+            [name reference_charge] [name test_charge] [name test_flips] [name pair_flips] [name grid_flips]] \
+            [glitch_names [dict get $facts nodes]]]]
+        at_corner $run $conditions
+        dict set run strike [cases $run [dict get $facts nodes]]
+        dict set run glitch [glitch $run [dict get $facts nodes]]
+        set path [shown [dict get $run path]]
+        foreach key {grid_flips test_flips pair_flips} {
+            dict set run $key [count [dict get $run values [name $key]] "[name $key] in $path"]
+        }
+        dict set strike_runs $corner $run
+
+        if {$windowed} {
+            set window_nets [dict get $facts window_nets]
+            set run [run_log $runs_path [dict get $facts window] $corner strike [concat [list [name reference_charge] \
+                [name test_charge]] [window_names $window_nets]]]
+            at_corner $run $conditions
+            dict set run window [window $run $window_nets]
+            dict set window_runs $corner $run
+        }
     }
 
     # The DICE and window decks bisect the reference again and strike at ten
     # times its least; that least must agree with the reference's own bench to
     # within one bisection step.
     set step [expr {$search_limit / 2 ** $search_steps}]
-    foreach corner $signoff_corners {
+    foreach corner $corners {
         set run [dict get $reference_runs $corner]
         set path [shown [dict get $run path]]
         if {[least [dict get $run strike cases]] eq ""} {
@@ -844,7 +1372,11 @@ proc datasheet::page {cell settings} {
         dict set reference_runs $corner least [bench_least $run]
         dict set strike_runs $corner least [bench_least [dict get $strike_runs $corner]]
 
-        foreach run [list [dict get $strike_runs $corner] [dict get $window_runs $corner]] {
+        set decks [list [dict get $strike_runs $corner]]
+        if {$windowed} {
+            lappend decks [dict get $window_runs $corner]
+        }
+        foreach run $decks {
             set own_path [shown [dict get $run path]]
             set values [dict get $run values]
             set own [dict get $values [name reference_charge]]
@@ -860,248 +1392,380 @@ proc datasheet::page {cell settings} {
     }
 
     # One grid of strike times serves every corner, so the page names it once.
-    set first [dict get $window_runs [lindex $signoff_corners 0] window]
-    foreach corner $signoff_corners {
-        set window [dict get $window_runs $corner window]
-        foreach key {from step points} {
-            if {abs([dict get $window $key] - [dict get $first $key]) > 1e-6 * abs([dict get $first step])} {
-                fail "the strike times in [shown [dict get $window_runs $corner path]] are not those of
-                    [shown [dict get $window_runs [lindex $signoff_corners 0] path]]"
+    if {$windowed} {
+        set first [dict get $window_runs [lindex $corners 0] window]
+        foreach corner $corners {
+            set window [dict get $window_runs $corner window]
+            foreach key {from step points} {
+                if {abs([dict get $window $key] - [dict get $first $key]) > 1e-6 * abs([dict get $first step])} {
+                    fail "the strike times in [shown [dict get $window_runs $corner path]] are not those of
+                        [shown [dict get $window_runs [lindex $corners 0] path]]"
+                }
             }
         }
     }
 
-    set separation_um [separation $python $tool $gds_path $cell]
-    set title [commit_title]
+    dict create reference $reference reference_facts $reference_facts strike_runs $strike_runs \
+        reference_runs $reference_runs window_runs $window_runs \
+        separation [separation $python $tool $gds_path $cell]
+}
 
-    # TEXT
+# PAGE
+proc datasheet::page {cell settings} {
+    variable cells
+    variable kit_prefix
+    if {![dict exists $cells $cell]} {
+        fail "no facts for cell $cell; cells known: [join [dict keys $cells] {, }]"
+    }
+    set facts [dict get $cells $cell]
+    set data [gather $cell $facts $settings]
+    set kit_short [string range [dict get $facts kit] [string length $kit_prefix] end]
+
     set out {}
-    lappend out ".. Written by [join [concat tclsh doc/datasheet.tcl $arguments]]"
-    lappend out "   from the runs named under Runs. Change the generator or its inputs, not this page."
+    lappend out ".. Written by [join [concat tclsh doc/datasheet.tcl [dict get $settings arguments]]]"
+    lappend out "   from the runs named in its last lines. Change the generator or its inputs, not this page."
     lappend out ""
     lappend out [heading "$cell datasheet" =]
-    lappend out [paragraph [dict get $facts summary]]
-
-    lappend out [heading Area -]
-    set area [dict get $signoff area]
-    set kit_area [dict get $liberty $liberty_corner area]
-    lappend out [table "Area (um2)" [list $cell $kit_short Ratio] \
-        [list [list [figure $area] [figure $kit_area] [figure [expr {$area / $kit_area}]]]]]
-    lappend out [paragraph "The area of $cell is signoff's figure for the drawn extent,
-        and that of $kit_short is the area in the kit's Liberty."]
-
-    lappend out [heading "Hold leakage" -]
-    set corner_names {}
-    foreach {corner conditions figures} $leakage_corners {
-        lappend corner_names "[dict get $conditions process] at [format %g [dict get $conditions temp]] C"
+    lappend out [header_section $cell $kit_short $data]
+    lappend out [timing_section $cell $kit_short $data]
+    lappend out [leakage_section $cell $kit_short $data]
+    if {[dict exists $data strike_runs]} {
+        lappend out [charge_section $cell $data]
     }
-    set quoted {}
-    set files {}
-    foreach {corner conditions figures} $leakage_corners {
-        if {[dict exists $liberty $corner]} {
-            lappend quoted [dict get $conditions process]
-            lappend files [dict get $liberty $corner file]
-        }
-    }
-    set text "Leakage is the power drawn from the supplies while the cell holds
-        ([dict get $facts hold]), for each combination of [join_words [dict get $facts columns]].
-        The deck $leakage_bench simulates $cell and the kit's $kit side by side at
-        [format %g $leakage_vdd] V, with the corners [join_words $corner_names].
-        The kit's Liberty is quoted at [join_words $quoted] ([join_words $files])."
-    if {[llength $missing_liberty]} {
-        append text " It has no corner of the same process, temperature and supply
-            for [join_words $missing_liberty]."
-    }
-    lappend out [paragraph $text]
+    lappend out [runs_line $cell $data $settings]
+    return "[string trimright [join $out \n]]\n"
+}
 
-    set header [list Corner {*}[dict get $facts columns] $cell "$kit_short, same deck" "$kit_short, kit Liberty"]
+proc datasheet::header_section {cell kit_short data} {
+    variable liberty_corner
+    set facts [dict get $data facts]
+    set area [dict get $data signoff area]
+    set kit_area [liberty_area [dict get $data liberty $liberty_corner]]
+    set out [list [paragraph "$cell is a [dict get $facts function]. [dict get $facts summary]"]]
+    set items [list Area "[figure $area] um2 as drawn, [figure [expr {$area / $kit_area}]] times $kit_short
+        ([figure $kit_area] um2 in the kit's Liberty)"]
+    if {[dict exists $data separation]} {
+        lappend items "Pair separation" "[figure [dict get $data separation]] um, the least distance
+            between the drains of two nodes that can upset the cell together"
+    }
+    lappend out [fields $items]
+    set ours [dict get $data ours]
+    set corners [dict keys $ours]
+    set header [list Pin Direction Function "Capacitance\nat [lindex $corners 0] (fF)" \
+        {*}[lmap corner [lrange $corners 1 end] {string cat "Capacitance\nat " $corner " (fF)"}] \
+        "$kit_short at\n$liberty_corner (fF)"]
     set rows {}
-    foreach {corner conditions figures} $leakage_corners {
-        dict for {state row} [dict get $facts states] {
-            set entry [list [corner_text $conditions] {*}[lrange $row 0 end-1] \
-                [figure [dict get $figures ours $state]] [figure [dict get $figures kit $state]]]
-            if {[dict exists $liberty $corner]} {
-                lappend entry [figure [dict get $liberty $corner states $state]]
-            } else {
-                lappend entry "no corner"
+    dict for {pin text} [dict get $facts pins] {
+        set row [list $pin [dict get $ours [lindex $corners 0] pins $pin direction] $text]
+        if {[dict exists $data kit_pins $pin]} {
+            foreach corner $corners {
+                lappend row [figure [dict get $ours $corner pins $pin capacitance]]
             }
-            lappend rows $entry
+            set kit [dict get $data kit_pins $pin]
+            if {$kit ne "none"} {
+                set kit [figure $kit]
+            }
+            lappend row $kit
+        } else {
+            lappend row {*}[lrepeat [expr {[llength $corners] + 1}] \u2013]
+        }
+        lappend rows $row
+    }
+    lappend out [grid Pins [list $header] $rows]
+    join $out \n
+}
+
+proc datasheet::timing_section {cell kit_short data} {
+    variable slew
+    variable load
+    variable liberty_corner
+    set facts [dict get $data facts]
+    set ours [dict get $data ours]
+    set kit [dict get $data kit_timing]
+
+    set header [list [list Figure {*}[lmap corner [dict keys $ours] {string cat "$cell, " $corner}] "$kit_short, $liberty_corner"]]
+    set our_exact 1
+    set kit_exact 1
+    set pairs 0
+    set rows {}
+    dict for {figure arc} [dict get $facts timing] {
+        if {[dict get $arc kind] eq "constraint" && [llength [dict get $arc tables]] > 1} {
+            set pairs 1
+        }
+        set row [list $figure]
+        dict for {corner entry} $ours {
+            lassign [dict get $entry timing $figure] value exact
+            lappend row [figure $value]
+            set our_exact [expr {$our_exact && $exact}]
+        }
+        if {[dict get $kit $figure] eq "none"} {
+            lappend row none
+        } else {
+            lassign [dict get $kit $figure] value exact
+            lappend row [figure $value]
+            set kit_exact [expr {$kit_exact && $exact}]
+        }
+        lappend rows $row
+    }
+
+    set corners [lmap {corner entry} $ours {corner_named $corner [dict get $entry conditions]}]
+    set method [dict create 1 "are table entries" 0 "are interpolated linearly in each index of the tables"]
+    set text "From our Liberty at [join_words $corners] and the kit's at $liberty_corner, at a slew
+        of [format %g $slew] ns on every pin and a load of [format %g [expr {$load * 1e3}]] fF. The
+        figures of $kit_short [dict get $method $kit_exact], and those of $cell [dict get $method $our_exact]."
+    if {$pairs} {
+        append text " A constraint with a case for each edge of the data pin gives the worse."
+    }
+    join [list [heading Timing -] [paragraph $text] [grid Timing $header $rows]] \n
+}
+
+proc datasheet::leakage_section {cell kit_short data} {
+    variable leakage_vdd
+    set facts [dict get $data facts]
+    set corners [dict get $data leakage_corners]
+    set liberty_corners [dict keys [dict get $data kit_leakage]]
+    set names [lmap {corner conditions figures} $corners {dict get $conditions process}]
+
+    # each column is one source at one corner, its worst state in bold
+    set columns {}
+    foreach {corner conditions figures} $corners {
+        lappend columns [list [dict get $conditions process] [dict get $figures ours] [dict get $figures ours_worst]]
+    }
+    foreach {corner conditions figures} $corners {
+        lappend columns [list [dict get $conditions process] [dict get $figures kit] [dict get $figures kit_worst]]
+    }
+    foreach {corner conditions figures} $corners {
+        set netlist [dict get $data netlist $corner]
+        lappend columns [list [dict get $conditions process] [dict get $netlist states] [dict get $netlist worst]]
+    }
+    foreach {corner conditions figures} $corners {
+        if {[dict exists $data kit_leakage $corner]} {
+            set liberty [dict get $data kit_leakage $corner]
+            lappend columns [list [dict get $conditions process] [dict get $liberty states] [dict get $liberty worst]]
         }
     }
-    lappend out [table "Hold leakage (pW)" $header $rows]
 
+    set keys [dict get $facts columns]
+    set spread [lrepeat [expr {[llength $names] - 1}] <]
+    set header [list [list {*}$keys $cell {*}$spread "$kit_short extracted" {*}$spread \
+        "$kit_short netlist" {*}$spread "$kit_short Liberty" {*}[lrepeat [expr {[llength $liberty_corners] - 1}] <]]]
+    lappend header [concat [lrepeat [llength $keys] ^] [lmap column $columns {lindex $column 0}]]
     set rows {}
-    foreach {corner conditions figures} $leakage_corners {
-        set entry [list [corner_text $conditions] [figure [dict get $figures ours_worst]] \
-            [figure [dict get $figures kit_worst]] [figure [dict get $figures ratio]]]
-        if {[dict exists $liberty $corner]} {
-            lappend entry [figure [dict get $liberty $corner worst]]
-        } else {
-            lappend entry "no corner"
+    dict for {state row} [dict get $facts states] {
+        set entry [lrange $row 0 end-1]
+        foreach column $columns {
+            lassign $column process states worst
+            set value [dict get $states $state]
+            set shown [figure $value]
+            if {$value == $worst} {
+                set shown [bold $shown]
+            }
+            lappend entry $shown
         }
         lappend rows $entry
     }
-    lappend out [table "Worst hold state (pW)" \
-        [list Corner $cell "$kit_short, same deck" "Ratio to $kit_short" "$kit_short, kit Liberty"] $rows]
+    set entry [list Ratio {*}[lrepeat [expr {[llength $keys] - 1}] <]]
+    foreach {corner conditions figures} $corners {
+        lappend entry [figure [dict get $figures ratio]]
+    }
+    lappend entry "worst state over ${kit_short}'s, extracted" \
+        {*}[lrepeat [expr {[llength $columns] - [llength $names] - 1}] <]
+    lappend rows $entry
 
-    lappend out [heading "Critical charge" -]
+    set corner_names [lmap {corner conditions figures} $corners {
+        string cat [dict get $conditions process] " at " [format %g [dict get $conditions temp]] " C"
+    }]
+    set text "Drawn from the supplies [dict get $facts hold] at
+        [format %g $leakage_vdd] V, with [join_words $corner_names], in the deck [dict get $facts leakage]
+        beside $kit_short extracted from the kit's layout and from its SPICE netlist."
+    if {[llength [dict get $data missing_liberty]]} {
+        append text " The kit's Liberty has no corner of the same process, temperature and supply
+            for [join_words [dict get $data missing_liberty]]."
+    }
+    append text " Bold marks the worst state of each column."
+    join [list [heading "Hold leakage (pW)" -] [paragraph $text] [grid "Hold leakage (pW)" $header $rows]] \n
+}
+
+proc datasheet::charge_section {cell data} {
+    variable signoff_corners
+    variable search_limit
+    variable search_steps
+    variable test_factor
+    variable grid
+    set facts [dict get $data facts]
+    set reference [dict get $data reference]
+    set strike_runs [dict get $data strike_runs]
+    set reference_runs [dict get $data reference_runs]
+    set window_runs [dict get $data window_runs]
+    set corners [dict keys $signoff_corners]
+    set strike_corners [lmap corner $corners {corner_named $corner [dict get $signoff_corners $corner]}]
+
+    # critical charge per case
     set methods {}
     foreach runs [list $strike_runs $reference_runs] {
-        foreach corner $signoff_corners {
+        foreach corner $corners {
             lappend methods [dict get $runs $corner strike method]
         }
     }
-    set text "Each storage node is struck with a current pulse while the cell holds, and the
-        least charge that flips the stored bit is found by bisection between 0 and
-        [figure $search_limit] fC in $search_steps steps. Before each bisection, every case of $cell
-        is also struck at [join_words $grid] fC, because a bisection that never flips
-        strikes only the upper half of the range. A case that held at every charge of the search is
-        shown as no flip up to [figure $search_limit] fC."
+    set text "One storage node is struck while the cell holds, at [join_words $strike_corners], and the
+        least charge that flips the bit is found by bisection from 0 to [figure $search_limit] fC in
+        $search_steps steps, after strikes at [join_words $grid] fC on each case of $cell."
     set flag [name case_flipped NODE NODE VALUE VALUE]
+    set held " Whether a case held at every charge is decided by"
     switch -- [lsort -unique $methods] {
         flag {
-            append text " The bench's flag for each case ($flag) decides this."
+            append text "$held the bench's flag for each case ($flag)."
         }
         limit {
-            append text " The benches print no flag for each case, so a charge printed
-                at the search limit decides this."
+            append text "$held a charge printed at the search limit, because the benches print no
+                flag for each case."
         }
         default {
-            append text " Where a bench prints a flag for each case ($flag), the flag
-                decides this, and elsewhere a charge printed at the search limit does."
+            append text "$held the bench's flag for each case ($flag) where there is one and by a
+                charge printed at the search limit elsewhere."
         }
     }
     set grid_flipped {}
-    foreach corner $signoff_corners {
+    foreach corner $corners {
         set flips [dict get $strike_runs $corner grid_flips]
         if {$flips} {
             lappend grid_flipped "$flips at [dict get $strike_runs $corner corner process]"
         }
     }
     if {[llength $grid_flipped]} {
-        append text " The grid found flips ([join_words $grid_flipped]), so there a case
-            that never flipped in the bisection is shown as no flip in the bisection."
-    } else {
-        append text " The grid found no flip at [join_words $signoff_corners]."
+        append text " The grid found flips ([join_words $grid_flipped]), so there a case that never
+            flipped in the bisection is shown as [charge_text {} 0]."
     }
-    lappend out [paragraph $text]
 
-    set strike_corners [lmap corner $signoff_corners {
-        corner_text [dict get $strike_runs $corner corner]
-    }]
-    foreach {who runs nodes} [list $cell $strike_runs [dict get $facts nodes] \
-            $reference $reference_runs [dict get $reference_facts nodes]] {
-        set grid_clean [dict create]
-        foreach corner $signoff_corners {
-            dict set grid_clean $corner [expr {![dict exists $runs $corner grid_flips] || [dict get $runs $corner grid_flips] == 0}]
+    set header [list [list Node Stored {*}[lmap corner $corners {string cat "$cell, " $corner}] \
+        {*}[lmap corner $corners {string cat "$reference, " $corner}]]]
+    set reference_nodes [dict get $data reference_facts nodes]
+    set nodes [dict get $facts nodes]
+    foreach node $reference_nodes {
+        if {$node ni $nodes} {
+            lappend nodes $node
         }
-        set rows {}
-        foreach node $nodes {
-            foreach value {0 1} {
-                set entry [list $node $value]
-                foreach corner $signoff_corners {
-                    lappend entry [charge_text [dict get $runs $corner strike cases $node $value] [dict get $grid_clean $corner]]
+    }
+    set rows {}
+    foreach node $nodes {
+        foreach value {0 1} {
+            set entry [list $node $value]
+            foreach runs [list $strike_runs $reference_runs] {
+                foreach corner $corners {
+                    set cases [dict get $runs $corner strike cases]
+                    if {[dict exists $cases $node]} {
+                        lappend entry [charge_text [dict get $cases $node $value] [grid_clean $runs $corner]]
+                    } else {
+                        lappend entry \u2013
+                    }
                 }
-                lappend rows $entry
+            }
+            lappend rows $entry
+        }
+    }
+    set entry [list least either]
+    foreach runs [list $strike_runs $reference_runs] {
+        foreach corner $corners {
+            lappend entry [charge_text [least [dict get $runs $corner strike cases]] [grid_clean $runs $corner]]
+        }
+    }
+    lappend rows $entry
+    set out [list [heading "Critical charge (fC)" -] [paragraph $text] [grid "Critical charge (fC)" $header $rows]]
+
+    # the test charge, the Q glitch and the strike window
+    set text "At the test charge, $test_factor times the least of $reference, signoff requires no flip
+        from one node and a flip of every pair of nodes that can upset the cell. The Q glitch is the
+        time that Q, driven from [dict get $facts output_node] alone, spends past mid-rail on the wrong
+        side after a single-node strike, the worse of both stored values (no limit)."
+    set nodes [dict get $facts nodes]
+    set header [list Corner "Test charge\n(fC)" "Single-node\nflips" "Pair\nflips" "Grid\nflips" \
+        "Q glitch at\n[join $nodes {, }] (ps)" "Q glitch,\nworst (ps)"]
+    set rows {}
+    foreach corner $corners {
+        set run [dict get $strike_runs $corner]
+        lappend rows [list $corner [figure [dict get $run values [name test_charge]]] [dict get $run test_flips] \
+            [dict get $run pair_flips] [dict get $run grid_flips] \
+            [join [lmap node $nodes {figure [dict get $run glitch $node]}] {, }] [figure [dict get $run glitch worst]]]
+    }
+
+    if {[dict size $window_runs]} {
+        lassign [dict get $facts window_edge] clock edge
+        set window [dict get $window_runs [lindex $corners 0] window]
+        set from [dict get $window from]
+        set end [expr {$from + ([dict get $window points] - 1) * [dict get $window step]}]
+        append text " The deck [dict get $facts window] strikes [join_words [dict get $facts window_nets]] every
+            [picoseconds [dict get $window step]] ps from [time_text $from] to [time_text $end] the 50 %
+            point of $clock's $edge, and the window spans the strike times after which the cell did not hold."
+        set upset_cases {}
+        foreach corner $corners {
+            foreach item [dict get $window_runs $corner window cases] {
+                if {$item ni $upset_cases} {
+                    lappend upset_cases $item
+                }
             }
         }
-        set entry [list least either]
-        foreach corner $signoff_corners {
-            lappend entry [charge_text [least [dict get $runs $corner strike cases]] [dict get $grid_clean $corner]]
+        if {[llength $upset_cases]} {
+            append text " Upsets came from [upset_text $upset_cases]."
         }
-        lappend rows $entry
-        lappend out [table "Critical charge of $who (fC)" [list Node Stored {*}$strike_corners] $rows]
-    }
+        append text " The other figures hold outside this window, with a clean $clock."
 
-    lappend out [paragraph "Every storage node of $cell is then struck at the test
-        charge, $test_factor times the least critical charge of $reference, and each pair of
-        nodes that can upset the cell together is struck at the same charge.
-        Signoff requires no single-node flip, and every such pair to flip, which
-        shows that the test charge is large enough to upset the cell and that every
-        struck net is a storage node."]
-    set rows {}
-    foreach corner $signoff_corners {
-        set values [dict get $strike_runs $corner values]
-        set path [shown [dict get $strike_runs $corner path]]
-        lappend rows [list [corner_text [dict get $strike_runs $corner corner]] \
-            [figure [dict get $values [name reference_charge]]] [figure [dict get $values [name test_charge]]] \
-            [count [dict get $values [name test_flips]] "[name test_flips] in $path"] \
-            [count [dict get $values [name pair_flips]] "[name pair_flips] in $path"]]
-    }
-    lappend out [table "Strikes at the test charge" \
-        [list Corner "$reference least (fC)" "Test charge (fC)" "Single-node flips" "Two-node flips"] $rows]
-
-    lappend out [paragraph "Q is buffered from [dict get $facts output_node] alone, so a strike that the
-        cell recovers from can still drive Q to the wrong side of mid-rail for a while. The
-        figure is the time that Q spends past mid-rail on the wrong side after a single-node
-        strike at the test charge, the worst of both stored values. A Q that never comes back
-        counts to the end of the run. No limit applies to this figure."]
-    set rows {}
-    foreach node [concat [dict get $facts nodes] worst] {
-        set entry [list $node]
-        foreach corner $signoff_corners {
-            lappend entry [figure [dict get $strike_runs $corner glitch $node]]
-        }
-        lappend rows $entry
-    }
-    lappend out [table "Q glitch at the test charge (ps)" [list "Struck node" {*}$strike_corners] $rows]
-
-    lappend out [heading "Strike window" -]
-    set window [dict get $window_runs [lindex $signoff_corners 0] window]
-    set from [dict get $window from]
-    set end [expr {$from + ([dict get $window points] - 1) * [dict get $window step]}]
-    set upset_cases {}
-    foreach corner $signoff_corners {
-        foreach item [dict get $window_runs $corner window cases] {
-            if {$item ni $upset_cases} {
-                lappend upset_cases $item
+        lappend header "Window\n(ps)" "Latest\nupset (ps)" "Upset\nstrikes"
+        set windowed {}
+        foreach corner $corners row $rows {
+            set window [dict get $window_runs $corner window]
+            set window_test [figure [dict get $window_runs $corner values [name test_charge]]]
+            if {[lindex $row 1] ne $window_test} {
+                lset row 1 "[lindex $row 1], window deck $window_test"
             }
+            set latest [dict get $window latest]
+            if {$latest eq ""} {
+                set latest "no upset"
+            } else {
+                set latest [picoseconds $latest]
+            }
+            lappend row [picoseconds [dict get $window width]] $latest [dict get $window upsets]
+            lappend windowed $row
+        }
+        set rows $windowed
+    }
+    lappend out [paragraph $text] [grid "Strikes at the test charge" [list $header] $rows]
+    join $out \n
+}
+
+# Upsetting nets grouped by the value stored, as "n1 and db with 0 stored".
+proc datasheet::upset_text {cases} {
+    set groups {}
+    foreach value {0 1} {
+        set nets [lmap item $cases {
+            if {[lindex $item 1] != $value} continue
+            lindex $item 0
+        }]
+        if {[llength $nets]} {
+            lappend groups "[join_words $nets] with $value stored"
         }
     }
-    set text "Near the falling edge of GATE the access devices still tie the storage nodes
-        to D and db, so one strike can disturb two nodes of the same value at once. The deck
-        $window_bench strikes [join_words $window_nets] at the test charge, with each stored value,
-        every [picoseconds [dict get $window step]] ps from [time_text $from] to [time_text $end] the 50 % point
-        of GATE's fall. A strike time belongs to the window when the cell did not hold
-        afterwards, flipped or left undecided. The width spans the first to the last such time
-        of one case, and the latest time is given from the 50 % point, negative before it."
-    if {[llength $upset_cases]} {
-        append text " Upsets came from [join_words $upset_cases]."
+    join_words $groups
+}
+
+proc datasheet::grid_clean {runs corner} {
+    expr {![dict exists $runs $corner grid_flips] || [dict get $runs $corner grid_flips] == 0}
+}
+
+proc datasheet::runs_line {cell data settings} {
+    variable signoff_config
+    variable liberty_corner
+    variable hot_corner
+    set runs [list "``signoff run $signoff_config`` (signoff [dict get $data signoff version],
+        [dict get $data signoff verdict])" "``make leakage-hot`` ([dict get $hot_corner process] and the kit's netlist)"]
+    if {[dict exists $data separation]} {
+        set python [dict get $settings python]
+        set python_shown [expr {$python eq [default_python] ? {$PYTHON_EXE} : $python}]
+        lappend runs "``$python_shown [shown [dict get $settings tool]] [shown [dict get $settings gds_path]] $cell``"
     }
-    lappend out [paragraph $text]
-    set rows {}
-    foreach corner $signoff_corners {
-        set run [dict get $window_runs $corner]
-        set window [dict get $run window]
-        set latest [dict get $window latest]
-        lappend rows [list [corner_text [dict get $run corner]] [figure [dict get $run values [name test_charge]]] \
-            [picoseconds [dict get $window width]] [expr {$latest eq "" ? "no upset" : [picoseconds $latest]}] \
-            [dict get $window upsets]]
-    }
-    lappend out [table "Strike window at the test charge" \
-        [list Corner "Test charge (fC)" "Width (ps)" "Latest upset (ps)" "Upset strikes"] $rows]
-    lappend out [paragraph "The critical charges, the strikes at the test charge and the Q
-        glitch above hold for strikes outside this window, with a clean GATE."]
-
-    lappend out [heading "Pair separation" -]
-    lappend out [paragraph "The layout keeps apart the two nodes of every pair that can
-        upset the cell together. The figure is the least distance between the drains
-        of any such pair, measured on the GDS."]
-    lappend out [table "Pair separation (um)" [list Figure Value] \
-        [list [list "Least distance between the nodes of a pair" [figure $separation_um]]]]
-
-    lappend out [heading Runs -]
-    lappend out [paragraph "The figures come from these runs, made at the commit \"$title\"."]
-    set python_shown [expr {$python eq [default_python] ? {$PYTHON_EXE} : $python}]
-    set rows [list \
-        [list "Area, hold leakage at [join_words $signoff_corners], critical charges, strikes and strike window" \
-            "``signoff run $signoff_config`` (signoff [dict get $signoff version], verdict [dict get $signoff verdict])"] \
-        [list "Hold leakage at [corner_text $hot_corner 0]" "``make leakage-hot``"] \
-        [list "$kit_short area and Liberty leakage" "the kit's Liberty, [join_words $files]"] \
-        [list "Pair separation" "``$python_shown [shown $tool] [shown $gds_path] $cell``"]]
-    lappend out [table "Runs" [list Figures Run] $rows]
-
-    return "[string trimright [join $out \n]]\n"
+    set files [lmap {corner entry} [dict get $data ours] {dict get $entry liberty file}]
+    lappend files "the kit's [dict get $data liberty $liberty_corner file]"
+    paragraph "Runs: [join $runs {, }] and the Liberty files [join_words $files], at the commit
+        \"[dict get $data title]\"."
 }
 
 # COMMAND LINE
@@ -1113,16 +1777,15 @@ proc datasheet::default_python {} {
 }
 
 proc datasheet::usage {} {
-    fail "usage: tclsh doc/datasheet.tcl ?-check? ?-report FILE? ?-runs DIR? ?-hot DIR? ?-kit DIR? ?-gds DIR? ?-python EXE? ?-tool SCRIPT? CELL ?OUTPUT?"
+    fail "usage: tclsh doc/datasheet.tcl ?-check? ?-report FILE? ?-runs DIR? ?-hot DIR? ?-lib DIR? ?-kit DIR? ?-gds DIR? ?-python EXE? ?-tool SCRIPT? CELL ?OUTPUT?"
 }
 
-# A page against the one a run gives, in words, less the sentence that names
-# the commit, so a committed page whose figures a run no longer gives is found.
+# A page against the one a run gives, in words, less the commit that ends
+# the page, so a committed page whose figures a run no longer gives is found.
 proc datasheet::same_figures {committed run} {
-    set sentence {The figures come from these runs, made at the commit "[^"]*"\.}
     foreach name {committed run} {
         set words [string trim [regsub -all {\s+} [set $name] " "]]
-        set $name [regsub $sentence $words ""]
+        set $name [regsub {at the commit ".*"\.$} $words ""]
     }
     expr {$committed eq $run}
 }
@@ -1133,6 +1796,7 @@ proc datasheet::main {arguments} {
         -report [file join $root build signoff purlin report.json] \
         -runs [file join $root build signoff purlin spec] \
         -hot [file join $root build leakage_hot] \
+        -lib [file join $root lib] \
         -kit "" \
         -gds [file join $root build gds] \
         -python [default_python] \
@@ -1171,6 +1835,7 @@ proc datasheet::main {arguments} {
         report_path [dict get $options -report] \
         runs_path [dict get $options -runs] \
         hot_folder [dict get $options -hot] \
+        library_folder [dict get $options -lib] \
         kit_folder [dict get $options -kit] \
         gds_path [file join [dict get $options -gds] $cell.gds] \
         python [dict get $options -python] \

@@ -1,7 +1,8 @@
 # DATASHEETS
-# Written from signoff's last run of signoff/purlin.toml, make leakage-hot,
-# the kit's Liberty and the layouts, so those come first; a missing input
-# stops the target with its name.
+# Written from signoff's last run of signoff/purlin.toml, make leakage-hot
+# (the hot corner and the kit cell from its SPICE netlist), the committed
+# Liberty, the kit's Liberty and the layouts, so those come first; a missing
+# input stops the target with its name.
 DATASHEET_CELLS := dice_lat_1
 
 .PHONY: datasheets

@@ -1,350 +1,134 @@
 .. Written by tclsh doc/datasheet.tcl dice_lat_1
-   from the runs named under Runs. Change the generator or its inputs, not this page.
+   from the runs named in its last lines. Change the generator or its inputs, not this page.
 
 dice_lat_1 datasheet
 ====================
 
-dice_lat_1 is a DICE latch, transparent while GATE is high and holding while
-GATE is low. Its bit is stored on four nodes (n0 to n3), and a charge
-collected on any one of them is restored by the other three.
+dice_lat_1 is a DICE latch, transparent while GATE is high. Its bit is stored
+on four nodes (n0 to n3), and a charge collected on any one of them is
+restored by the other three.
 
-Area
-----
+:Area: 125 um2 as drawn, 8.32 times dlxtp_1 (15.0 um2 in the kit's Liberty)
+:Pair separation: 3.60 um, the least distance between the drains of two nodes
+   that can upset the cell together
 
-.. list-table:: Area (um2)
-   :header-rows: 1
++------+------------+------------------------------+--------------+--------------+-------------+
+| Pin  | Direction  | Function                     | Capacitance  | Capacitance  | dlxtp_1 at  |
+|      |            |                              | at tt (fF)   | at ss (fF)   | tt (fF)     |
++======+============+==============================+==============+==============+=============+
+| D    | input      | data                         | 27.3         | 24.8         | 1.77        |
++------+------------+------------------------------+--------------+--------------+-------------+
+| GATE | input      | gate, transparent while high | 7.11         | 7.04         | 1.75        |
++------+------------+------------------------------+--------------+--------------+-------------+
+| Q    | output     | stored bit                   | –            | –            | –           |
++------+------------+------------------------------+--------------+--------------+-------------+
 
-   * - dice_lat_1
-     - dlxtp_1
-     - Ratio
-   * - 125
-     - 15.0
-     - 8.32
+Timing
+------
 
-The area of dice_lat_1 is signoff's figure for the drawn extent, and that of
-dlxtp_1 is the area in the kit's Liberty.
+From our Liberty at tt (25 C, 1.8 V) and ss (100 C, 1.6 V) and the kit's at
+tt, at a slew of 0.15 ns on every pin and a load of 4 fF. The figures of
+dlxtp_1 are interpolated linearly in each index of the tables, and those of
+dice_lat_1 are table entries. A constraint with a case for each edge of the
+data pin gives the worse.
 
-Hold leakage
-------------
++-------------------------------+-----------------+-----------------+--------------+
+| Figure                        | dice_lat_1, tt  | dice_lat_1, ss  | dlxtp_1, tt  |
++===============================+=================+=================+==============+
+| D to Q, rise (ns)             | 0.461           | 0.799           | 0.357        |
++-------------------------------+-----------------+-----------------+--------------+
+| D to Q, fall (ns)             | 0.525           | 0.750           | 0.273        |
++-------------------------------+-----------------+-----------------+--------------+
+| GATE to Q, rise (ns)          | 0.412           | 0.714           | 0.345        |
++-------------------------------+-----------------+-----------------+--------------+
+| GATE to Q, fall (ns)          | 0.397           | 0.590           | 0.306        |
++-------------------------------+-----------------+-----------------+--------------+
+| Setup, D to GATE falling (ns) | 0.342           | 0.546           | 0.194        |
++-------------------------------+-----------------+-----------------+--------------+
+| Hold, D to GATE falling (ns)  | -0.235          | -0.299          | -0.0222      |
++-------------------------------+-----------------+-----------------+--------------+
+| GATE high, minimum width (ns) | 0.296           | 0.464           | 0.365        |
++-------------------------------+-----------------+-----------------+--------------+
 
-Leakage is the power drawn from the supplies while the cell holds (GATE low),
-for each combination of D and Q. The deck leak_dice_lat_1 simulates dice_lat_1
-and the kit's sky130_fd_sc_hd__dlxtp_1 side by side at 1.8 V, with the corners
-tt at 25 C, ss at 100 C and ff at 125 C. The kit's Liberty is quoted at tt
-(sky130_fd_sc_hd__tt_025C_1v80.lib). It has no corner of the same process,
-temperature and supply for ss at 100 C and ff at 125 C.
+Hold leakage (pW)
+-----------------
 
-.. list-table:: Hold leakage (pW)
-   :header-rows: 1
+Drawn from the supplies while the cell holds (GATE low) at 1.8 V, with tt at
+25 C, ss at 100 C and ff at 125 C, in the deck leak_dice_lat_1 beside dlxtp_1
+extracted from the kit's layout and from its SPICE netlist. The kit's Liberty
+has no corner of the same process, temperature and supply for ss at 100 C and
+ff at 125 C. Bold marks the worst state of each column.
 
-   * - Corner
-     - D
-     - Q
-     - dice_lat_1
-     - dlxtp_1, same deck
-     - dlxtp_1, kit Liberty
-   * - tt, 25 C, 1.8 V
-     - 0
-     - 0
-     - 7.38
-     - 9.83
-     - 7.16
-   * - tt, 25 C, 1.8 V
-     - 0
-     - 1
-     - 4.16
-     - 5.76
-     - 7.57
-   * - tt, 25 C, 1.8 V
-     - 1
-     - 0
-     - 9.44
-     - 12.4
-     - 8.62
-   * - tt, 25 C, 1.8 V
-     - 1
-     - 1
-     - 6.18
-     - 8.22
-     - 8.41
-   * - ss, 100 C, 1.8 V
-     - 0
-     - 0
-     - 23.1
-     - 31.4
-     - no corner
-   * - ss, 100 C, 1.8 V
-     - 0
-     - 1
-     - 19.5
-     - 28.0
-     - no corner
-   * - ss, 100 C, 1.8 V
-     - 1
-     - 0
-     - 26.2
-     - 35.3
-     - no corner
-   * - ss, 100 C, 1.8 V
-     - 1
-     - 1
-     - 21.7
-     - 31.7
-     - no corner
-   * - ff, 125 C, 1.8 V
-     - 0
-     - 0
-     - 214
-     - 2990
-     - no corner
-   * - ff, 125 C, 1.8 V
-     - 0
-     - 1
-     - 251
-     - 3590
-     - no corner
-   * - ff, 125 C, 1.8 V
-     - 1
-     - 0
-     - 276
-     - 3900
-     - no corner
-   * - ff, 125 C, 1.8 V
-     - 1
-     - 1
-     - 161
-     - 3800
-     - no corner
++----+----+-------------------------------+--------------------------------+--------------------------------+------------------+
+| D  | Q  | dice_lat_1                    | dlxtp_1 extracted              | dlxtp_1 netlist                | dlxtp_1 Liberty  |
+|    |    +----------+----------+---------+----------+----------+----------+----------+----------+----------+------------------+
+|    |    | tt       | ss       | ff      | tt       | ss       | ff       | tt       | ss       | ff       | tt               |
++====+====+==========+==========+=========+==========+==========+==========+==========+==========+==========+==================+
+| 0  | 0  | 7.38     | 23.1     | 214     | 9.83     | 31.4     | 2990     | 9.98     | 18.0     | 2890     | 7.16             |
++----+----+----------+----------+---------+----------+----------+----------+----------+----------+----------+------------------+
+| 0  | 1  | 4.16     | 19.5     | 251     | 5.76     | 28.0     | 3590     | 5.92     | 14.1     | 3490     | 7.57             |
++----+----+----------+----------+---------+----------+----------+----------+----------+----------+----------+------------------+
+| 1  | 0  | **9.44** | **26.2** | **276** | **12.4** | **35.3** | **3900** | **12.5** | **21.3** | **3800** | **8.62**         |
++----+----+----------+----------+---------+----------+----------+----------+----------+----------+----------+------------------+
+| 1  | 1  | 6.18     | 21.7     | 161     | 8.22     | 31.7     | 3800     | 8.40     | 16.8     | 3690     | 8.41             |
++----+----+----------+----------+---------+----------+----------+----------+----------+----------+----------+------------------+
+| Ratio   | 0.764    | 0.743    | 0.0706  | worst state over dlxtp_1's, extracted                                              |
++---------+----------+----------+---------+------------------------------------------------------------------------------------+
 
-.. list-table:: Worst hold state (pW)
-   :header-rows: 1
+Critical charge (fC)
+--------------------
 
-   * - Corner
-     - dice_lat_1
-     - dlxtp_1, same deck
-     - Ratio to dlxtp_1
-     - dlxtp_1, kit Liberty
-   * - tt, 25 C, 1.8 V
-     - 9.44
-     - 12.4
-     - 0.764
-     - 8.62
-   * - ss, 100 C, 1.8 V
-     - 26.2
-     - 35.3
-     - 0.743
-     - no corner
-   * - ff, 125 C, 1.8 V
-     - 276
-     - 3900
-     - 0.0706
-     - no corner
+One storage node is struck while the cell holds, at tt (25 C, 1.8 V) and ss
+(100 C, 1.6 V), and the least charge that flips the bit is found by bisection
+from 0 to 500 fC in 12 steps, after strikes at 1, 2, 5, 10, 20, 50, 100, 200
+and 500 fC on each case of dice_lat_1. Whether a case held at every charge is
+decided by the bench's flag for each case (flipped_NODE_storedVALUE).
 
-Critical charge
----------------
++-------+---------+----------------------+----------------------+----------------+----------------+
+| Node  | Stored  | dice_lat_1, tt       | dice_lat_1, ss       | ref_lat_1, tt  | ref_lat_1, ss  |
++=======+=========+======================+======================+================+================+
+| n0    | 0       | no flip up to 500 fC | no flip up to 500 fC | 22.3           | 16.4           |
++-------+---------+----------------------+----------------------+----------------+----------------+
+| n0    | 1       | no flip up to 500 fC | no flip up to 500 fC | 12.9           | 11.1           |
++-------+---------+----------------------+----------------------+----------------+----------------+
+| n1    | 0       | no flip up to 500 fC | no flip up to 500 fC | 16.0           | 13.5           |
++-------+---------+----------------------+----------------------+----------------+----------------+
+| n1    | 1       | no flip up to 500 fC | no flip up to 500 fC | 25.4           | 19.2           |
++-------+---------+----------------------+----------------------+----------------+----------------+
+| n2    | 0       | no flip up to 500 fC | no flip up to 500 fC | –              | –              |
++-------+---------+----------------------+----------------------+----------------+----------------+
+| n2    | 1       | no flip up to 500 fC | no flip up to 500 fC | –              | –              |
++-------+---------+----------------------+----------------------+----------------+----------------+
+| n3    | 0       | no flip up to 500 fC | no flip up to 500 fC | –              | –              |
++-------+---------+----------------------+----------------------+----------------+----------------+
+| n3    | 1       | no flip up to 500 fC | no flip up to 500 fC | –              | –              |
++-------+---------+----------------------+----------------------+----------------+----------------+
+| least | either  | no flip up to 500 fC | no flip up to 500 fC | 12.9           | 11.1           |
++-------+---------+----------------------+----------------------+----------------+----------------+
 
-Each storage node is struck with a current pulse while the cell holds, and the
-least charge that flips the stored bit is found by bisection between 0 and 500
-fC in 12 steps. Before each bisection, every case of dice_lat_1 is also struck
-at 1, 2, 5, 10, 20, 50, 100, 200 and 500 fC, because a bisection that never
-flips strikes only the upper half of the range. A case that held at every
-charge of the search is shown as no flip up to 500 fC. The bench's flag for
-each case (flipped_NODE_storedVALUE) decides this. The grid found no flip at
-tt and ss.
+At the test charge, 10 times the least of ref_lat_1, signoff requires no flip
+from one node and a flip of every pair of nodes that can upset the cell. The Q
+glitch is the time that Q, driven from n1 alone, spends past mid-rail on the
+wrong side after a single-node strike, the worse of both stored values (no
+limit). The deck strike_window_dice_lat_1 strikes n0, n1, n2, n3 and db every
+25 ps from 575 ps before to 75 ps after the 50 % point of GATE's fall, and the
+window spans the strike times after which the cell did not hold. Upsets came
+from n1, n3 and db with 0 stored. The other figures hold outside this window,
+with a clean GATE.
 
-.. list-table:: Critical charge of dice_lat_1 (fC)
-   :header-rows: 1
++---------+--------------+--------------+--------+--------+----------------------+-------------+---------+-------------+----------+
+| Corner  | Test charge  | Single-node  | Pair   | Grid   | Q glitch at          | Q glitch,   | Window  | Latest      | Upset    |
+|         | (fC)         | flips        | flips  | flips  | n0, n1, n2, n3 (ps)  | worst (ps)  | (ps)    | upset (ps)  | strikes  |
++=========+==============+==============+========+========+======================+=============+=========+=============+==========+
+| tt      | 129          | 0            | 8      | 0      | 0, 584, 378, 0       | 584         | 375     | -50         | 42       |
++---------+--------------+--------------+--------+--------+----------------------+-------------+---------+-------------+----------+
+| ss      | 111          | 0            | 8      | 0      | 0, 749, 444, 0       | 749         | 425     | -50         | 44       |
++---------+--------------+--------------+--------+--------+----------------------+-------------+---------+-------------+----------+
 
-   * - Node
-     - Stored
-     - tt, 25 C, 1.8 V
-     - ss, 100 C, 1.6 V
-   * - n0
-     - 0
-     - no flip up to 500 fC
-     - no flip up to 500 fC
-   * - n0
-     - 1
-     - no flip up to 500 fC
-     - no flip up to 500 fC
-   * - n1
-     - 0
-     - no flip up to 500 fC
-     - no flip up to 500 fC
-   * - n1
-     - 1
-     - no flip up to 500 fC
-     - no flip up to 500 fC
-   * - n2
-     - 0
-     - no flip up to 500 fC
-     - no flip up to 500 fC
-   * - n2
-     - 1
-     - no flip up to 500 fC
-     - no flip up to 500 fC
-   * - n3
-     - 0
-     - no flip up to 500 fC
-     - no flip up to 500 fC
-   * - n3
-     - 1
-     - no flip up to 500 fC
-     - no flip up to 500 fC
-   * - least
-     - either
-     - no flip up to 500 fC
-     - no flip up to 500 fC
-
-.. list-table:: Critical charge of ref_lat_1 (fC)
-   :header-rows: 1
-
-   * - Node
-     - Stored
-     - tt, 25 C, 1.8 V
-     - ss, 100 C, 1.6 V
-   * - n0
-     - 0
-     - 22.3
-     - 16.4
-   * - n0
-     - 1
-     - 12.9
-     - 11.1
-   * - n1
-     - 0
-     - 16.0
-     - 13.5
-   * - n1
-     - 1
-     - 25.4
-     - 19.2
-   * - least
-     - either
-     - 12.9
-     - 11.1
-
-Every storage node of dice_lat_1 is then struck at the test charge, 10 times
-the least critical charge of ref_lat_1, and each pair of nodes that can upset
-the cell together is struck at the same charge. Signoff requires no
-single-node flip, and every such pair to flip, which shows that the test
-charge is large enough to upset the cell and that every struck net is a
-storage node.
-
-.. list-table:: Strikes at the test charge
-   :header-rows: 1
-
-   * - Corner
-     - ref_lat_1 least (fC)
-     - Test charge (fC)
-     - Single-node flips
-     - Two-node flips
-   * - tt, 25 C, 1.8 V
-     - 12.9
-     - 129
-     - 0
-     - 8
-   * - ss, 100 C, 1.6 V
-     - 11.1
-     - 111
-     - 0
-     - 8
-
-Q is buffered from n1 alone, so a strike that the cell recovers from can still
-drive Q to the wrong side of mid-rail for a while. The figure is the time that
-Q spends past mid-rail on the wrong side after a single-node strike at the
-test charge, the worst of both stored values. A Q that never comes back counts
-to the end of the run. No limit applies to this figure.
-
-.. list-table:: Q glitch at the test charge (ps)
-   :header-rows: 1
-
-   * - Struck node
-     - tt, 25 C, 1.8 V
-     - ss, 100 C, 1.6 V
-   * - n0
-     - 0
-     - 0
-   * - n1
-     - 584
-     - 749
-   * - n2
-     - 378
-     - 444
-   * - n3
-     - 0
-     - 0
-   * - worst
-     - 584
-     - 749
-
-Strike window
--------------
-
-Near the falling edge of GATE the access devices still tie the storage nodes
-to D and db, so one strike can disturb two nodes of the same value at once.
-The deck strike_window_dice_lat_1 strikes n0, n1, n2, n3 and db at the test
-charge, with each stored value, every 25 ps from 575 ps before to 75 ps after
-the 50 % point of GATE's fall. A strike time belongs to the window when the
-cell did not hold afterwards, flipped or left undecided. The width spans the
-first to the last such time of one case, and the latest time is given from the
-50 % point, negative before it. Upsets came from n1 with 0 stored, n3 with 0
-stored and db with 0 stored.
-
-.. list-table:: Strike window at the test charge
-   :header-rows: 1
-
-   * - Corner
-     - Test charge (fC)
-     - Width (ps)
-     - Latest upset (ps)
-     - Upset strikes
-   * - tt, 25 C, 1.8 V
-     - 129
-     - 375
-     - -50
-     - 42
-   * - ss, 100 C, 1.6 V
-     - 111
-     - 425
-     - -50
-     - 44
-
-The critical charges, the strikes at the test charge and the Q glitch above
-hold for strikes outside this window, with a clean GATE.
-
-Pair separation
----------------
-
-The layout keeps apart the two nodes of every pair that can upset the cell
-together. The figure is the least distance between the drains of any such
-pair, measured on the GDS.
-
-.. list-table:: Pair separation (um)
-   :header-rows: 1
-
-   * - Figure
-     - Value
-   * - Least distance between the nodes of a pair
-     - 3.60
-
-Runs
-----
-
-The figures come from these runs, made at the commit "Strike window across
-GATE's fall, Q glitch width, charge grid before each DICE bisection, and make
-test holds the datasheet to the last runs".
-
-.. list-table:: Runs
-   :header-rows: 1
-
-   * - Figures
-     - Run
-   * - Area, hold leakage at tt and ss, critical charges, strikes and strike window
-     - ``signoff run signoff/purlin.toml`` (signoff 1.6c, verdict OPEN)
-   * - Hold leakage at ff, 125 C
-     - ``make leakage-hot``
-   * - dlxtp_1 area and Liberty leakage
-     - the kit's Liberty, sky130_fd_sc_hd__tt_025C_1v80.lib
-   * - Pair separation
-     - ``$PYTHON_EXE tools/pair_separation.py build/gds/dice_lat_1.gds dice_lat_1``
+Runs: ``signoff run signoff/purlin.toml`` (signoff 1.6c, OPEN), ``make
+leakage-hot`` (ff and the kit's netlist), ``$PYTHON_EXE
+tools/pair_separation.py build/gds/dice_lat_1.gds dice_lat_1`` and the Liberty
+files purlin_guard__tt_025C_1v80.lib, purlin_guard__ss_100C_1v60.lib and the
+kit's sky130_fd_sc_hd__tt_025C_1v80.lib, at the commit "Leakage runner:
+dlxtp_1 from the kit's SPICE netlist and from its extraction without
+diffusions at tt, ss and ff beside the extraction, in doc/leakage.rst".

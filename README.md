@@ -28,7 +28,7 @@ Three targets stand outside `make` and write committed documents:
 | Target | Writes |
 | --- | --- |
 | `make length-study` | the channel-length leakage study in doc/leakage.rst |
-| `make leakage-hot` | the hold-leakage bench at ff, 125 C and 1.8 V, into doc/leakage.rst |
+| `make leakage-hot` | the hold-leakage bench at ff, 125 C and 1.8 V, and dlxtp_1 from the kit's SPICE netlist beside its extraction at tt, ss and ff, into doc/leakage.rst |
 | `make datasheets` | doc/datasheets/CELL.rst from the last `make test` and `make leakage-hot` |
 
 `make test` runs both again and fails where a committed figure is no longer
