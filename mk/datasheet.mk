@@ -13,3 +13,9 @@ datasheets:
 .PHONY: datasheets-check
 datasheets-check:
 	for cell in $(DATASHEET_CELLS); do tclsh doc/datasheet.tcl -check $$cell || exit 1; done
+
+# Each committed datasheet, rendered with doc/datasheets/style.yaml, must fit
+# one page, for make test.
+.PHONY: datasheets-pages
+datasheets-pages:
+	tclsh tools/datasheet_pages.tcl $(DATASHEET_CELLS)

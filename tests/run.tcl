@@ -94,6 +94,7 @@ proc run_check {name command} {
 }
 run_check leakage_hot_current [list make -s leakage-check]
 run_check datasheets_current [list make -s datasheets-check]
+run_check datasheets_one_page [list make -s datasheets-pages]
 
 puts "\nsignoff/pending:"
 if {[file exists signoff/pending]} {

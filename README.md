@@ -33,6 +33,8 @@ Three targets stand outside `make` and write committed documents:
 
 `make test` runs both again and fails where a committed figure is no longer
 the one a run gives, so a change that moves a figure must bring its document.
+It also renders each datasheet with rst2pdf and the style in
+doc/datasheets/style.yaml, and fails where one takes more than a page.
 
 ## Tools
 
@@ -44,6 +46,7 @@ the one a run gives, so a change that moves a figure must bring its document.
 | tclsh 8.6 with tcllib | generators and own tests |
 | `$PYTHON_EXE` with the klayout module | GDS audits |
 | netgen | LVS, run by signoff |
+| rst2pdf and pdfinfo (poppler-utils) | the check that each datasheet renders on one page |
 | `signoff` | the project's sign-off |
 
 `signoff` is installed on the machine and is the project's sign-off. Its last
