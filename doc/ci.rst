@@ -94,3 +94,57 @@ The whole CI rows are separate runs of .ci/run from a clean clone under
 ``taskset`` at the same commit. Both ended with "578 passed, 0 failed",
 SIGNOFF PASS for the sweep and SIGNOFF OPEN for the library. The run stays
 well inside the 60 minutes on two cores.
+
+Checkout paths
+--------------
+
+A user's clone can sit at another path than ours and see another
+environment. We tried each case below once from a clean clone with the shared
+folder beside it, HOME empty and no standard input, running ``bash .ci/run``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - What happened
+     - What we did
+   * - path with capitals (``/tmp/CapsOld/Work/main``), at commit "Strip
+       drawer widens each net's bus span ..."
+     - ngspice folds every line of a control block to lower case, quoted
+       values included, so ``set scripts = $ROOT/benches/strike`` named a
+       folder that does not exist. Run alone there, tests/strike_scripts.test
+       failed 56 of its 57 cases, and ngspice's source command reported
+       ``/tmp/capsold/work/main/benches/strike/run.ctl: No such file or
+       directory``.
+     - The strike benches set the folder with ``setcs``, which keeps its case,
+       and quote it. tests/strike_scripts.test runs the scripts from a copy in
+       a folder named "Strike Scripts" and checks every bench deck for the
+       quoted setcs. No other deck, nor the characteriser or the leakage
+       runner, puts a path inside a control block.
+   * - path with capitals and a space (``/tmp/probe/Space Caps/Work/main``)
+     - The build, the characterisation and every own test passed, the
+       strike scripts among them. signoff's liberty check then failed at tt
+       and ss with ``wrong # args: should be "sta::include_file filename echo
+       verbose"``. signoff runs sta with the absolute path of its script, and
+       sta cannot take a script path that holds a space (a one-line script
+       under such a path fails the same way). The datasheet check failed after
+       it, because it refuses a signoff report that ended FAIL.
+     - .ci/run stops at once under a path that holds a space and says why.
+       The row ``plan:check:space_in_path`` in signoff/pending keeps it open
+       with a 'tool:' reason.
+   * - checkout reached through a symlink (``/tmp/probe/Linked/main``, the
+       link pointing at ``/tmp/probe/real/Work``)
+     - Passed, "581 passed, 0 failed". Every log under build/ names the
+       resolved path, and the built LEF, Liberty and Verilog equal the
+       committed ones.
+     - Nothing.
+   * - PDK_ROOT and PYTHON_EXE unset
+     - Passed, "581 passed, 0 failed". .ci/run fell back to /opt/pdk and
+       /opt/eda/bin/python3, where this machine has them.
+     - .ci/run now takes python3 from PATH when PYTHON_EXE is unset and
+       /opt/eda/bin/python3 is missing, and stops with a message when there
+       is neither. A missing kit already stopped it with "no sky130A under
+       $PDK_ROOT".
+
+The last three runs were made at commit "Strike benches name the scripts'
+folder with setcs ...", before the later steps of this change landed.
