@@ -39,8 +39,8 @@ affinity, so they run two or eight jobs.
      - 0.1
    * - own tests, GDS audits and planted layout faults
      - ``for f in tests/*.test; do tclsh $f; done``
-     - 96.4
-     - 98.6
+     - 115.7
+     - 114.6
    * - PCell tests in Magic
      - ``MAGIC_SCRIPT=tests/magic/pcell_params.test magic -dnull -noconsole
        -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
@@ -55,14 +55,18 @@ affinity, so they run two or eight jobs.
      - ``signoff run signoff/purlin.toml``
      - 377.0
      - 236.3
-   * - hot-corner leakage against doc/leakage.rst
+   * - leakage runs (nine) against doc/leakage.rst
      - ``make -s leakage-check``
-     - 7.9
-     - 9.1
+     - 35.1
+     - 12.6
    * - datasheet against the last runs
      - ``make -s datasheets-check``
-     - 1.2
      - 1.5
+     - 1.0
+   * - datasheet on one page
+     - ``make -s datasheets-pages``
+     - 0.7
+     - 0.6
    * - whole CI, HOME empty
      - ``env -i PATH=$PATH HOME= bash .ci/run``
      - 737.9
@@ -71,7 +75,12 @@ affinity, so they run two or eight jobs.
 Every row comes from one run of each command, in a clean clone with each
 step after the ones above it, at commit "Bench figures, datasheet and review
 of the benches from the runs at the strike-window commit" on an eight-core
-machine. The own tests run one file at a time, so they take about the same
+machine. The rows of the own tests, the leakage runs and both datasheet
+checks were timed again in the working checkout, after a full build, at
+commit ".ci/run stops at once under a path with a space ...". The leakage
+check now makes nine ngspice runs where it made one (the kit cell from its
+netlist and from its bare extraction at every corner), and the own tests
+grew with the datasheet and leakage runner tests. The own tests run one file at a time, so they take about the same
 time on two cores as on eight; tests/datasheet.test and
 tests/strike_scripts.test are most of their growth since the last issue. The
 two-core figures of this set came out about 1.5 times those of the same steps
