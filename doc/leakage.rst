@@ -239,10 +239,8 @@ next section in build/leakage_hot/BENCH_REFERENCE_CORNER.txt.
 .. leakage-hot leak_dice_lat_1 begin
 
 Written by ``make leakage-hot`` (tools/leakage_hot.tcl) from
-benches/leak_dice_lat_1.sp at ff, 125 C and 1.8 V, on commit "Strike benches
-name the scripts' folder with setcs, so a checkout path with capitals or a
-space keeps its case; the script tests run from such a folder" with
-uncommitted changes.
+benches/leak_dice_lat_1.sp at ff, 125 C and 1.8 V, at commit "CI times of the
+steps this change grew".
 
 .. list-table::
    :header-rows: 1
@@ -330,9 +328,7 @@ datasheet quotes the extraction, the netlist and the Liberty side by side.
 Written by ``make leakage-hot`` (tools/leakage_hot.tcl) from
 benches/leak_dice_lat_1.sp at 1.8 V, with sky130_fd_sc_hd__dlxtp_1 as signoff
 extracts it, from the kit's SPICE netlist and as extracted without diffusion
-areas, on commit "Strike benches name the scripts' folder with setcs, so a
-checkout path with capitals or a space keeps its case; the script tests run
-from such a folder" with uncommitted changes.
+areas, at commit "CI times of the steps this change grew".
 
 .. csv-table:: sky130_fd_sc_hd__dlxtp_1 hold leakage (pW)
    :header: "Corner", "D", "Q", "Extracted", "Netlist", "No diffusions", "Extracted / netlist"

@@ -129,6 +129,5 @@ Runs: ``signoff run signoff/purlin.toml`` (signoff 1.6c, OPEN), ``make
 leakage-hot`` (ff and the kit's netlist), ``$PYTHON_EXE
 tools/pair_separation.py build/gds/dice_lat_1.gds dice_lat_1`` and the Liberty
 files purlin_guard__tt_025C_1v80.lib, purlin_guard__ss_100C_1v60.lib and the
-kit's sky130_fd_sc_hd__tt_025C_1v80.lib, at the commit "Leakage runner:
-dlxtp_1 from the kit's SPICE netlist and from its extraction without
-diffusions at tt, ss and ff beside the extraction, in doc/leakage.rst".
+kit's sky130_fd_sc_hd__tt_025C_1v80.lib, at the commit "CI times of the steps
+this change grew".
