@@ -1467,7 +1467,7 @@ proc datasheet::header_section {cell kit_short data} {
             }
             lappend row $kit
         } else {
-            lappend row {*}[lrepeat [expr {[llength $corners] + 1}] \u2013]
+            lappend row {*}[lrepeat [expr {[llength $corners] + 1}] n/a]
         }
         lappend rows $row
     }
@@ -1656,7 +1656,7 @@ proc datasheet::charge_section {cell data} {
                     if {[dict exists $cases $node]} {
                         lappend entry [charge_text [dict get $cases $node $value] [grid_clean $runs $corner]]
                     } else {
-                        lappend entry \u2013
+                        lappend entry n/a
                     }
                 }
             }

@@ -479,9 +479,13 @@ described devices, and not on our extracted cells.
        9.44 pW.
      - medium
      - signoff supplies the extraction of the kit's layout and drops the
-       SPICE netlist, so two extracted cells are compared. The datasheet
-       gives the bench and the kit's Liberty side by side.
-     - doc/leakage.rst; pending row plan:bench:kit_spice_netlist.
+       SPICE netlist, so two extracted cells are compared. make leakage-hot
+       also runs dlxtp_1 from the kit's SPICE netlist, and from its
+       extraction without diffusions, at tt, ss and ff, and the datasheet
+       gives the extraction, the netlist and the kit's Liberty side by side.
+     - doc/leakage.rst (The kit cell beside ours); tests/leakage_hot.test
+       subckt, bare, same, agree and kit cases; pending row
+       plan:bench:kit_spice_netlist.
    * - B9
      - The extracted ref_lat_1 needs about twice the charge of its schematic
        (12.9 against 6.96 fC) because of its sparse drawing, so the test
@@ -511,3 +515,34 @@ described devices, and not on our extracted cells.
      - The locked rows judge every corner at 1.8 V. The datasheet labels the
        leakage corners with their supply.
      - doc/datasheets/dice_lat_1.rst.
+
+Found in use
+------------
+
+A clean clone run as a new user would run it found these.
+
+.. list-table::
+   :header-rows: 1
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - U1
+     - Under a checkout path with capitals, ngspice folds the strike benches'
+       ``set scripts = $ROOT/benches/strike`` to lower case, the scripts are
+       not found and every strike row errors.
+     - high
+     - The benches set the folder with a quoted ``setcs``.
+     - tests/strike_scripts.test path-1 to path-3, run from a folder named
+       "Strike Scripts"; the clean-clone CI run under a path with capitals
+       in doc/ci.rst.
+   * - U2
+     - Under a checkout path with a space, signoff's liberty check fails,
+       because sta cannot take the absolute script path that signoff gives
+       it.
+     - low
+     - None in the project, since the fault lies in the tools. .ci/run
+       refuses such a path at once with the reason.
+     - doc/ci.rst, Checkout paths; pending row plan:check:space_in_path.

@@ -20,7 +20,7 @@ restored by the other three.
 +------+------------+------------------------------+--------------+--------------+-------------+
 | GATE | input      | gate, transparent while high | 7.11         | 7.04         | 1.75        |
 +------+------------+------------------------------+--------------+--------------+-------------+
-| Q    | output     | stored bit                   | –            | –            | –           |
+| Q    | output     | stored bit                   | n/a          | n/a          | n/a         |
 +------+------------+------------------------------+--------------+--------------+-------------+
 
 Timing
@@ -95,13 +95,13 @@ decided by the bench's flag for each case (flipped_NODE_storedVALUE).
 +-------+---------+----------------------+----------------------+----------------+----------------+
 | n1    | 1       | no flip up to 500 fC | no flip up to 500 fC | 25.4           | 19.2           |
 +-------+---------+----------------------+----------------------+----------------+----------------+
-| n2    | 0       | no flip up to 500 fC | no flip up to 500 fC | –              | –              |
+| n2    | 0       | no flip up to 500 fC | no flip up to 500 fC | n/a            | n/a            |
 +-------+---------+----------------------+----------------------+----------------+----------------+
-| n2    | 1       | no flip up to 500 fC | no flip up to 500 fC | –              | –              |
+| n2    | 1       | no flip up to 500 fC | no flip up to 500 fC | n/a            | n/a            |
 +-------+---------+----------------------+----------------------+----------------+----------------+
-| n3    | 0       | no flip up to 500 fC | no flip up to 500 fC | –              | –              |
+| n3    | 0       | no flip up to 500 fC | no flip up to 500 fC | n/a            | n/a            |
 +-------+---------+----------------------+----------------------+----------------+----------------+
-| n3    | 1       | no flip up to 500 fC | no flip up to 500 fC | –              | –              |
+| n3    | 1       | no flip up to 500 fC | no flip up to 500 fC | n/a            | n/a            |
 +-------+---------+----------------------+----------------------+----------------+----------------+
 | least | either  | no flip up to 500 fC | no flip up to 500 fC | 12.9           | 11.1           |
 +-------+---------+----------------------+----------------------+----------------+----------------+
@@ -129,5 +129,5 @@ Runs: ``signoff run signoff/purlin.toml`` (signoff 1.6c, OPEN), ``make
 leakage-hot`` (ff and the kit's netlist), ``$PYTHON_EXE
 tools/pair_separation.py build/gds/dice_lat_1.gds dice_lat_1`` and the Liberty
 files purlin_guard__tt_025C_1v80.lib, purlin_guard__ss_100C_1v60.lib and the
-kit's sky130_fd_sc_hd__tt_025C_1v80.lib, at the commit "CI times of the steps
-this change grew".
+kit's sky130_fd_sc_hd__tt_025C_1v80.lib, at the commit "Leakage figures and
+datasheet from the runs at the CI-times commit".
