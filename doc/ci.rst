@@ -68,9 +68,9 @@ affinity, so they run two or eight jobs.
      - 0.7
      - 0.6
    * - whole CI, HOME empty
-     - ``env -i PATH=$PATH HOME= bash .ci/run``
-     - 737.9
-     - 479.1
+     - ``env -i PATH=$PATH HOME= CI=true bash .ci/run``
+     - 575.8
+     - 348.9
 
 Every row comes from one run of each command, in a clean clone with each
 step after the ones above it, at commit "Bench figures, datasheet and review
@@ -100,9 +100,14 @@ whole ``make`` would characterise its copy again while the audit it runs
 reads the GDS alone.
 
 The whole CI rows are separate runs of .ci/run from a clean clone under
-``taskset`` at the same commit. Both ended with "578 passed, 0 failed",
-SIGNOFF PASS for the sweep and SIGNOFF OPEN for the library. The run stays
-well inside the 60 minutes on two cores.
+``taskset``, with the shared folder beside the clone, at commit "Datasheet in
+plain ASCII (n/a for a figure a column lacks) ...". The eight-core run was
+made under a path with capitals (``/tmp/ciruns/PurlinCaps/Work/main``) and
+the two-core run under one in lower case (``/tmp/ciruns/plain/work/main``).
+Both ended with "688 passed, 0 failed", SIGNOFF PASS for the sweep and
+SIGNOFF OPEN for the library. The two-core run took less time than the one
+at the earlier commit (737.9 s) although it does more, which is the
+machine's speed varying again. It stays well inside the 60 minutes.
 
 Checkout paths
 --------------
@@ -154,6 +159,15 @@ folder beside it, HOME empty and no standard input, running ``bash .ci/run``.
        /opt/eda/bin/python3 is missing, and stops with a message when there
        is neither. A missing kit already stopped it with "no sky130A under
        $PDK_ROOT".
+   * - no locale (``env -i``, as in the whole-CI rows above)
+     - At commit "Leakage figures and datasheet from the runs at the
+       CI-times commit", six cases of tests/datasheet.test and the datasheet
+       check failed under a path with capitals. The page used an en dash for
+       a figure that a column lacks, and under the C locale Tcl wrote it and
+       read the tests' copy of it as other bytes.
+     - The page is plain ASCII ("n/a" for such a figure), and
+       tests/datasheet.test complete-ascii holds it so.
 
-The last three runs were made at commit "Strike benches name the scripts'
-folder with setcs ...", before the later steps of this change landed.
+The symlink and unset-variable runs, and the run with a space, were made at
+commit "Strike benches name the scripts' folder with setcs ...", before the
+later steps of this change landed.

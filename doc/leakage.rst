@@ -239,8 +239,10 @@ next section in build/leakage_hot/BENCH_REFERENCE_CORNER.txt.
 .. leakage-hot leak_dice_lat_1 begin
 
 Written by ``make leakage-hot`` (tools/leakage_hot.tcl) from
-benches/leak_dice_lat_1.sp at ff, 125 C and 1.8 V, at commit "CI times of the
-steps this change grew".
+benches/leak_dice_lat_1.sp at ff, 125 C and 1.8 V, at commit "Datasheet in
+plain ASCII (n/a for a figure a column lacks), so it reads alike under the C
+locale; review rows of the checkout-path faults and the kit netlist
+reference".
 
 .. list-table::
    :header-rows: 1
@@ -328,7 +330,9 @@ datasheet quotes the extraction, the netlist and the Liberty side by side.
 Written by ``make leakage-hot`` (tools/leakage_hot.tcl) from
 benches/leak_dice_lat_1.sp at 1.8 V, with sky130_fd_sc_hd__dlxtp_1 as signoff
 extracts it, from the kit's SPICE netlist and as extracted without diffusion
-areas, at commit "CI times of the steps this change grew".
+areas, at commit "Datasheet in plain ASCII (n/a for a figure a column lacks),
+so it reads alike under the C locale; review rows of the checkout-path faults
+and the kit netlist reference".
 
 .. csv-table:: sky130_fd_sc_hd__dlxtp_1 hold leakage (pW)
    :header: "Corner", "D", "Q", "Extracted", "Netlist", "No diffusions", "Extracted / netlist"
