@@ -102,10 +102,10 @@ reads the GDS alone.
 The whole CI rows are separate runs of .ci/run from a clean clone under
 ``taskset``, with the shared folder beside the clone, at commit "Datasheet in
 plain ASCII (n/a for a figure a column lacks) ...". The eight-core run was
-made under a path with capitals (``/tmp/ciruns/PurlinCaps/Work/main``) and
-the two-core run under one in lower case (``/tmp/ciruns/plain/work/main``).
-Both ended with "688 passed, 0 failed", SIGNOFF PASS for the sweep and
-SIGNOFF OPEN for the library. The two-core run took less time than the one
+made in a clone under a scratch folder named ``PurlinCaps/Work`` and the
+two-core run in one under ``plain/work``, all in lower case. Both ended with
+"688 passed, 0 failed", SIGNOFF PASS for the sweep and SIGNOFF OPEN for the
+library. The two-core run took less time than the one
 at the earlier commit (737.9 s) although it does more, which is the
 machine's speed varying again. It stays well inside the 60 minutes.
 
@@ -122,20 +122,19 @@ folder beside it, HOME empty and no standard input, running ``bash .ci/run``.
    * - Case
      - What happened
      - What we did
-   * - path with capitals (``/tmp/CapsOld/Work/main``), at commit "Strip
+   * - path with capitals (a clone under ``CapsOld/Work``), at commit "Strip
        drawer widens each net's bus span ..."
      - ngspice folds every line of a control block to lower case, quoted
        values included, so ``set scripts = $ROOT/benches/strike`` named a
        folder that does not exist. Run alone there, tests/strike_scripts.test
        failed 56 of its 57 cases, and ngspice's source command reported
-       ``/tmp/capsold/work/main/benches/strike/run.ctl: No such file or
-       directory``.
+       the clone's scripts under ``capsold/work`` as missing.
      - The strike benches set the folder with ``setcs``, which keeps its case,
        and quote it. tests/strike_scripts.test runs the scripts from a copy in
        a folder named "Strike Scripts" and checks every bench deck for the
        quoted setcs. No other deck, nor the characteriser or the leakage
        runner, puts a path inside a control block.
-   * - path with capitals and a space (``/tmp/probe/Space Caps/Work/main``)
+   * - path with capitals and a space (a clone under ``Space Caps/Work``)
      - The build, the characterisation and every own test passed, the
        strike scripts among them. signoff's liberty check then failed at tt
        and ss with ``wrong # args: should be "sta::include_file filename echo
@@ -146,8 +145,8 @@ folder beside it, HOME empty and no standard input, running ``bash .ci/run``.
      - .ci/run stops at once under a path that holds a space and says why.
        The row ``plan:check:space_in_path`` in signoff/pending keeps it open
        with a 'tool:' reason.
-   * - checkout reached through a symlink (``/tmp/probe/Linked/main``, the
-       link pointing at ``/tmp/probe/real/Work``)
+   * - checkout reached through a symlink (a clone under ``real/Work``,
+       run through a link named ``Linked`` that points at it)
      - Passed, "581 passed, 0 failed". Every log under build/ names the
        resolved path, and the built LEF, Liberty and Verilog equal the
        committed ones.
