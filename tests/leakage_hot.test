@@ -309,27 +309,27 @@ proc kit_results {} {
 }
 
 test kit-1 {state rows give extraction over netlist} -body {
-    set lines [kit_block leak_test lib__cell_1 [kit_results] {at commit "Title"}]
+    set lines [kit_block leak_test lib__cell_1 [bench_states $expected] [kit_results] {at commit "Title"}]
     lsearch -inline -all -glob $lines {*"tt, 25 C", 0, 0,*}
 } -result {{   "tt, 25 C", 0, 0, 3000, 1500, 1500, 2.00}}
 
 test kit-2 {every corner has its worst row and our worst against both} -body {
-    set lines [kit_block leak_test lib__cell_1 [kit_results] {at commit "Title"}]
+    set lines [kit_block leak_test lib__cell_1 [bench_states $expected] [kit_results] {at commit "Title"}]
     list [lsearch -inline -all -glob $lines {*"worst"*}] [lsearch -inline -all -glob $lines {*"ss, 100 C", 275*}]
 } -result {{{   "tt, 25 C", "worst", "", 3900, 3900, 3900, 1.00} {   "ss, 100 C", "worst", "", 3900, 3900, 3900, 1.00} {   "ff, 125 C", "worst", "", 3900, 3900, 3900, 1.00}} {{   "ss, 100 C", 275, 0.0705, 0.0705}}}
 
 test kit-3 {a moved figure in a csv-table block is found} -body {
     set results [kit_results]
-    set block [kit_block leak_test lib__cell_1 $results {at commit "Title"}]
+    set block [kit_block leak_test lib__cell_1 [bench_states $expected] $results {at commit "Title"}]
     set text [replace_block [case_text doc.rst] leak_test $block]
     dict set results ss netlist kit_d1_q0_pw 3910.0
-    stale_figures $text leak_test [kit_block leak_test lib__cell_1 $results {at commit "Title"}]
+    stale_figures $text leak_test [kit_block leak_test lib__cell_1 [bench_states $expected] $results {at commit "Title"}]
 } -returnCodes error -result {doc/leakage.rst gives other figures for leak_test than this run; run make leakage-hot and commit}
 
 test kit-4 {a corner without runs fails} -body {
     set results [kit_results]
     dict unset results ff
-    kit_block leak_test lib__cell_1 $results {at commit "Title"}
+    kit_block leak_test lib__cell_1 [bench_states $expected] $results {at commit "Title"}
 } -returnCodes error -match glob -result {key "ff" not known in dictionary}
 
 test run-1 {the extracted run at the hot corner keeps the bench's own name} -body {

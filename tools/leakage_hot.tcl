@@ -48,7 +48,7 @@ proc hot_deck {text bench netlists corner} {
     global command env
     set lines [split [string trimright $text] \n]
     set models [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
-    set out [list "[lindex $lines 0], [dict get $corner process] [dict get $corner temp] C [dict get $corner vdd] V, written by $command from benches/$bench.sp"]
+    set out [list "[lindex $lines 0], [corner_words $corner], written by $command from benches/$bench.sp"]
     lappend out ".lib \"$models\" [dict get $corner process]"
     lappend out ".temp [dict get $corner temp]"
     lappend out ".option gmin=1e-15 abstol=1e-15"
@@ -322,11 +322,11 @@ proc csv_row {items} {
 
 # The kit cell per corner and state from both references, with our worst
 # state against each. results holds corner, then reference, then figures.
-proc kit_block {bench kit results commit} {
+proc kit_block {bench kit states results commit} {
     global corners
-    set states [bench_states [dict keys [dict get $results tt extracted]]]
+    set vdd [dict get [lindex [dict values $corners] 0] vdd]
     set lines [wrap "Written by ``make leakage-hot`` (tools/leakage_hot.tcl) from benches/$bench.sp at\
-        1.8 V, with $kit as signoff extracts it, from the kit's SPICE netlist and as extracted\
+        $vdd V, with $kit as signoff extracts it, from the kit's SPICE netlist and as extracted\
         without diffusion areas, $commit." 78]
     lappend lines "" ".. csv-table:: $kit hold leakage (pW)" \
         "   :header: [csv_row {Corner D Q Extracted Netlist {No diffusions} {Extracted / netlist}}]" ""
@@ -516,7 +516,7 @@ set rst [fileutil::cat $doc]
 dict for {bench by_corner} $results {
     set kit [dict get $benches $bench kit]
     set blocks [list $bench [doc_block $bench [dict get $by_corner $hot_corner extracted] $commit [dict get $corners $hot_corner]] \
-        "$bench kit netlist" [kit_block $bench $kit $by_corner $commit]]
+        "$bench kit netlist" [kit_block $bench $kit [bench_states [dict get $benches $bench figures]] $by_corner $commit]]
     foreach {name block} $blocks {
         if {$check} {
             if {[catch {stale_figures $rst $name $block} message]} {
