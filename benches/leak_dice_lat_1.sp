@@ -1,4 +1,6 @@
 hold leakage of dice_lat_1 beside sky130_fd_sc_hd__dlxtp_1, every hold state
+* Variant own_nets_c: dice_lat_1 with one data net per access device, Q from a C-element of n1 and n3.
+* Written by benches/variants/decks.tcl from benches/variants/leak.template.
 
 * STATES
 * One copy of each cell per hold state. Copy dX_qY holds Y with D at X. The
@@ -9,10 +11,10 @@ hold leakage of dice_lat_1 beside sky130_fd_sc_hd__dlxtp_1, every hold state
 * The nodeset defaults select the opposite stored value. The control section
 * replaces them with the transient's final values, so a nodeset that is not
 * replaced reads back as an error.
-.param ns_dut_d0_q0_n0={vdd} ns_dut_d0_q0_n1=0 ns_dut_d0_q0_n2={vdd} ns_dut_d0_q0_n3=0 ns_dut_d0_q0_db={vdd} ns_dut_d0_q0_q={vdd}
-.param ns_dut_d0_q1_n0=0 ns_dut_d0_q1_n1={vdd} ns_dut_d0_q1_n2=0 ns_dut_d0_q1_n3={vdd} ns_dut_d0_q1_db={vdd} ns_dut_d0_q1_q=0
-.param ns_dut_d1_q0_n0={vdd} ns_dut_d1_q0_n1=0 ns_dut_d1_q0_n2={vdd} ns_dut_d1_q0_n3=0 ns_dut_d1_q0_db=0 ns_dut_d1_q0_q={vdd}
-.param ns_dut_d1_q1_n0=0 ns_dut_d1_q1_n1={vdd} ns_dut_d1_q1_n2=0 ns_dut_d1_q1_n3={vdd} ns_dut_d1_q1_db=0 ns_dut_d1_q1_q=0
+.param ns_dut_d0_q0_n0={vdd} ns_dut_d0_q0_n1=0 ns_dut_d0_q0_n2={vdd} ns_dut_d0_q0_n3=0 ns_dut_d0_q0_d0=0 ns_dut_d0_q0_db1=0 ns_dut_d0_q0_d2=0 ns_dut_d0_q0_db3=0 ns_dut_d0_q0_de=0 ns_dut_d0_q0_qp=0 ns_dut_d0_q0_qn=0 ns_dut_d0_q0_q={vdd}
+.param ns_dut_d0_q1_n0=0 ns_dut_d0_q1_n1={vdd} ns_dut_d0_q1_n2=0 ns_dut_d0_q1_n3={vdd} ns_dut_d0_q1_d0=0 ns_dut_d0_q1_db1=0 ns_dut_d0_q1_d2=0 ns_dut_d0_q1_db3=0 ns_dut_d0_q1_de=0 ns_dut_d0_q1_qp=0 ns_dut_d0_q1_qn=0 ns_dut_d0_q1_q=0
+.param ns_dut_d1_q0_n0={vdd} ns_dut_d1_q0_n1=0 ns_dut_d1_q0_n2={vdd} ns_dut_d1_q0_n3=0 ns_dut_d1_q0_d0=0 ns_dut_d1_q0_db1=0 ns_dut_d1_q0_d2=0 ns_dut_d1_q0_db3=0 ns_dut_d1_q0_de=0 ns_dut_d1_q0_qp=0 ns_dut_d1_q0_qn=0 ns_dut_d1_q0_q={vdd}
+.param ns_dut_d1_q1_n0=0 ns_dut_d1_q1_n1={vdd} ns_dut_d1_q1_n2=0 ns_dut_d1_q1_n3={vdd} ns_dut_d1_q1_d0=0 ns_dut_d1_q1_db1=0 ns_dut_d1_q1_d2=0 ns_dut_d1_q1_db3=0 ns_dut_d1_q1_de=0 ns_dut_d1_q1_qp=0 ns_dut_d1_q1_qn=0 ns_dut_d1_q1_q=0
 
 .param ns_kit_d0_q0_a_27_47={vdd} ns_kit_d0_q0_a_193_47=0 ns_kit_d0_q0_a_299_47={vdd} ns_kit_d0_q0_a_465_47=0 ns_kit_d0_q0_a_465_369=0
 + ns_kit_d0_q0_a_560_47={vdd} ns_kit_d0_q0_a_644_413=0 ns_kit_d0_q0_a_659_47=0 ns_kit_d0_q0_a_713_21=0 ns_kit_d0_q0_q={vdd}
@@ -48,16 +50,14 @@ vd_dut_d1_q1 d_dut_d1_q1 0 dc {vdd}
 vgate_dut_d1_q1 gate_dut_d1_q1 0 dc 0 pwl(0 {vdd} {t_gate} {vdd} {t_gate+t_edge} 0)
 xdut_d1_q1 d_dut_d1_q1 gate_dut_d1_q1 q_dut_d1_q1 vpwr_dut_d1_q1 vgnd_dut_d1_q1 dice_lat_1
 
-.nodeset v(xdut_d0_q0.n0)={ns_dut_d0_q0_n0} v(xdut_d0_q0.n1)={ns_dut_d0_q0_n1} v(xdut_d0_q0.n2)={ns_dut_d0_q0_n2}
-+ v(xdut_d0_q0.n3)={ns_dut_d0_q0_n3} v(xdut_d0_q0.db)={ns_dut_d0_q0_db} v(q_dut_d0_q0)={ns_dut_d0_q0_q}
-.nodeset v(xdut_d0_q1.n0)={ns_dut_d0_q1_n0} v(xdut_d0_q1.n1)={ns_dut_d0_q1_n1} v(xdut_d0_q1.n2)={ns_dut_d0_q1_n2}
-+ v(xdut_d0_q1.n3)={ns_dut_d0_q1_n3} v(xdut_d0_q1.db)={ns_dut_d0_q1_db} v(q_dut_d0_q1)={ns_dut_d0_q1_q}
-.nodeset v(xdut_d1_q0.n0)={ns_dut_d1_q0_n0} v(xdut_d1_q0.n1)={ns_dut_d1_q0_n1} v(xdut_d1_q0.n2)={ns_dut_d1_q0_n2}
-+ v(xdut_d1_q0.n3)={ns_dut_d1_q0_n3} v(xdut_d1_q0.db)={ns_dut_d1_q0_db} v(q_dut_d1_q0)={ns_dut_d1_q0_q}
-.nodeset v(xdut_d1_q1.n0)={ns_dut_d1_q1_n0} v(xdut_d1_q1.n1)={ns_dut_d1_q1_n1} v(xdut_d1_q1.n2)={ns_dut_d1_q1_n2}
-+ v(xdut_d1_q1.n3)={ns_dut_d1_q1_n3} v(xdut_d1_q1.db)={ns_dut_d1_q1_db} v(q_dut_d1_q1)={ns_dut_d1_q1_q}
+.nodeset v(xdut_d0_q0.n0)={ns_dut_d0_q0_n0} v(xdut_d0_q0.n1)={ns_dut_d0_q0_n1} v(xdut_d0_q0.n2)={ns_dut_d0_q0_n2} v(xdut_d0_q0.n3)={ns_dut_d0_q0_n3} v(xdut_d0_q0.d0)={ns_dut_d0_q0_d0} v(xdut_d0_q0.db1)={ns_dut_d0_q0_db1} v(xdut_d0_q0.d2)={ns_dut_d0_q0_d2} v(xdut_d0_q0.db3)={ns_dut_d0_q0_db3} v(xdut_d0_q0.de)={ns_dut_d0_q0_de} v(xdut_d0_q0.qp)={ns_dut_d0_q0_qp} v(xdut_d0_q0.qn)={ns_dut_d0_q0_qn} v(q_dut_d0_q0)={ns_dut_d0_q0_q}
+.nodeset v(xdut_d0_q1.n0)={ns_dut_d0_q1_n0} v(xdut_d0_q1.n1)={ns_dut_d0_q1_n1} v(xdut_d0_q1.n2)={ns_dut_d0_q1_n2} v(xdut_d0_q1.n3)={ns_dut_d0_q1_n3} v(xdut_d0_q1.d0)={ns_dut_d0_q1_d0} v(xdut_d0_q1.db1)={ns_dut_d0_q1_db1} v(xdut_d0_q1.d2)={ns_dut_d0_q1_d2} v(xdut_d0_q1.db3)={ns_dut_d0_q1_db3} v(xdut_d0_q1.de)={ns_dut_d0_q1_de} v(xdut_d0_q1.qp)={ns_dut_d0_q1_qp} v(xdut_d0_q1.qn)={ns_dut_d0_q1_qn} v(q_dut_d0_q1)={ns_dut_d0_q1_q}
+.nodeset v(xdut_d1_q0.n0)={ns_dut_d1_q0_n0} v(xdut_d1_q0.n1)={ns_dut_d1_q0_n1} v(xdut_d1_q0.n2)={ns_dut_d1_q0_n2} v(xdut_d1_q0.n3)={ns_dut_d1_q0_n3} v(xdut_d1_q0.d0)={ns_dut_d1_q0_d0} v(xdut_d1_q0.db1)={ns_dut_d1_q0_db1} v(xdut_d1_q0.d2)={ns_dut_d1_q0_d2} v(xdut_d1_q0.db3)={ns_dut_d1_q0_db3} v(xdut_d1_q0.de)={ns_dut_d1_q0_de} v(xdut_d1_q0.qp)={ns_dut_d1_q0_qp} v(xdut_d1_q0.qn)={ns_dut_d1_q0_qn} v(q_dut_d1_q0)={ns_dut_d1_q0_q}
+.nodeset v(xdut_d1_q1.n0)={ns_dut_d1_q1_n0} v(xdut_d1_q1.n1)={ns_dut_d1_q1_n1} v(xdut_d1_q1.n2)={ns_dut_d1_q1_n2} v(xdut_d1_q1.n3)={ns_dut_d1_q1_n3} v(xdut_d1_q1.d0)={ns_dut_d1_q1_d0} v(xdut_d1_q1.db1)={ns_dut_d1_q1_db1} v(xdut_d1_q1.d2)={ns_dut_d1_q1_d2} v(xdut_d1_q1.db3)={ns_dut_d1_q1_db3} v(xdut_d1_q1.de)={ns_dut_d1_q1_de} v(xdut_d1_q1.qp)={ns_dut_d1_q1_qp} v(xdut_d1_q1.qn)={ns_dut_d1_q1_qn} v(q_dut_d1_q1)={ns_dut_d1_q1_q}
 
 * SKY130_FD_SC_HD__DLXTP_1
+* The kit's SPICE netlist, which a schematic run reads, ends its internal net names with
+* '#', and the extraction of its layout does not.
 * VPB and VNB are tied to the copy's own VPWR and VGND.
 vvpwr_kit_d0_q0 vpwr_kit_d0_q0 0 {vdd}
 vvgnd_kit_d0_q0 vgnd_kit_d0_q0 0 0
@@ -105,27 +105,36 @@ xkit_d1_q1 d_kit_d1_q1 gate_kit_d1_q1 vgnd_kit_d1_q1 vgnd_kit_d1_q1 vpwr_kit_d1_
 + v(xkit_d1_q1.a_713_21)={ns_kit_d1_q1_a_713_21} v(q_kit_d1_q1)={ns_kit_d1_q1_q}
 
 * OFF DEVICES OF STATE D1_Q0
-* D high with 0 stored (n0 = n2 = Q = DB = 0, n1 = n3 = 1), the worst state in
-* the Liberty (D&!GATE&!Q). From the CDL, the devices off with the full supply
-* across them:
-*   XMP0 XMP2 XMPI                   pfet_01v8_hvt  w 0.42  l 0.35
-*   XMPO                             pfet_01v8_hvt  w 0.42  l 0.18
-*   XMA0 XMA1 XMA2 XMA3 XMN1 XMN3    nfet_01v8      w 0.42  l 0.18
-* Each stands alone with its gate and body at its source. Its diffusions are
-* those the strip drawer gives it: 0.265 x 0.42 um at a strip end, half of
-* 0.28 x 0.42 um in the shared middle. Their junctions carry about half the
-* cell's leakage at ss 100 C, so the areas must follow a redrawn layout.
+* D high with 0 stored (n0 = n2 = Q = DB1 = DB3 = DE = 0, n1 = n3 = D0 = D2 = 1).
+* From the CDL, the devices off with the full supply across them:
+*   XMP0 XMP2                                 pfet_01v8_hvt  w 0.42  l 0.35
+*   XMPI1 XMPI3                               pfet_01v8_hvt  w 1.0   l 0.25
+*   XMPIE                                     pfet_01v8      w 1.26  l 0.25
+*   XMPO1 and XMPO3 in series                 pfet_01v8_hvt  w 0.42  l 0.35
+*   XMA0 to XMA3 XMN1 XMN3 XMNI0 XMNI2        nfet_01v8      w 0.42  l 0.18
+* Each stands alone with its gate and body at its source, the C-element stack
+* with both gates off. Its diffusions are those the strip drawer gives it:
+* 0.265 x 0.42 um at a strip end, half of 0.28 x 0.42 um in a shared middle,
+* and for the wider driver PMOS 0.265 x 1.0 um and 0.14 x 1.0 um. The drain
+* at the rail opposite the source takes the diffusion of the net that sits
+* there. Their junctions carry much of the cell's leakage at ss 100 C, so the
+* areas must follow a redrawn layout.
 vlone lone 0 {vdd}
 xoff_mp0 0 lone lone lone sky130_fd_pr__pfet_01v8_hvt ad=0.1113 pd=1.37 as=0.0588 ps=0.7 w=0.42 l=0.35
 xoff_mp2 0 lone lone lone sky130_fd_pr__pfet_01v8_hvt ad=0.1113 pd=1.37 as=0.0588 ps=0.7 w=0.42 l=0.35
-xoff_mpi 0 lone lone lone sky130_fd_pr__pfet_01v8_hvt ad=0.1113 pd=1.37 as=0.0588 ps=0.7 w=0.42 l=0.35
-xoff_mpo 0 lone lone lone sky130_fd_pr__pfet_01v8_hvt ad=0.1113 pd=1.37 as=0.0588 ps=0.7 w=0.42 l=0.18
+xoff_mpi1 0 lone lone lone sky130_fd_pr__pfet_01v8_hvt ad=0.265 pd=2.53 as=0.14 ps=1.28 w=1 l=0.25
+xoff_mpi3 0 lone lone lone sky130_fd_pr__pfet_01v8_hvt ad=0.265 pd=2.53 as=0.14 ps=1.28 w=1 l=0.25
+xoff_mpie 0 lone lone lone sky130_fd_pr__pfet_01v8 ad=0.3339 pd=3.05 as=0.3339 ps=3.05 w=1.26 l=0.25
+xoff_mpo1 stack lone lone lone sky130_fd_pr__pfet_01v8_hvt ad=0.0588 pd=0.7 as=0.1113 ps=1.37 w=0.42 l=0.35
+xoff_mpo3 0 lone stack lone sky130_fd_pr__pfet_01v8_hvt ad=0.1113 pd=1.37 as=0.0588 ps=0.7 w=0.42 l=0.35
 xoff_ma0 lone 0 0 0 sky130_fd_pr__nfet_01v8 ad=0.1113 pd=1.37 as=0.0588 ps=0.7 w=0.42 l=0.18
 xoff_ma2 lone 0 0 0 sky130_fd_pr__nfet_01v8 ad=0.1113 pd=1.37 as=0.0588 ps=0.7 w=0.42 l=0.18
 xoff_ma1 lone 0 0 0 sky130_fd_pr__nfet_01v8 ad=0.0588 pd=0.7 as=0.1113 ps=1.37 w=0.42 l=0.18
 xoff_ma3 lone 0 0 0 sky130_fd_pr__nfet_01v8 ad=0.0588 pd=0.7 as=0.1113 ps=1.37 w=0.42 l=0.18
 xoff_mn1 lone 0 0 0 sky130_fd_pr__nfet_01v8 ad=0.0588 pd=0.7 as=0.1113 ps=1.37 w=0.42 l=0.18
 xoff_mn3 lone 0 0 0 sky130_fd_pr__nfet_01v8 ad=0.0588 pd=0.7 as=0.1113 ps=1.37 w=0.42 l=0.18
+xoff_mni0 lone 0 0 0 sky130_fd_pr__nfet_01v8 ad=0.1113 pd=1.37 as=0.0588 ps=0.7 w=0.42 l=0.18
+xoff_mni2 lone 0 0 0 sky130_fd_pr__nfet_01v8 ad=0.1113 pd=1.37 as=0.0588 ps=0.7 w=0.42 l=0.18
 
 .control
 set num_threads=1
@@ -134,7 +143,7 @@ set num_threads=1
 tran 5p 9n 0 20p
 let last = length(time) - 1
 foreach state d0_q0 d0_q1 d1_q0 d1_q1
-  foreach node n0 n1 n2 n3 db
+  foreach node n0 n1 n2 n3 d0 db1 d2 db3 de qp qn
     let final = v(xdut_{$state}.{$node})[last]
     alterparam ns_dut_{$state}_{$node} = $&final
   end
@@ -156,7 +165,7 @@ op
 * A state is in error when a storage node is more than 10 % of the supply
 * away from the rail it should hold. In dlxtp_1, a_560_47 holds the stored
 * value and a_713_21 its complement.
-let supply = v(lone)
+let supply = v(vpwr_dut_d0_q0)
 let tolerance = 0.1 * supply
 let readback_errors = 0
 let kit_readback_errors = 0

@@ -10,7 +10,7 @@ strike on dice_lat_1 beside ref_lat_1, single-node strikes at ten times the refe
 .param amplitude={charge/(tau_fall-tau_rise)}
 * Near its critical charge the reference latch takes up to 2.2 ns to decide at ss, and
 * 0.5 ns more for each e-fold closer, so the settle is more than twice that.
-.param strike_at=1.5n
+.param strike_at=2.1n
 .param settle=5n
 .param push_ref0=0 push_ref1=0
 .param push_dut0=0 push_dut1=0 push_dut2=0 push_dut3=0
@@ -23,8 +23,10 @@ strike on dice_lat_1 beside ref_lat_1, single-node strikes at ten times the refe
 vpwr VPWR 0 {vdd}
 vgnd VGND 0 0
 vd D VGND {stored*vdd}
-* GATE pulses once, so a long settle never writes the cell again
-vgate GATE VGND pwl(0 0 0.1n 0 0.12n {vdd} 0.52n {vdd} 0.54n 0)
+* GATE pulses once, so a long settle never writes the cell again. The pulse is longer
+* than dice_lat_1's least GATE width at ss, and its Q has risen within 1.6 ns of GATE
+* rising at ss, so the strike comes 0.97 ns after the 50 % point of GATE's fall.
+vgate GATE VGND pwl(0 0 0.1n 0 0.12n {vdd} 1.12n {vdd} 1.14n 0)
 
 xref D GATE QREF VPWR VGND ref_lat_1
 xdut D GATE Q VPWR VGND dice_lat_1

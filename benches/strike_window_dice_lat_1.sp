@@ -1,7 +1,10 @@
 strike window of dice_lat_1 across the falling edge of GATE, at ten times the reference's critical charge
+* Variant own_nets_c: dice_lat_1 with one data net per access device, Q from a C-element of n1 and n3.
+* Written by benches/variants/decks.tcl from benches/variants/strike_window.template.
 
 * Models and cells come from signoff, the strike scripts from benches/strike:
 *   signoff sim signoff/purlin.toml strike_window_dice_lat_1 --corner tt
+*   signoff sim signoff/dice_lat_1_variants.toml strike_window_dice_lat_1 -D variant=own_nets_c --schematic
 
 .param stored=0
 .param charge=100f
@@ -9,13 +12,13 @@ strike window of dice_lat_1 across the falling edge of GATE, at ten times the re
 .param tau_fall=50p
 .param amplitude={charge/(tau_fall-tau_rise)}
 * The strike comes strike_delay after the 50 % point of GATE's fall. The reference is
-* bisected with GATE falling at 0.52 ns and the strike at 1.5 ns, as in strike_dice_lat_1.
-.param gate_fall=0.52n
+* bisected with GATE falling at 1.12 ns and the strike at 2.1 ns, as in strike_dice_lat_1.
+.param gate_fall=1.12n
 .param strike_delay=0.97n
 .param strike_at={gate_fall+10p+strike_delay}
 .param settle=5n
 .param push_ref0=0 push_ref1=0
-.param push_dut0=0 push_dut1=0 push_dut2=0 push_dut3=0 push_dut4=0
+.param push_dut0=0 push_dut1=0 push_dut2=0 push_dut3=0 push_dut4=0 push_dut5=0 push_dut6=0 push_dut7=0 push_dut8=0
 .csparam strike_at={strike_at}
 .csparam stop_at={strike_at+settle}
 .csparam time_step=5p
@@ -31,15 +34,19 @@ xdut D GATE Q VPWR VGND dice_lat_1
 
 * STRIKES
 * Each source draws current out of its node into VGND, so push = 1 (toward VPWR)
-* needs a negative current and push = -1 (toward VGND) a positive one. db is the
-* complement of D that the access devices of n1 and n3 pass.
+* needs a negative current and push = -1 (toward VGND) a positive one. Every net is pushed
+* toward the rail it does not hold.
 iref0 xref.n0 VGND exp(0 {-push_ref0*amplitude} {strike_at} {tau_rise} {strike_at} {tau_fall})
 iref1 xref.n1 VGND exp(0 {-push_ref1*amplitude} {strike_at} {tau_rise} {strike_at} {tau_fall})
 idut0 xdut.n0 VGND exp(0 {-push_dut0*amplitude} {strike_at} {tau_rise} {strike_at} {tau_fall})
 idut1 xdut.n1 VGND exp(0 {-push_dut1*amplitude} {strike_at} {tau_rise} {strike_at} {tau_fall})
 idut2 xdut.n2 VGND exp(0 {-push_dut2*amplitude} {strike_at} {tau_rise} {strike_at} {tau_fall})
 idut3 xdut.n3 VGND exp(0 {-push_dut3*amplitude} {strike_at} {tau_rise} {strike_at} {tau_fall})
-idut4 xdut.db VGND exp(0 {-push_dut4*amplitude} {strike_at} {tau_rise} {strike_at} {tau_fall})
+idut4 xdut.db1 VGND exp(0 {-push_dut4*amplitude} {strike_at} {tau_rise} {strike_at} {tau_fall})
+idut5 xdut.db3 VGND exp(0 {-push_dut5*amplitude} {strike_at} {tau_rise} {strike_at} {tau_fall})
+idut6 xdut.d0 VGND exp(0 {-push_dut6*amplitude} {strike_at} {tau_rise} {strike_at} {tau_fall})
+idut7 xdut.d2 VGND exp(0 {-push_dut7*amplitude} {strike_at} {tau_rise} {strike_at} {tau_fall})
+idut8 xdut.de VGND exp(0 {-push_dut8*amplitude} {strike_at} {tau_rise} {strike_at} {tau_fall})
 
 .control
 set num_threads=1
@@ -64,17 +71,18 @@ let test_charge_fc = test_charge/1f
 echo "test_charge_fc = $&test_charge_fc"
 
 * WINDOW
-* GATE stays high until 2 ns, so the write has settled well before the earliest strike.
-* In a scan at 10 ps steps the cell upset from 0.46 ns to 0.04 ns before the 50 % point
-* of the fall, at tt and ss, and held from there to 0.3 ns after it. The grid runs from
-* -575 ps to +75 ps, about 0.1 ns past either end.
-alterparam gate_fall = 2n
+* GATE stays high until 3 ns, so the write and Q have settled well before the earliest
+* strike, Q within 1.6 ns of GATE rising at ss.
+* In a scan of the first dice_lat_1 at 10 ps steps the cell upset from 0.46 ns to 0.04 ns
+* before the 50 % point of the fall, at tt and ss, and held from there to 0.3 ns after it.
+* The grid runs from -575 ps to +75 ps, about 0.1 ns past either end of that span.
+alterparam gate_fall = 3n
 set tag = dut
 set instance = xdut
 set output = q
-set nodes = ( 0 1 2 3 4 )
-set nets = ( n0 n1 n2 n3 db )
-set inverted = ( 0 1 0 1 1 )
+set nodes = ( 0 1 2 3 4 5 6 7 8 )
+set nets = ( n0 n1 n2 n3 db1 db3 d0 d2 de )
+set inverted = ( 0 1 0 1 1 1 0 0 1 )
 let window_from = -575p
 let window_step = 25p
 let window_points = 27

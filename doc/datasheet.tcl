@@ -10,7 +10,8 @@ namespace eval datasheet {
     variable root $::datasheet_root
 
     # BENCH FIGURES
-    # STATE, NODE and VALUE are filled in per hold state and per struck case.
+    # STATE, NODE and VALUE are filled in per hold state and per struck case,
+    # and NET, LEVEL, DIRECTION, FALL and CASE per case of the every-net deck.
     variable names {
         state             STATE_pw
         kit_state         kit_STATE_pw
@@ -45,6 +46,18 @@ namespace eval datasheet {
         window_step       window_step_ps
         window_points     window_points
         separation        pair_separation_um
+        nets_case         qcrit_NET_storedVALUE_dLEVEL_DIRECTION_fallFALL_fc
+        nets_least        nets_qcrit_fc
+        nets_least_case   {least critical charge}
+        nets_least_on     least_on_NET
+        nets_cases        nets_cases
+        nets_flipped      nets_flipped_cases
+        nets_search_limit nets_search_limit_fc
+        nets_halvings     nets_halvings
+        nets_undecided    nets_undecided
+        fixed_case        fixed_CASE_NET_flipped
+        fixed_flips       fixed_flips
+        fixed_runs        fixed_runs
     }
 
     # Figures that void a run unless they are 0.
@@ -98,15 +111,14 @@ namespace eval datasheet {
     # CELLS
     # Per cell: its pins and timing figures, the kit cell beside it, its
     # leakage bench and hold states with the kit's Liberty state for each. A
-    # storage cell adds its strike benches, storage nodes and reference, and
-    # the window keys where it has a window bench. A timing figure with "kit
-    # none" has no arc in the kit cell. Where several tables are named, the
-    # worst is given.
+    # storage cell adds its strike benches, storage nodes, output stage and
+    # reference, the window keys where it has a window bench and the every-net
+    # bench where it has one. A timing figure with "kit none" has no arc in the
+    # kit cell. Where several tables are named, the worst is given.
     variable cells {
         dice_lat_1 {
             function {DICE latch, transparent while GATE is high}
-            summary {Its bit is stored on four nodes (n0 to n3), and a
-                charge collected on any one of them is restored by the other three.}
+            summary {Four nodes (n0 to n3) hold the bit, and the other three restore a struck one.}
             pins {
                 D    {data}
                 GATE {gate, transparent while high}
@@ -129,9 +141,10 @@ namespace eval datasheet {
             leakage leak_dice_lat_1
             strike strike_dice_lat_1
             window strike_window_dice_lat_1
-            window_nets {n0 n1 n2 n3 db}
+            window_nets {n0 n1 n2 n3 db1 db3 d0 d2 de}
             window_edge {GATE fall}
-            output_node n1
+            nets strike_nets_dice_lat_1
+            output {a C-element of n1 and n3}
             columns {D Q}
             states {
                 d0_q0 {0 0 !D&!GATE&!Q}
@@ -1053,6 +1066,176 @@ proc datasheet::window {run nets} {
         from $from step $step points $points cases $cases
 }
 
+# STRIKES ON EVERY NET
+# The cases are found by their names, because the directions a net is
+# pushed depend on the level it holds before the strike.
+proc datasheet::nets_case_names {text} {
+    set pattern [name nets_case NET {[a-z0-9]+} VALUE {[01]} LEVEL {[01]} DIRECTION {(?:up|down)} FALL {[0-9]+}]
+    set found {}
+    foreach {line key} [regexp -all -inline -line "^\\s*($pattern)(?=\\s|=|$)" $text] {
+        if {$key ni $found} {
+            lappend found $key
+        }
+    }
+    return $found
+}
+
+# The key of the least charge in a dict of case and charge; the first printed
+# where two are equal, as the bench keeps.
+proc datasheet::least_case {charges what} {
+    set least [pick::least [dict values $charges] $what]
+    dict for {key charge} $charges {
+        if {$charge == $least} {
+            return $key
+        }
+    }
+}
+
+proc datasheet::fixed_strikes {run} {
+    set path [shown [dict get $run path]]
+    set text [dict get $run text]
+    set values [dict get $run values]
+    set pattern [name fixed_case CASE {[A-Za-z0-9_]+} NET {[a-z0-9]+}]
+    set keys {}
+    foreach {line key} [regexp -all -inline -line "^\\s*($pattern)(?=\\s|=|$)" $text] {
+        if {$key ni $keys} {
+            lappend keys $key
+        }
+    }
+    set figures [figures $text $path $keys]
+    set flips 0
+    foreach key $keys {
+        set flag [dict get $figures $key]
+        if {$flag != 0 && $flag != 1} {
+            fail "$key is [format %g $flag] in $path, not 0 or 1"
+        }
+        incr flips [expr {round($flag)}]
+    }
+    set runs [count [dict get $values [name fixed_runs]] "[name fixed_runs] in $path"]
+    set printed_flips [count [dict get $values [name fixed_flips]] "[name fixed_flips] in $path"]
+    if {$runs == 0} {
+        fail "[name fixed_runs] is 0 in $path, so no fixed strike was run"
+    }
+    if {$runs != [llength $keys]} {
+        fail "[name fixed_runs] is $runs in $path but [llength $keys] fixed strikes are printed"
+    }
+    if {$printed_flips != $flips} {
+        fail "[name fixed_flips] is $printed_flips in $path but $flips fixed strikes flipped"
+    }
+    dict create flips $flips runs $runs
+}
+
+# Every case within the search, the least picked here and checked against
+# the least, the case and the net that the bench printed. A case at the
+# search limit may have flipped there or held, so the flipped cases are
+# checked to be at least those below it.
+proc datasheet::nets {run} {
+    variable agreement
+    set path [shown [dict get $run path]]
+    set text [dict get $run text]
+    set values [dict get $run values]
+    set limit [dict get $run search limit]
+
+    # cases
+    set keys [nets_case_names $text]
+    set printed [count [dict get $values [name nets_cases]] "[name nets_cases] in $path"]
+    if {$printed == 0} {
+        fail "[name nets_cases] is 0 in $path, so no net was struck"
+    }
+    if {$printed != [llength $keys]} {
+        fail "[name nets_cases] is $printed in $path but [llength $keys] cases are printed"
+    }
+    set charges [figures $text $path $keys]
+    set pattern [name nets_case NET {([a-z0-9]+)} VALUE {([01])} LEVEL {([01])} DIRECTION {(up|down)} FALL {([0-9]+)}]
+    set cases [dict create]
+    set below 0
+    foreach key $keys {
+        set charge [dict get $charges $key]
+        if {$charge <= 0 || $charge > $limit * (1 + 1e-9)} {
+            fail "$key is [format %g $charge] fC in $path, outside the search from 0 to [number::figure $limit] fC"
+        }
+        if {abs($charge - $limit) > 1e-9 * $limit} {
+            incr below
+        }
+        regexp "^$pattern\$" $key -> net value level direction fall
+        dict set cases $key [dict create net $net stored $value level $level direction $direction \
+            fall [scan $fall %d] charge $charge]
+    }
+    set flipped [count [dict get $values [name nets_flipped]] "[name nets_flipped] in $path"]
+    if {$flipped > $printed} {
+        fail "[name nets_flipped] is $flipped in $path, more than [name nets_cases] ($printed)"
+    }
+    if {$below > $flipped} {
+        fail "[name nets_flipped] is $flipped in $path but $below cases are below the search limit"
+    }
+    set undecided [count [dict get $values [name nets_undecided]] "[name nets_undecided] in $path"]
+
+    # the case that the bench names
+    set label [name nets_least_case]
+    set lines [regexp -all -inline -line "^\\s*$label:.*\$" $text]
+    if {![llength $lines]} {
+        fail "no line '$label' in $path"
+    }
+    if {[llength $lines] > 1} {
+        fail "the line '$label' is printed [llength $lines] times in $path"
+    }
+    set line [string trim [lindex $lines 0]]
+    set named ""
+    if {[regexp -nocase "^$label:\\s*(\\S+) stored (\[01\]) d (\[01\]) (up|down) fall (\[0-9\]+) ps\$" $line \
+            -> net value level direction fall]} {
+        set named [name nets_case NET $net VALUE $value LEVEL $level DIRECTION [string tolower $direction] FALL $fall]
+    } elseif {![regexp "^$label:\\s*none\$" $line]} {
+        fail "garbled line in $path: $line"
+    }
+    set least_on [regexp -all -inline -line "^\\s*[name nets_least_on NET {[a-z0-9]+}](?=\\s|=|$)" $text]
+    set least_on [lsort -unique [lmap key $least_on {string trim $key}]]
+    set printed_least [dict get $values [name nets_least]]
+
+    if {$flipped == 0} {
+        if {$named ne ""} {
+            fail "'$label' names $named in $path, but [name nets_flipped] is 0"
+        }
+        if {[llength $least_on]} {
+            fail "[lindex $least_on 0] is printed in $path, but [name nets_flipped] is 0"
+        }
+        if {![agrees $printed_least $limit $agreement]} {
+            fail "[name nets_least] is [format %g $printed_least] in $path but no case flipped, so it must
+                be the search limit ([format %g $limit])"
+        }
+        return [dict create least "" case {} cases $cases count $printed flipped 0 undecided $undecided]
+    }
+
+    if {$named eq ""} {
+        fail "'$label' is none in $path, but [name nets_flipped] is $flipped"
+    }
+    if {![dict exists $cases $named]} {
+        fail "'$label' names $named in $path, which is not printed"
+    }
+    set least [least_case [dict map {key entry} $cases {dict get $entry charge}] "nets cases in $path"]
+    set least_charge [dict get $cases $least charge]
+    set named_charge [dict get $cases $named charge]
+    if {![agrees $named_charge $least_charge $agreement]} {
+        fail "'$label' names $named ([format %g $named_charge] fC) in $path but the least case is $least
+            ([format %g $least_charge] fC)"
+    }
+    if {![agrees $printed_least $least_charge $agreement]} {
+        fail "[name nets_least] is [format %g $printed_least] in $path but the least case is [format %g $least_charge]"
+    }
+    set net [dict get $cases $named net]
+    set on [name nets_least_on NET $net]
+    foreach key $least_on {
+        if {$key ne $on} {
+            fail "$key is printed in $path, but the least case is on $net"
+        }
+    }
+    set flag [dict get [figures $text $path [list $on]] $on]
+    if {$flag != 1} {
+        fail "$on is [format %g $flag] in $path, not 1"
+    }
+    dict create least $named_charge case [dict get $cases $named] cases $cases count $printed \
+        flipped $flipped undecided $undecided
+}
+
 # PAIR SEPARATION
 proc datasheet::separation {python tool gds cell} {
     variable root
@@ -1370,11 +1553,14 @@ proc datasheet::strikes {cell facts settings} {
     set strike_bench [dict get $facts strike]
     set reference_bench [dict get $reference_facts strike]
     set windowed [dict exists $facts window]
+    set every_net [dict exists $facts nets]
 
     set strike_runs [dict create]
     set reference_runs [dict create]
     set window_runs [dict create]
+    set nets_runs [dict create]
     set searches {}
+    set nets_searches {}
     foreach corner $corners {
         set conditions [dict get $signoff_corners $corner]
         set run [run_log $runs_path $reference_bench $corner strike [list [name least_charge] [name least_flipped] \
@@ -1411,10 +1597,25 @@ proc datasheet::strikes {cell facts settings} {
             dict set run window [window $run $window_nets]
             dict set window_runs $corner $run
         }
+
+        if {$every_net} {
+            set run [run_log $runs_path [dict get $facts nets] $corner strike [lmap key {nets_least nets_cases
+                nets_flipped nets_search_limit nets_halvings nets_undecided fixed_flips fixed_runs} {name $key}]]
+            at_corner $run $conditions
+            dict set run search [run_search $run nets_search_limit nets_halvings]
+            lappend nets_searches [dict get $run search]
+            dict set run nets [nets $run]
+            dict set run fixed [fixed_strikes $run]
+            dict set nets_runs $corner $run
+        }
     }
 
     # One search and one grid serve every run, so the page names them once.
     set search [same_search $searches]
+    set nets_search {}
+    if {$every_net} {
+        set nets_search [same_search $nets_searches]
+    }
     set first_run [dict get $strike_runs [lindex $corners 0]]
     set grid [dict get $first_run grid]
     foreach corner $corners {
@@ -1485,7 +1686,7 @@ proc datasheet::strikes {cell facts settings} {
 
     dict create reference $reference reference_facts $reference_facts strike_runs $strike_runs \
         reference_runs $reference_runs window_runs $window_runs search $search \
-        separation [separation $python $tool $gds_path $cell]
+        nets_runs $nets_runs nets_search $nets_search separation [separation $python $tool $gds_path $cell]
 }
 
 # PAGE
@@ -1587,12 +1788,12 @@ proc datasheet::timing_section {cell kit_short data} {
     }
 
     set corners [lmap {corner entry} $ours {corner_named $corner [dict get $entry conditions]}]
-    set method [dict create 1 "are table entries" 0 "are interpolated linearly in each index of the tables"]
+    set method [dict create 1 "are table entries" 0 "are interpolated linearly in each index"]
     set text "From our Liberty at [join_words $corners] and the kit's at $liberty_corner, at a slew
         of [format %g $slew] ns on every pin and a load of [format %g [expr {$load * 1e3}]] fF. The
         figures of $kit_short [dict get $method $kit_exact], and those of $cell [dict get $method $our_exact]."
     if {$pairs} {
-        append text " A constraint with a case for each edge of the data pin gives the worse."
+        append text " A constraint gives the worse of the two data edges."
     }
     join [list [heading Timing -] [paragraph $text] [grid Timing $header $rows]] \n
 }
@@ -1753,8 +1954,8 @@ proc datasheet::charge_section {cell data} {
     # the test charge, the Q glitch and the strike window
     set text "At the test charge, $test_factor times the least of $reference, signoff requires no flip
         from one node and a flip of every pair of nodes that can upset the cell. The Q glitch is the
-        time that Q, driven from [dict get $facts output_node] alone, spends past mid-rail on the wrong
-        side after a single-node strike, the worse of both stored values (no limit)."
+        time that Q (from [dict get $facts output]) spends past mid-rail on the wrong side after a
+        single-node strike, the worse of both stored values (no limit)."
     set nodes [dict get $facts nodes]
     set header [list Corner "Test charge\n(fC)" "Single-node\nflips" "Pair\nflips" "Grid\nflips" \
         "Q glitch at\n[join $nodes {, }] (ps)" "Q glitch,\nworst (ps)"]
@@ -1807,10 +2008,66 @@ proc datasheet::charge_section {cell data} {
         set rows $windowed
     }
     lappend out [paragraph $text] [grid "Strikes at the test charge" [list $header] $rows]
+    if {[dict size [dict get $data nets_runs]]} {
+        lappend out [nets_section $cell $data]
+    }
     join $out \n
 }
 
-# Upsetting nets grouped by the value stored, as "n1 and db with 0 stored".
+proc datasheet::nets_section {cell data} {
+    variable signoff_corners
+    set facts [dict get $data facts]
+    set runs [dict get $data nets_runs]
+    set search [dict get $data nets_search]
+    set limit [dict get $search limit]
+
+    set nets {}
+    set falls {}
+    foreach corner [dict keys $signoff_corners] {
+        dict for {key entry} [dict get $runs $corner nets cases] {
+            if {[dict get $entry net] ni $nets} {
+                lappend nets [dict get $entry net]
+            }
+            if {[dict get $entry fall] ni $falls} {
+                lappend falls [dict get $entry fall]
+            }
+        }
+    }
+    set text "The deck [dict get $facts nets] strikes [join_words $nets] while the cell holds, with
+        falls of [join_words [lsort -integer $falls]] ps, up to [number::figure $limit] fC with
+        [dict get $search halvings] halvings. The fixed strikes are those that upset the first $cell."
+    set undecided {}
+    foreach corner [dict keys $signoff_corners] {
+        set count [dict get $runs $corner nets undecided]
+        if {$count} {
+            lappend undecided "$count at $corner"
+        }
+    }
+    if {[llength $undecided]} {
+        append text " Undecided runs count as upsets ([join_words $undecided])."
+    }
+
+    set header [list Corner "Least charge (fC)" Net Stored D Pushed "Fall (ps)" "Cases flipped" "Fixed strikes that upset"]
+    set rows {}
+    foreach corner [dict keys $signoff_corners] {
+        set result [dict get $runs $corner nets]
+        set fixed [dict get $runs $corner fixed]
+        set row [list $corner]
+        if {[dict get $result least] eq ""} {
+            lappend row "no flip up to [number::figure $limit] fC" < < < < <
+        } else {
+            set case [dict get $result case]
+            lappend row [number::figure [dict get $result least]] [dict get $case net] [dict get $case stored] \
+                [dict get $case level] [dict get $case direction] [dict get $case fall]
+        }
+        lappend row "[dict get $result flipped] of [dict get $result count]" \
+            "[dict get $fixed flips] of [dict get $fixed runs]"
+        lappend rows $row
+    }
+    join [list [paragraph $text] [grid "Strikes on every net" [list $header] $rows]] \n
+}
+
+# Upsetting nets grouped by the value stored, as "n1 and db1 with 0 stored".
 proc datasheet::upset_text {cases} {
     set groups {}
     foreach value {0 1} {

@@ -57,30 +57,30 @@ library ("purlin_guard__ss_100C_1v60") {
         index_1("0.01, 0.15, 1.5");
     }
     cell ("dice_lat_1") {
-        area : 117.3;
-        cell_leakage_power : 0.0145719;
+        area : 201.756;
+        cell_leakage_power : 0.02406614;
         leakage_power () {
-            value : 0.01436712;
+            value : 0.02481378;
             when : "D&GATE&Q";
         }
         leakage_power () {
-            value : 0.01454288;
+            value : 0.02308472;
             when : "!D&GATE&!Q";
         }
         leakage_power () {
-            value : 0.01436728;
+            value : 0.02481363;
             when : "D&!GATE&Q";
         }
         leakage_power () {
-            value : 0.01565767;
+            value : 0.02588204;
             when : "D&!GATE&!Q";
         }
         leakage_power () {
-            value : 0.01395348;
+            value : 0.02271719;
             when : "!D&!GATE&Q";
         }
         leakage_power () {
-            value : 0.01454294;
+            value : 0.02308548;
             when : "!D&!GATE&!Q";
         }
         latch ("IQ", "IQ_N") {
@@ -97,20 +97,20 @@ library ("purlin_guard__ss_100C_1v60") {
         }
         pin ("D") {
             direction : input;
-            capacitance : 0.02477094;
-            rise_capacitance : 0.02477094;
-            fall_capacitance : 0.02278119;
+            capacitance : 0.01736075;
+            rise_capacitance : 0.01736075;
+            fall_capacitance : 0.01734806;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             internal_power () {
                 rise_power ("energy_5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
-                    values("0.0004556436, 0.0003581981, 0.0002548563, 3.756836e-05, -0.0002397462");
+                    values("0.02248432, 0.02018576, 0.01849922, 0.01671652, 0.01596557");
                 }
                 fall_power ("energy_5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
-                    values("0.01899047, 0.01877511, 0.01837799, 0.01814614, 0.01810676");
+                    values("0.06559844, 0.06458356, 0.06305268, 0.06175189, 0.06123174");
                 }
             }
             timing () {
@@ -119,16 +119,16 @@ library ("purlin_guard__ss_100C_1v60") {
                 rise_constraint ("constraint_3x3") {
                     index_1("0.01, 0.15, 1.5");
                     index_2("0.01, 0.15, 1.5");
-                    values("0.443359, 0.498291, 1.02197", \
-                        "0.490234, 0.545752, 1.07031", \
-                        "1.34248, 1.39009, 1.82031");
+                    values("0.387695, 0.442041, 0.913574", \
+                        "0.459473, 0.513672, 0.986816", \
+                        "1.23467, 1.28359, 1.69141");
                 }
                 fall_constraint ("constraint_3x3") {
                     index_1("0.01, 0.15, 1.5");
                     index_2("0.01, 0.15, 1.5");
-                    values("0.211914, 0.277246, 1.02344", \
-                        "0.311523, 0.373779, 1.12451", \
-                        "1.00381, 1.08818, 1.79834");
+                    values("0.90625, 0.960156, 1.24536", \
+                        "0.904785, 0.960449, 1.32959", \
+                        "1.51562, 1.56895, 2.03711");
                 }
             }
             timing () {
@@ -137,36 +137,36 @@ library ("purlin_guard__ss_100C_1v60") {
                 rise_constraint ("constraint_3x3") {
                     index_1("0.01, 0.15, 1.5");
                     index_2("0.01, 0.15, 1.5");
-                    values("-0.359375, -0.417676, -0.943359", \
-                        "-0.418945, -0.4771, -1.00195", \
-                        "-1.06787, -1.12441, -1.64062");
+                    values("-0.332031, -0.38916, -0.859375", \
+                        "-0.401367, -0.45791, -0.930664", \
+                        "-1.01343, -1.06792, -1.53027");
                 }
                 fall_constraint ("constraint_3x3") {
                     index_1("0.01, 0.15, 1.5");
                     index_2("0.01, 0.15, 1.5");
-                    values("-0.15625, -0.226562, -0.96875", \
-                        "-0.230469, -0.299463, -1.06445", \
-                        "-0.695312, -0.787158, -1.67188");
+                    values("-0.481445, -0.549854, -1.17383", \
+                        "-0.540039, -0.608301, -1.22949", \
+                        "-1.10952, -1.17705, -1.77441");
                 }
             }
         }
         pin ("GATE") {
             direction : input;
             clock : true;
-            capacitance : 0.007044562;
-            rise_capacitance : 0.007012875;
-            fall_capacitance : 0.007044562;
+            capacitance : 0.008969875;
+            rise_capacitance : 0.008945;
+            fall_capacitance : 0.008969875;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             internal_power () {
                 rise_power ("energy_5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
-                    values("-0.005190044, -0.005207965, -0.005191903, -0.00518927, -0.005188521");
+                    values("-0.002459716, -0.002495827, -0.002446034, -0.002441071, -0.002439814");
                 }
                 fall_power ("energy_5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
-                    values("0.006649099, 0.006587195, 0.006566648, 0.006569936, 0.006571079");
+                    values("0.01323628, 0.01319957, 0.01322399, 0.01323501, 0.01323781");
                 }
             }
             timing () {
@@ -174,14 +174,14 @@ library ("purlin_guard__ss_100C_1v60") {
                 timing_type : min_pulse_width;
                 rise_constraint ("width_3") {
                     index_1("0.01, 0.15, 1.5");
-                    values("0.375285, 0.464489, 2.501");
+                    values("0.635593, 0.686276, 2.501");
                 }
             }
         }
         pin ("Q") {
             direction : output;
             function : "IQ";
-            max_capacitance : 0.03088656;
+            max_capacitance : 0.006731631;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             internal_power () {
@@ -189,20 +189,20 @@ library ("purlin_guard__ss_100C_1v60") {
                 rise_power ("energy_5x5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.0005, 0.0015, 0.004, 0.012, 0.035");
-                    values("0.03124292, 0.03256484, 0.03585188, 0.0462642, 0.07587684", \
-                        "0.03092004, 0.03224148, 0.0355266, 0.04593892, 0.07555316", \
-                        "0.03062724, 0.03194836, 0.03523268, 0.0456434, 0.07526036", \
-                        "0.03035539, 0.03167507, 0.03495523, 0.04535491, 0.07497011", \
-                        "0.03156705, 0.03288321, 0.03614625, 0.04651777, 0.07613905");
+                    values("0.06637181, 0.06778125, 0.07126893, 0.08205917, 0.09428765", \
+                        "0.06490557, 0.06631357, 0.06980141, 0.08059485, 0.09292701", \
+                        "0.06320461, 0.06460989, 0.06809341, 0.07888605, 0.09152045", \
+                        "0.06239468, 0.06379068, 0.06724652, 0.07799548, 0.09163276", \
+                        "0.06718328, 0.06854664, 0.071934, 0.08259688, 0.09923032");
                 }
                 fall_power ("energy_5x5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.0005, 0.0015, 0.004, 0.012, 0.035");
-                    values("0.06511143, 0.06388279, 0.06077735, 0.05065991, 0.02129415", \
-                        "0.06460359, 0.06337671, 0.06026807, 0.05014807, 0.02078151", \
-                        "0.06501767, 0.06378711, 0.06067415, 0.05055191, 0.02118647", \
-                        "0.06985094, 0.06862038, 0.06550502, 0.05538246, 0.02601862", \
-                        "0.08434164, 0.0831026, 0.07997908, 0.06986436, 0.04052644");
+                    values("0.140678, 0.1395636, 0.1366788, 0.1269227, 0.09784508", \
+                        "0.1403404, 0.139226, 0.1363323, 0.1265776, 0.09749884", \
+                        "0.1392811, 0.138167, 0.135279, 0.1255209, 0.09644108", \
+                        "0.1373596, 0.1362423, 0.1333499, 0.1235987, 0.09453578", \
+                        "0.1355249, 0.1343829, 0.1314537, 0.121698, 0.09270118");
                 }
             }
             internal_power () {
@@ -210,20 +210,20 @@ library ("purlin_guard__ss_100C_1v60") {
                 rise_power ("energy_5x5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.0005, 0.0015, 0.004, 0.012, 0.035");
-                    values("0.03084659, 0.03216931, 0.03545731, 0.04587427, 0.07549107", \
-                        "0.03086963, 0.03219139, 0.03547763, 0.04589283, 0.07550979", \
-                        "0.03105826, 0.03237906, 0.03566258, 0.0460709, 0.0756877", \
-                        "0.0342941, 0.03560898, 0.03887762, 0.04925586, 0.07886865", \
-                        "0.04792095, 0.04922943, 0.05248111, 0.06282799, 0.09242351");
+                    values("0.05857924, 0.05993396, 0.06326724, 0.07364392, 0.08643722", \
+                        "0.05760884, 0.05896004, 0.06229028, 0.07266951, 0.08558907", \
+                        "0.05643235, 0.05777859, 0.06110147, 0.07148566, 0.0847499", \
+                        "0.06069695, 0.06202816, 0.06532768, 0.07570724, 0.0899044", \
+                        "0.07975878, 0.08107766, 0.08435463, 0.09472283, 0.1112204");
                 }
                 fall_power ("energy_5x5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.0005, 0.0015, 0.004, 0.012, 0.035");
-                    values("0.03574698, 0.03451034, 0.03138794, 0.02126221, -0.008099705", \
-                        "0.03574154, 0.03450458, 0.03138218, 0.02125628, -0.008105024", \
-                        "0.03632121, 0.03508617, 0.03196425, 0.02183883, -0.007522128", \
-                        "0.04205816, 0.04081928, 0.03769208, 0.02756361, -0.001792344", \
-                        "0.05756787, 0.05632819, 0.05319315, 0.04306514, 0.01372427");
+                    values("0.04670907, 0.04548655, 0.04244607, 0.03300385, 0.004801103", \
+                        "0.04677198, 0.0455492, 0.0425091, 0.03306921, 0.004869496", \
+                        "0.04860935, 0.04738796, 0.04434951, 0.03491889, 0.006727733", \
+                        "0.05613111, 0.05491212, 0.05188299, 0.04249305, 0.01433759", \
+                        "0.07599487, 0.07478111, 0.07177982, 0.06254007, 0.03453642");
                 }
             }
             timing () {
@@ -233,38 +233,38 @@ library ("purlin_guard__ss_100C_1v60") {
                 cell_rise ("delay_5x5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.0005, 0.0015, 0.004, 0.012, 0.035");
-                    values("0.621587, 0.657176, 0.741485, 1.00106, 1.73228", \
-                        "0.631872, 0.667455, 0.751768, 1.01134, 1.74258", \
-                        "0.679235, 0.7148, 0.799112, 1.05867, 1.78999", \
-                        "0.82821, 0.863735, 0.947925, 1.20723, 1.93847", \
-                        "1.22153, 1.25703, 1.34088, 1.59941, 2.33068");
+                    values("1.05289, 1.16671, 1.44854, 2.32713, 4.76722", \
+                        "1.06238, 1.17626, 1.4582, 2.33695, 4.77699", \
+                        "1.10913, 1.22299, 1.5049, 2.38364, 4.82385", \
+                        "1.25492, 1.36799, 1.64771, 2.52238, 4.96291", \
+                        "1.60041, 1.71096, 1.98535, 2.85151, 5.29218");
                 }
                 rise_transition ("delay_5x5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.0005, 0.0015, 0.004, 0.012, 0.035");
-                    values("0.205993, 0.244524, 0.34456, 0.682545, 1.6775", \
-                        "0.206261, 0.244659, 0.344738, 0.6825, 1.6775", \
-                        "0.206235, 0.244561, 0.344743, 0.68246, 1.67748", \
-                        "0.206072, 0.24439, 0.34469, 0.682528, 1.67747", \
-                        "0.209313, 0.246906, 0.345708, 0.682481, 1.67745");
+                    values("0.6295, 0.768805, 1.11804, 2.23644, 5.45213", \
+                        "0.629487, 0.768855, 1.11803, 2.23645, 5.45212", \
+                        "0.629497, 0.768836, 1.11805, 2.23645, 5.45213", \
+                        "0.629439, 0.768911, 1.11801, 2.23645, 5.45212", \
+                        "0.629695, 0.768902, 1.11803, 2.23639, 5.45207");
                 }
                 cell_fall ("delay_5x5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.0005, 0.0015, 0.004, 0.012, 0.035");
-                    values("0.618439, 0.638934, 0.682802, 0.79243, 1.03807", \
-                        "0.628267, 0.64874, 0.692547, 0.802198, 1.04783", \
-                        "0.686142, 0.706625, 0.750471, 0.86008, 1.10573", \
-                        "0.882576, 0.903035, 0.946887, 1.05644, 1.30213", \
-                        "1.45456, 1.47503, 1.51897, 1.6288, 1.87477");
+                    values("0.990468, 1.02429, 1.09726, 1.28286, 1.717", \
+                        "1.00224, 1.03598, 1.10896, 1.29459, 1.72874", \
+                        "1.05805, 1.09184, 1.16481, 1.35047, 1.78464", \
+                        "1.23356, 1.26732, 1.34022, 1.52608, 1.96055", \
+                        "1.68788, 1.72122, 1.79376, 1.98023, 2.41612");
                 }
                 fall_transition ("delay_5x5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.0005, 0.0015, 0.004, 0.012, 0.035");
-                    values("0.124166, 0.138286, 0.171189, 0.266564, 0.528586", \
-                        "0.123735, 0.138573, 0.171255, 0.266498, 0.528626", \
-                        "0.124263, 0.138211, 0.171213, 0.266574, 0.52861", \
-                        "0.124347, 0.13787, 0.171062, 0.266424, 0.528648", \
-                        "0.125059, 0.138524, 0.171677, 0.266756, 0.528712");
+                    values("0.182799, 0.207472, 0.265854, 0.441796, 0.943037", \
+                        "0.183024, 0.207611, 0.265889, 0.441817, 0.943043", \
+                        "0.183148, 0.207507, 0.265697, 0.44169, 0.943074", \
+                        "0.183347, 0.207686, 0.266154, 0.441904, 0.943118", \
+                        "0.184377, 0.209086, 0.267694, 0.443016, 0.943461");
                 }
             }
             timing () {
@@ -274,38 +274,38 @@ library ("purlin_guard__ss_100C_1v60") {
                 cell_rise ("delay_5x5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.0005, 0.0015, 0.004, 0.012, 0.035");
-                    values("0.550306, 0.58581, 0.670104, 0.929742, 1.66103", \
-                        "0.554355, 0.58988, 0.674157, 0.933765, 1.66504", \
-                        "0.594538, 0.630035, 0.714241, 0.973716, 1.70501", \
-                        "0.758382, 0.793789, 0.877704, 1.1365, 1.86766", \
-                        "1.23593, 1.27285, 1.35797, 1.61659, 2.34732");
+                    values("0.982664, 1.09192, 1.36114, 2.20606, 4.60512", \
+                        "0.9882, 1.09744, 1.3667, 2.2118, 4.61096", \
+                        "1.02603, 1.13508, 1.40423, 2.24985, 4.64969", \
+                        "1.17391, 1.2819, 1.54936, 2.39457, 4.79787", \
+                        "1.61281, 1.71987, 1.98564, 2.82874, 5.23411");
                 }
                 rise_transition ("delay_5x5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.0005, 0.0015, 0.004, 0.012, 0.035");
-                    values("0.205653, 0.24409, 0.344453, 0.682383, 1.67748", \
-                        "0.205581, 0.244145, 0.344391, 0.682448, 1.6775", \
-                        "0.20543, 0.243871, 0.344322, 0.682476, 1.67747", \
-                        "0.205892, 0.24447, 0.344667, 0.682546, 1.67751", \
-                        "0.218278, 0.255308, 0.352071, 0.684196, 1.67768");
+                    values("0.62913, 0.768666, 1.11792, 2.23635, 5.45198", \
+                        "0.629127, 0.768678, 1.11792, 2.23635, 5.45198", \
+                        "0.629234, 0.768745, 1.11797, 2.23636, 5.452", \
+                        "0.62932, 0.76883, 1.11798, 2.23637, 5.45202", \
+                        "0.630693, 0.769529, 1.1182, 2.23636, 5.45199");
                 }
                 cell_fall ("delay_5x5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.0005, 0.0015, 0.004, 0.012, 0.035");
-                    values("0.458024, 0.47847, 0.522303, 0.631962, 0.877775", \
-                        "0.471901, 0.492341, 0.53615, 0.645865, 0.891667", \
-                        "0.52542, 0.545863, 0.589685, 0.699386, 0.945209", \
-                        "0.680689, 0.701116, 0.744962, 0.854718, 1.10078", \
-                        "1.06058, 1.08127, 1.12561, 1.23665, 1.48463");
+                    values("0.676375, 0.708075, 0.777785, 0.960445, 1.39753", \
+                        "0.687299, 0.719055, 0.788737, 0.971452, 1.40855", \
+                        "0.739745, 0.771537, 0.841249, 1.02397, 1.46094", \
+                        "0.917078, 0.948904, 1.01859, 1.20108, 1.6373", \
+                        "1.38451, 1.41611, 1.48557, 1.66731, 2.1014");
                 }
                 fall_transition ("delay_5x5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.0005, 0.0015, 0.004, 0.012, 0.035");
-                    values("0.12446, 0.138236, 0.171348, 0.266681, 0.528732", \
-                        "0.124195, 0.138628, 0.171388, 0.26672, 0.528649", \
-                        "0.124365, 0.13847, 0.171401, 0.266719, 0.528684", \
-                        "0.12458, 0.138168, 0.171523, 0.266921, 0.529035", \
-                        "0.126547, 0.141173, 0.174316, 0.269481, 0.531816");
+                    values("0.187623, 0.213142, 0.272659, 0.447981, 0.94501", \
+                        "0.187931, 0.213189, 0.272748, 0.448178, 0.945137", \
+                        "0.188193, 0.213436, 0.273003, 0.448454, 0.945348", \
+                        "0.187899, 0.21362, 0.273086, 0.448332, 0.945383", \
+                        "0.18627, 0.211583, 0.271117, 0.446672, 0.944166");
                 }
             }
         }

@@ -57,30 +57,30 @@ library ("purlin_guard__tt_025C_1v80") {
         index_1("0.01, 0.15, 1.5");
     }
     cell ("dice_lat_1") {
-        area : 117.3;
-        cell_leakage_power : 0.00678688;
+        area : 201.756;
+        cell_leakage_power : 0.005294488;
         leakage_power () {
-            value : 0.006181554;
+            value : 0.004291057;
             when : "D&GATE&Q";
         }
         leakage_power () {
-            value : 0.007378424;
+            value : 0.00628451;
             when : "!D&GATE&!Q";
         }
         leakage_power () {
-            value : 0.00618203;
+            value : 0.004291142;
             when : "D&!GATE&Q";
         }
         leakage_power () {
-            value : 0.009436046;
+            value : 0.006353093;
             when : "D&!GATE&!Q";
         }
         leakage_power () {
-            value : 0.004164706;
+            value : 0.004262715;
             when : "!D&!GATE&Q";
         }
         leakage_power () {
-            value : 0.007378523;
+            value : 0.00628441;
             when : "!D&!GATE&!Q";
         }
         latch ("IQ", "IQ_N") {
@@ -97,20 +97,20 @@ library ("purlin_guard__tt_025C_1v80") {
         }
         pin ("D") {
             direction : input;
-            capacitance : 0.02727528;
-            rise_capacitance : 0.02727528;
-            fall_capacitance : 0.02219933;
+            capacitance : 0.0175405;
+            rise_capacitance : 0.01746344;
+            fall_capacitance : 0.0175405;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             internal_power () {
                 rise_power ("energy_5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
-                    values("0.0003723681, 0.0001928519, 8.279062e-05, -0.0002515594, -0.0004428127");
+                    values("0.02657314, 0.02322321, 0.02146767, 0.01956254, 0.01981143");
                 }
                 fall_power ("energy_5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
-                    values("0.02362459, 0.02318881, 0.02269579, 0.02251543, 0.0225156");
+                    values("0.08178171, 0.07994481, 0.07808595, 0.07690353, 0.07755386");
                 }
             }
             timing () {
@@ -119,16 +119,16 @@ library ("purlin_guard__tt_025C_1v80") {
                 rise_constraint ("constraint_3x3") {
                     index_1("0.01, 0.15, 1.5");
                     index_2("0.01, 0.15, 1.5");
-                    values("0.236816, 0.287061, 0.664551", \
-                        "0.29248, 0.342139, 0.714355", \
-                        "1.18164, 1.20918, 1.47227");
+                    values("0.225098, 0.274756, 0.592773", \
+                        "0.289551, 0.338477, 0.657227", \
+                        "1.01611, 1.05098, 1.25796");
                 }
                 fall_constraint ("constraint_3x3") {
                     index_1("0.01, 0.15, 1.5");
                     index_2("0.01, 0.15, 1.5");
-                    values("0.145996, 0.210742, 0.894531", \
-                        "0.242676, 0.300244, 1.00146", \
-                        "0.831689, 0.962061, 1.62988");
+                    values("0.554688, 0.612695, 1.01318", \
+                        "0.548828, 0.607129, 1.11572", \
+                        "1.34512, 1.38818, 1.68994");
                 }
             }
             timing () {
@@ -137,36 +137,36 @@ library ("purlin_guard__tt_025C_1v80") {
                 rise_constraint ("constraint_3x3") {
                     index_1("0.01, 0.15, 1.5");
                     index_2("0.01, 0.15, 1.5");
-                    values("-0.195312, -0.247754, -0.617188", \
-                        "-0.253906, -0.306494, -0.672852", \
-                        "-0.755615, -0.808057, -1.2168");
+                    values("-0.195312, -0.246875, -0.558594", \
+                        "-0.254883, -0.306299, -0.621094", \
+                        "-0.715283, -0.76626, -1.07324");
                 }
                 fall_constraint ("constraint_3x3") {
                     index_1("0.01, 0.15, 1.5");
                     index_2("0.01, 0.15, 1.5");
-                    values("-0.105469, -0.174316, -0.859375", \
-                        "-0.166992, -0.234814, -0.959961", \
-                        "-0.466797, -0.568311, -1.49707");
+                    values("-0.307617, -0.375879, -0.963867", \
+                        "-0.361328, -0.430176, -1.00586", \
+                        "-0.762695, -0.830225, -1.38867");
                 }
             }
         }
         pin ("GATE") {
             direction : input;
             clock : true;
-            capacitance : 0.007106444;
-            rise_capacitance : 0.007084278;
-            fall_capacitance : 0.007106444;
+            capacitance : 0.009030722;
+            rise_capacitance : 0.0090065;
+            fall_capacitance : 0.009030722;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             internal_power () {
                 rise_power ("energy_5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
-                    values("-0.006679237, -0.00664637, -0.006598707, -0.006592357, -0.006590567");
+                    values("-0.003328952, -0.003242426, -0.003145623, -0.003137633, -0.003135462");
                 }
                 fall_power ("energy_5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
-                    values("0.008550301, 0.008379156, 0.008360597, 0.008363185, 0.008363821");
+                    values("0.01674488, 0.01669524, 0.01678272, 0.01679751, 0.01680094");
                 }
             }
             timing () {
@@ -174,14 +174,14 @@ library ("purlin_guard__tt_025C_1v80") {
                 timing_type : min_pulse_width;
                 rise_constraint ("width_3") {
                     index_1("0.01, 0.15, 1.5");
-                    values("0.194043, 0.296452, 2.501");
+                    values("0.359472, 0.412355, 2.501");
                 }
             }
         }
         pin ("Q") {
             direction : output;
             function : "IQ";
-            max_capacitance : 0.035;
+            max_capacitance : 0.01217024;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             internal_power () {
@@ -189,20 +189,20 @@ library ("purlin_guard__tt_025C_1v80") {
                 rise_power ("energy_5x5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.0005, 0.0015, 0.004, 0.012, 0.035");
-                    values("0.03647118, 0.03814338, 0.04230822, 0.05550294, 0.09301692", \
-                        "0.03602298, 0.0376968, 0.04185858, 0.0550524, 0.09256818", \
-                        "0.03547776, 0.03714852, 0.04130994, 0.05449872, 0.09201666", \
-                        "0.03597761, 0.03764027, 0.04178189, 0.05493737, 0.09245441", \
-                        "0.0388333, 0.0404785, 0.04459294, 0.05769604, 0.09518536");
+                    values("0.08116411, 0.08296159, 0.08740237, 0.1011835, 0.1355381", \
+                        "0.07898161, 0.08077315, 0.08520673, 0.09898285, 0.1333799", \
+                        "0.07687687, 0.07866445, 0.08308435, 0.09683833, 0.1313783", \
+                        "0.07869414, 0.0804522, 0.08480352, 0.09844032, 0.1334393", \
+                        "0.09180461, 0.09350363, 0.09774065, 0.1111795, 0.1472939");
                 }
                 fall_power ("energy_5x5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.0005, 0.0015, 0.004, 0.012, 0.035");
-                    values("0.07992985, 0.07838671, 0.07444831, 0.06166579, 0.02452027", \
-                        "0.07962997, 0.07806163, 0.07413043, 0.06133639, 0.02419375", \
-                        "0.08193847, 0.08039299, 0.07643893, 0.06365443, 0.02651089", \
-                        "0.09325021, 0.09167485, 0.08772763, 0.07492711, 0.03778987", \
-                        "0.1214863, 0.1199352, 0.1159837, 0.1031873, 0.06609702");
+                    values("0.1805382, 0.1791414, 0.1754892, 0.1631538, 0.1263636", \
+                        "0.1798992, 0.1784916, 0.1748412, 0.1624896, 0.125694", \
+                        "0.1787086, 0.1773023, 0.1736496, 0.1613088, 0.124515", \
+                        "0.1766653, 0.1752555, 0.1715972, 0.1592542, 0.1224993", \
+                        "0.1774054, 0.1759505, 0.1722337, 0.1598835, 0.1232204");
                 }
             }
             internal_power () {
@@ -210,20 +210,20 @@ library ("purlin_guard__tt_025C_1v80") {
                 rise_power ("energy_5x5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.0005, 0.0015, 0.004, 0.012, 0.035");
-                    values("0.03613726, 0.03781072, 0.0419806, 0.0551863, 0.09270442", \
-                        "0.03621214, 0.03788218, 0.04204666, 0.0552439, 0.09276094", \
-                        "0.03754018, 0.03920752, 0.0433621, 0.0565345, 0.09404758", \
-                        "0.04632814, 0.04798396, 0.0521101, 0.06523336, 0.1027328", \
-                        "0.0712169, 0.07285994, 0.0769589, 0.09002762, 0.1274759");
+                    values("0.07411945, 0.07584781, 0.08009311, 0.09334255, 0.1273356", \
+                        "0.07289959, 0.07461643, 0.07884769, 0.09208867, 0.1261278", \
+                        "0.07359799, 0.07530097, 0.07950955, 0.09274117, 0.1269306", \
+                        "0.08621202, 0.08789322, 0.092064, 0.1052665, 0.1398654", \
+                        "0.1214116, 0.1230784, 0.1272207, 0.1403715, 0.1759122");
                 }
                 fall_power ("energy_5x5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.0005, 0.0015, 0.004, 0.012, 0.035");
-                    values("0.04598763, 0.04440453, 0.04045389, 0.02764635, -0.00948615", \
-                        "0.04623945, 0.04466175, 0.04070967, 0.02790483, -0.009226597", \
-                        "0.04809453, 0.04653429, 0.04257933, 0.0297797, -0.007351926", \
-                        "0.05919224, 0.05763074, 0.0536639, 0.04085528, 0.003728065", \
-                        "0.08588822, 0.08431034, 0.08034062, 0.06752587, 0.03041227");
+                    values("0.05954995, 0.05799379, 0.05404207, 0.04148255, 0.005914017", \
+                        "0.05976577, 0.05821177, 0.05426226, 0.0417067, 0.006145026", \
+                        "0.06340717, 0.06184634, 0.05790186, 0.04535522, 0.00981314", \
+                        "0.07857361, 0.0770164, 0.07308311, 0.06058045, 0.02512745", \
+                        "0.112734, 0.1111826, 0.1072734, 0.0948659, 0.05970793");
                 }
             }
             timing () {
@@ -233,38 +233,38 @@ library ("purlin_guard__tt_025C_1v80") {
                 cell_rise ("delay_5x5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.0005, 0.0015, 0.004, 0.012, 0.035");
-                    values("0.339261, 0.359667, 0.408366, 0.559553, 0.985936", \
-                        "0.348838, 0.369234, 0.417915, 0.569091, 0.995512", \
-                        "0.391453, 0.411849, 0.460571, 0.611675, 1.03812", \
-                        "0.521302, 0.541591, 0.590048, 0.74081, 1.16722", \
-                        "0.786368, 0.80724, 0.856086, 1.00658, 1.43287");
+                    values("0.669413, 0.749474, 0.947429, 1.5623, 3.26433", \
+                        "0.678338, 0.758413, 0.956374, 1.57126, 3.27328", \
+                        "0.720008, 0.799909, 0.997289, 1.61124, 3.31356", \
+                        "0.835527, 0.914068, 1.10835, 1.71713, 3.41984", \
+                        "1.0572, 1.13351, 1.32331, 1.92348, 3.62459");
                 }
                 rise_transition ("delay_5x5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.0005, 0.0015, 0.004, 0.012, 0.035");
-                    values("0.119594, 0.143001, 0.203043, 0.405493, 0.999376", \
-                        "0.120096, 0.142369, 0.202993, 0.405613, 0.999411", \
-                        "0.119193, 0.142965, 0.202926, 0.405551, 0.999397", \
-                        "0.119545, 0.14302, 0.203067, 0.405488, 0.999373", \
-                        "0.127148, 0.148623, 0.206483, 0.40649, 0.999635");
+                    values("0.413886, 0.506934, 0.739484, 1.48397, 3.62426", \
+                        "0.413897, 0.506932, 0.739481, 1.48397, 3.62426", \
+                        "0.413976, 0.506854, 0.739452, 1.48398, 3.62428", \
+                        "0.413914, 0.506912, 0.739445, 1.48398, 3.62427", \
+                        "0.415447, 0.508289, 0.74052, 1.48416, 3.62423");
                 }
                 cell_fall ("delay_5x5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.0005, 0.0015, 0.004, 0.012, 0.035");
-                    values("0.4145, 0.428005, 0.456049, 0.525685, 0.678745", \
-                        "0.425968, 0.439206, 0.467456, 0.536977, 0.69008", \
-                        "0.483118, 0.496586, 0.524642, 0.594284, 0.747326", \
-                        "0.675854, 0.689279, 0.717351, 0.787026, 0.940107", \
-                        "1.22534, 1.23955, 1.26875, 1.34, 1.49416");
+                    values("0.595867, 0.616301, 0.660081, 0.76983, 1.02007", \
+                        "0.607388, 0.627833, 0.671642, 0.78143, 1.03168", \
+                        "0.663638, 0.684088, 0.727941, 0.83776, 1.08804", \
+                        "0.839014, 0.859373, 0.90319, 1.01311, 1.26371", \
+                        "1.27035, 1.29046, 1.33412, 1.4446, 1.69629");
                 }
                 fall_transition ("delay_5x5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.0005, 0.0015, 0.004, 0.012, 0.035");
-                    values("0.0810188, 0.0893595, 0.109097, 0.165868, 0.321914", \
-                        "0.0804171, 0.0896493, 0.109361, 0.166042, 0.321947", \
-                        "0.08128, 0.089544, 0.108984, 0.165797, 0.321885", \
-                        "0.0815207, 0.0897542, 0.109093, 0.165747, 0.321852", \
-                        "0.0868605, 0.0954497, 0.114291, 0.168796, 0.323152");
+                    values("0.11082, 0.124812, 0.158604, 0.258381, 0.537947", \
+                        "0.11072, 0.12494, 0.158792, 0.258455, 0.53794", \
+                        "0.110651, 0.125344, 0.158964, 0.258477, 0.537862", \
+                        "0.111285, 0.125664, 0.159209, 0.258582, 0.53784", \
+                        "0.112252, 0.12689, 0.160438, 0.259695, 0.538233");
                 }
             }
             timing () {
@@ -274,38 +274,38 @@ library ("purlin_guard__tt_025C_1v80") {
                 cell_rise ("delay_5x5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.0005, 0.0015, 0.004, 0.012, 0.035");
-                    values("0.294706, 0.315081, 0.363716, 0.515031, 0.941442", \
-                        "0.300777, 0.321135, 0.369862, 0.521021, 0.94746", \
-                        "0.343344, 0.36368, 0.412208, 0.563177, 0.989559", \
-                        "0.496344, 0.516872, 0.565414, 0.715995, 1.14225", \
-                        "0.836117, 0.858717, 0.910091, 1.06179, 1.48821");
+                    values("0.626382, 0.702983, 0.891519, 1.48166, 3.15398", \
+                        "0.633121, 0.709634, 0.89809, 1.48838, 3.16093", \
+                        "0.671857, 0.747877, 0.935611, 1.52602, 3.19991", \
+                        "0.811511, 0.886565, 1.07272, 1.66202, 3.33885", \
+                        "1.11674, 1.19153, 1.37704, 1.96413, 3.64051");
                 }
                 rise_transition ("delay_5x5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.0005, 0.0015, 0.004, 0.012, 0.035");
-                    values("0.119621, 0.142644, 0.202962, 0.405465, 0.999353", \
-                        "0.118811, 0.142656, 0.2027, 0.405536, 0.999398", \
-                        "0.119784, 0.142434, 0.202968, 0.405562, 0.99939", \
-                        "0.122546, 0.144973, 0.204498, 0.40591, 0.99945", \
-                        "0.1365, 0.157934, 0.214985, 0.410354, 1.00051");
+                    values("0.413679, 0.506746, 0.739388, 1.48388, 3.62419", \
+                        "0.413683, 0.50675, 0.739392, 1.48388, 3.6242", \
+                        "0.413769, 0.50683, 0.739362, 1.48392, 3.62419", \
+                        "0.413926, 0.506828, 0.739458, 1.48392, 3.6242", \
+                        "0.416541, 0.509002, 0.740867, 1.48401, 3.6242");
                 }
                 cell_fall ("delay_5x5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.0005, 0.0015, 0.004, 0.012, 0.035");
-                    values("0.299986, 0.313135, 0.341446, 0.410927, 0.564087", \
-                        "0.312356, 0.325774, 0.353824, 0.423486, 0.576581", \
-                        "0.355853, 0.368885, 0.397189, 0.466652, 0.619829", \
-                        "0.47314, 0.486602, 0.514669, 0.584559, 0.738239", \
-                        "0.712918, 0.726389, 0.754985, 0.825571, 0.980133");
+                    values("0.378572, 0.397858, 0.439747, 0.547511, 0.798293", \
+                        "0.389281, 0.408576, 0.450507, 0.558337, 0.809116", \
+                        "0.436866, 0.456147, 0.498046, 0.605833, 0.856499", \
+                        "0.608032, 0.627349, 0.669311, 0.777084, 1.02724", \
+                        "0.942516, 0.961639, 1.00306, 1.10876, 1.35283");
                 }
                 fall_transition ("delay_5x5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.0005, 0.0015, 0.004, 0.012, 0.035");
-                    values("0.0816046, 0.089841, 0.109323, 0.165902, 0.321768", \
-                        "0.0815439, 0.0897825, 0.109099, 0.165779, 0.321851", \
-                        "0.0808969, 0.089841, 0.109451, 0.166086, 0.321914", \
-                        "0.0807792, 0.0892921, 0.109564, 0.166567, 0.322706", \
-                        "0.0833306, 0.0917209, 0.111521, 0.168207, 0.323506");
+                    values("0.113757, 0.128741, 0.162839, 0.262411, 0.539696", \
+                        "0.11366, 0.128937, 0.163186, 0.262652, 0.539769", \
+                        "0.113909, 0.128746, 0.162894, 0.262451, 0.539713", \
+                        "0.113874, 0.128576, 0.162586, 0.261941, 0.539221", \
+                        "0.112688, 0.126843, 0.15974, 0.256535, 0.531565");
                 }
             }
         }

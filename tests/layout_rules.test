@@ -66,6 +66,56 @@ foreach cell {dice_lat_1} {
     } -result {}
 }
 
+# A strike that pulls a data net below ground opens every access device on it,
+# so no net but a storage node may reach two devices gated by GATE. Returns
+# the nets that do, or an error when the netlist has no access device.
+proc shared_access_nets {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set uses [dict create]
+    set devices 0
+    foreach line [split $text \n] {
+        if {![regexp -nocase {^X(\S+)\s+(\S+)\s+GATE\s+(\S+)\s+\S+\s+\S*nfet} $line -> name drain source]} {
+            continue
+        }
+        incr devices
+        foreach net [list $drain $source] {
+            if {![regexp {^n[0-3]$} $net]} {
+                dict lappend uses $net $name
+            }
+        }
+    }
+    if {!$devices} {
+        error "no access device gated by GATE in $path"
+    }
+    set shared {}
+    dict for {net names} $uses {
+        if {[llength $names] > 1} {
+            lappend shared "$net ([join $names {, }])"
+        }
+    }
+    return $shared
+}
+
+foreach cell {dice_lat_1} {
+    test access-$cell "each access device of $cell has a data net of its own" -body {
+        shared_access_nets [file join $::root cells $cell $cell.cdl]
+    } -result {}
+}
+
+test access-shared "a data net on two access devices is named" -body {
+    shared_access_nets [file join $::root tests cases layout_rules shared_db.cdl]
+} -result {{D (MA0, MA2)} {DB (MA1, MA3)}}
+
+test access-none "a netlist without access devices is an error" -body {
+    shared_access_nets [file join $::root tests cases layout_rules no_access.cdl]
+} -returnCodes error -match glob -result {no access device gated by GATE in *}
+
+test access-missing "a missing netlist is an error" -body {
+    shared_access_nets [file join $::root tests cases layout_rules absent.cdl]
+} -returnCodes error -match glob -result {couldn't open *}
+
 # The exit status tells a planted fault's run whether a case failed.
 proc ::tcltest::cleanupTestsHook {} {
     variable numTests

@@ -459,4 +459,197 @@ test input-5 {a cell without levels fails in ngspice} -body {
     regexp -line {^Error} $output
 } -result 1
 
+# NETS OF THE HOLDING LATCH
+# The made-up latch for nets.ctl holds s0 and s1 in the instance, a data net dn in the
+# instance at the level of D, and D itself at the top level.
+proc nets_session {name lines} {
+    set deck [string map [list SCRIPTS $::scripts CASE $lines] \
+        [case_text fake_nets.sp]]
+    set path [file join $::scratch $name.sp]
+    set handle [open $path w]
+    puts -nonewline $handle $deck
+    close $handle
+    catch {exec ngspice -b $path 2>@1} output
+    return $output
+}
+
+proc nets_search {settings {extra {}}} {
+    return "[params $settings]$extra\nsource \$scripts/nets.ctl\n"
+}
+
+# One strike on entry struck of the made-up latch, pushed as push_given says.
+proc net_strike {stored struck push charge settings} {
+    set lines [params $settings]
+    append lines "set stored = $stored\nset struck = $struck\nset push_given = $push\n" \
+        "let strike_charge = $charge\nsource \$scripts/run.ctl\nunset push_given\n" \
+        "echo \"verdict \$case_result\"\n"
+    return $lines
+}
+
+# SEARCH LIMIT
+# The grid is 10, 20, 50 and 100 fC with 6 halvings, so a flip first seen at 100 fC is
+# bisected to within 50/64 fC and no halving strikes above 99.22 fC.
+test nets-1 {a net that flips only at the last grid point is found below the limit} -body {
+    set output [nets_session nets_1 [nets_search {thr_s1_up 90f} "set nodes = ( 0 1 )"]]
+    list [within [figure $output nets_qcrit_fc] 90 90.79] [figure $output nets_flipped_cases] \
+        [figure $output nets_search_limit_fc] [figure $output least_on_s1]
+} -result {1 2 100 1}
+
+test nets-2 {a net that flips just above the last grid point gives the limit and no flip} -body {
+    set output [nets_session nets_2 [nets_search {thr_s1_up 100.5f} "set nodes = ( 0 1 )"]]
+    list [figure $output nets_qcrit_fc] [figure $output nets_flipped_cases] \
+        [figure $output nets_search_limit_fc] [figure $output qcrit_s1_stored1_d0_up_fall50_fc] \
+        [regexp -all -line {^least_on_} $output] [regexp -line {^least critical charge: none$} $output]
+} -result {100 0 100 100 0 1}
+
+test nets-3 {a flip at the limit that no halving beats still names its net} -body {
+    set output [nets_session nets_3 [nets_search {thr_s0_down 99.9f} "set nodes = ( 0 1 )"]]
+    list [figure $output nets_qcrit_fc] [figure $output least_on_s0] [regexp -all -line {^Error} $output]
+} -result {100 1 0}
+
+# LEAST CASE
+# A least at 30 fC lies between 20 and 50 fC on the grid, so it is bisected to within 0.47 fC.
+test nets-4 {the least is kept when it is on the first net} -body {
+    set output [nets_session nets_4 [nets_search {thr_s0_up 30f thr_d_up 60f}]]
+    list [within [figure $output nets_qcrit_fc] 30 30.47] [figure $output least_on_s0] \
+        [regexp -all -line {^least_on_} $output] [within [figure $output qcrit_d_stored0_d0_up_fall50_fc] 60 60.79]
+} -result {1 1 1 1}
+
+test nets-5 {the least is kept when it is on the last net} -body {
+    set output [nets_session nets_5 [nets_search {thr_s0_up 60f thr_d_up 30f}]]
+    list [within [figure $output nets_qcrit_fc] 30 30.47] [figure $output least_on_d] \
+        [regexp -all -line {^least_on_} $output] [within [figure $output qcrit_s0_stored0_d0_up_fall50_fc] 60 60.79]
+} -result {1 1 1 1}
+
+test nets-6 {the least is kept when it comes with the second fall time} -body {
+    set output [nets_session nets_6 [nets_search {thr_s1_up 60f-30f*(tau_fall-50p)/150p} \
+        "set nodes = ( 0 1 )\nset falls = ( 50 200 )"]]
+    list [within [figure $output qcrit_s1_stored1_d0_up_fall50_fc] 60 60.79] \
+        [within [figure $output qcrit_s1_stored1_d0_up_fall200_fc] 30 30.47] \
+        [within [figure $output nets_qcrit_fc] 30 30.47] [figure $output nets_cases] \
+        [regexp -line {^least critical charge: s1 stored 1 d [01] up fall 200 ps$} $output]
+} -result {1 1 1 24 1}
+
+test nets-7 {the least is kept when it comes with the first fall time} -body {
+    set output [nets_session nets_7 [nets_search {thr_s1_up 30f+30f*(tau_fall-50p)/150p} \
+        "set nodes = ( 0 1 )\nset falls = ( 50 200 )"]]
+    list [within [figure $output qcrit_s1_stored1_d0_up_fall50_fc] 30 30.47] \
+        [within [figure $output qcrit_s1_stored1_d0_up_fall200_fc] 60 60.79] \
+        [within [figure $output nets_qcrit_fc] 30 30.47] \
+        [regexp -line {^least critical charge: s1 stored 1 d [01] up fall 50 ps$} $output]
+} -result {1 1 1 1}
+
+test nets-8 {each case runs at the stored value and level of D that it is named for} -body {
+    set output [nets_session nets_8 [nets_search {thr_dn_up 1-(1-40f)*stored*(1-level)} "set nodes = ( 0 1 2 )"]]
+    list [within [figure $output qcrit_dn_stored1_d0_up_fall50_fc] 40 40.47] \
+        [figure $output qcrit_dn_stored0_d0_up_fall50_fc] [figure $output nets_flipped_cases] \
+        [figure $output least_on_dn] [figure $output nets_cases]
+} -result {1 100 1 1 18}
+
+# CASES
+test nets-9 {a net at 1 gets a down case and a net at 0 an up and a down case} -body {
+    set output [nets_session nets_9 [nets_search {}]]
+    list [figure $output nets_cases] [figure $output nets_flipped_cases] [figure $output nets_qcrit_fc] \
+        [figure $output qcrit_d_stored0_d1_down_fall50_fc] [figure $output qcrit_d_stored0_d1_up_fall50_fc] \
+        [figure $output qcrit_d_stored1_d0_up_fall50_fc] [figure $output qcrit_s1_stored0_d0_up_fall50_fc] \
+        [figure $output qcrit_s1_stored1_d1_up_fall50_fc] [figure $output qcrit_dn_stored1_d1_up_fall50_fc]
+} -result {24 0 100 100 {0 lines for qcrit_d_stored0_d1_up_fall50_fc} 100 {0 lines for qcrit_s1_stored0_d0_up_fall50_fc} 100 {0 lines for qcrit_dn_stored1_d1_up_fall50_fc}}
+
+test nets-10 {each case strikes its own net, the down case of a net at 0 too} -body {
+    set output [nets_session nets_10 [nets_search {} "set nodes = ( 0 1 )"]]
+    list [regexp -all -line {^strike xfake nodes 0 stored 0 } $output] \
+        [regexp -all -line {^strike xfake nodes 1 stored 0 } $output] \
+        [regexp -all -line {^strike xfake nodes 0 stored 1 } $output] \
+        [regexp -all -line {^strike xfake nodes 1 stored 1 } $output]
+} -result {16 8 8 16}
+
+# BISECTION BETWEEN GRID POINTS
+test nets-11 {a threshold between two grid points ends within one halving above it} -body {
+    set output [nets_session nets_11 [nets_search {thr_s1_up 37f} "set nodes = ( 0 1 )"]]
+    list [within [figure $output qcrit_s1_stored1_d0_up_fall50_fc] 37 37.47] \
+        [within [figure $output qcrit_s1_stored1_d1_up_fall50_fc] 37 37.47] [figure $output nets_halvings]
+} -result {1 1 6}
+
+test nets-12 {a flip at the first grid point is bisected from 0} -body {
+    set output [nets_session nets_12 [nets_search {thr_s1_up 4f} "set nodes = ( 0 1 )"]]
+    list [within [figure $output qcrit_s1_stored1_d0_up_fall50_fc] 4 4.16] \
+        [regexp -all -line {^strike xfake nodes 1 stored 1 at 5 fC } $output]
+} -result {1 2}
+
+# DIRECTION, VERDICT AND PROBES
+test nets-13 {push_given sets the direction of the strike, not the inverted table} -body {
+    set output [nets_session nets_13 "[net_strike 0 0 -1 40f {thr_s0_down 30f}][net_strike 0 0 1 40f {thr_s0_down 30f}]"]
+    list [verdicts $output] [figure $output wrong_sense]
+} -result {{flipped held} 0}
+
+test nets-14 {a net that flips only when pushed down flips in its down cases only} -body {
+    set output [nets_session nets_14 [nets_search {thr_d_down 30f}]]
+    list [figure $output qcrit_d_stored0_d0_up_fall50_fc] \
+        [within [figure $output qcrit_d_stored0_d0_down_fall50_fc] 30 30.47] \
+        [within [figure $output qcrit_d_stored1_d1_down_fall50_fc] 30 30.47]
+} -result {100 1 1}
+
+test nets-15 {a data net left off its level does not count when it is not checked} -body {
+    set output [nets_session nets_15 [net_strike 0 0 1 20f {dn_shift_end 0.2}]]
+    list [verdicts $output] [figure $output undecided]
+} -result {held 0}
+
+test nets-16 {a checked data net left off its level makes the run undecided} -body {
+    set output [nets_session nets_16 "set checked = ( 0 1 2 )\n[net_strike 0 0 1 20f {dn_shift_end 0.2}]"]
+    list [verdicts $output] [figure $output undecided]
+} -result {undecided 1}
+
+test nets-17 {a top-level net's first move is read from its probe} -body {
+    set output [nets_session nets_17 "[net_strike 0 3 1 20f {}][net_strike 0 3 1 20f {sense_d -1}]"]
+    list [verdicts $output] [figure $output wrong_sense]
+} -result {{held held} 1}
+
+# GARBLED NET LISTS
+test nets-18 {net names fewer than nodes fail in ngspice} -body {
+    set output [nets_session nets_18 [nets_search {} "set nets = ( s0 s1 dn )"]]
+    regexp -line {^Error: bad set form} $output
+} -result 1
+
+test nets-19 {an empty grid fails in ngspice} -body {
+    set output [nets_session nets_19 [nets_search {} "set grid = ( )"]]
+    regexp -line {^Error: .*nets_limit} $output
+} -result 1
+
+# DIFFUSIONS
+# s0 has only a p+ diffusion and s1 only an n+ one.
+set diffusions "set nodes = ( 0 1 )\nset can_rise = ( 1 0 )\nset can_sink = ( 0 1 )"
+
+test nets-20 {a net with only a p+ diffusion gets an up case at 0 and no case at 1} -body {
+    set output [nets_session nets_20 [nets_search {} $diffusions]]
+    list [figure $output qcrit_s0_stored0_d0_up_fall50_fc] [figure $output qcrit_s0_stored0_d0_down_fall50_fc] \
+        [figure $output qcrit_s0_stored1_d0_up_fall50_fc] [figure $output qcrit_s0_stored1_d0_down_fall50_fc] \
+        [regexp -all -line {^qcrit_s0_} $output] [figure $output nets_cases]
+} -result {100 {0 lines for qcrit_s0_stored0_d0_down_fall50_fc} {0 lines for qcrit_s0_stored1_d0_up_fall50_fc} {0 lines for qcrit_s0_stored1_d0_down_fall50_fc} 2 6}
+
+test nets-21 {a net with only an n+ diffusion gets a down case only, at 0 and at 1} -body {
+    set output [nets_session nets_21 [nets_search {} $diffusions]]
+    list [figure $output qcrit_s1_stored1_d0_down_fall50_fc] [figure $output qcrit_s1_stored1_d0_up_fall50_fc] \
+        [figure $output qcrit_s1_stored0_d1_down_fall50_fc] [figure $output qcrit_s1_stored0_d1_up_fall50_fc] \
+        [regexp -all -line {^qcrit_s1_\S+_down_} $output] [regexp -all -line {^qcrit_s1_} $output]
+} -result {100 {0 lines for qcrit_s1_stored1_d0_up_fall50_fc} 100 {0 lines for qcrit_s1_stored0_d1_up_fall50_fc} 4 4}
+
+test nets-22 {thresholds only in directions the diffusions forbid are never found} -body {
+    set output [nets_session nets_22 [nets_search {thr_s0_down 30f thr_s1_up 30f} $diffusions]]
+    list [figure $output nets_qcrit_fc] [figure $output nets_flipped_cases] [figure $output nets_cases] \
+        [regexp -all -line {^least_on_} $output] [regexp -line {^least critical charge: none$} $output]
+} -result {100 0 6 0 1}
+
+test nets-23 {thresholds in the directions the diffusions allow are found} -body {
+    set output [nets_session nets_23 [nets_search {thr_s0_up 40f thr_s1_down 30f} $diffusions]]
+    list [within [figure $output qcrit_s0_stored0_d1_up_fall50_fc] 40 40.47] \
+        [within [figure $output qcrit_s1_stored0_d0_down_fall50_fc] 30 30.47] \
+        [within [figure $output nets_qcrit_fc] 30 30.47] [figure $output nets_flipped_cases] \
+        [figure $output least_on_s1] [regexp -all -line {^least_on_} $output]
+} -result {1 1 1 6 1 1}
+
+test nets-24 {can_rise shorter than nodes fails in ngspice} -body {
+    set output [nets_session nets_24 [nets_search {} "set nodes = ( 0 1 )\nset can_rise = ( 1 )\nset can_sink = ( 0 1 )"]]
+    regexp -line {^Error: bad set form} $output
+} -result 1
+
 cleanupTests

@@ -14,11 +14,11 @@ module dice_lat_1 (D, GATE, Q);
     buf (Q, IQ);
 
     specify
-        (D => Q) = (0.460571, 0.524642);
-        (posedge GATE => (Q +: D)) = (0.412208, 0.397189);
-        $setuphold(negedge GATE, posedge D, 0.342139, -0.306494);
-        $setuphold(negedge GATE, negedge D, 0.300244, -0.234814);
-        $width(posedge GATE, 0.296452);
+        (D => Q) = (0.997289, 0.727941);
+        (posedge GATE => (Q +: D)) = (0.935611, 0.498046);
+        $setuphold(negedge GATE, posedge D, 0.338477, -0.306299);
+        $setuphold(negedge GATE, negedge D, 0.607129, -0.430176);
+        $width(posedge GATE, 0.412355);
     endspecify
 endmodule
 `endcelldefine

@@ -7,6 +7,9 @@
 * Entry k of nodes is the net named by word k+1 of nets, which sits at the stored value
 * when word k+1 of inverted is 0 and at its complement when it is 1. The write is checked
 * just before the strike, or write_lead (in s) before it when the caller sets that.
+* A caller that strikes nets other than storage nodes sets push_given (1 up, -1 down) for every
+* struck entry, probes (each entry's node by its full name) and checked, the entries of nodes
+* that are storage nodes.
 
 * PUSHES
 alterparam stored = $stored
@@ -17,6 +20,9 @@ end
 foreach each $struck
   let word = $each + 1
   let push = 1 - 2*abs($inverted[$&word] - $stored)
+  if $?push_given
+    let push = $push_given
+  end
   alterparam push_$tag$each = $&push
 end
 
@@ -30,11 +36,10 @@ end
 tran $&time_step $&stop_at
 
 * SAMPLES
-* before is the last point ahead of the strike, probe the first point at least 5 ps into it
+* before is the last point ahead of the strike
 let last = length(time) - 1
 let index = vector(length(time))
 let before = vecmax((time lt strike_at) * index)
-let probe = vecmax((time lt strike_at + 5p) * index) + 1
 let written = before
 if $?write_lead
   let written = vecmax((time lt strike_at - $write_lead) * index)
@@ -46,7 +51,11 @@ let tolerance = 0.1*rail
 * Q sits at the stored level.
 let unwritten = abs(v($output)[written] - $stored*rail) gt tolerance
 let unheld = abs(v($output)[last] - $stored*rail) gt tolerance
-foreach each $nodes
+set verdict = ( $nodes )
+if $?checked
+  set verdict = ( $checked )
+end
+foreach each $verdict
   let word = $each + 1
   set net = $nets[$&word]
   let level = abs($inverted[$&word] - $stored)
@@ -88,13 +97,24 @@ let span = (time[1,last] - start)*(time[1,last] gt strike_at)
 let glitch = mean(share*span)*last/1p
 
 * FIRST MOVES
+* Over the first 50 ps of the strike a node must go further the way it is pushed than
+* against it. A net held hard by its driver moves by microvolts at the smallest charges,
+* where the value at one early point can lie on either side of its drift.
+let early_window = (time ge strike_at) * (time le strike_at + 50p)
 let wrong = 0
 foreach each $struck
   let word = $each + 1
   set net = $nets[$&word]
+  set struck_node = {$instance}.{$net}
+  if $?probes
+    set struck_node = $probes[$&word]
+  end
   let push = 1 - 2*abs($inverted[$&word] - $stored)
-  let move = v({$instance}.{$net})[probe] - v({$instance}.{$net})[before]
-  let wrong = wrong + (move*push le 0)
+  if $?push_given
+    let push = $push_given
+  end
+  let along = push*(v($struck_node) - v($struck_node)[before])*early_window
+  let wrong = wrong + (vecmax(along) le vecmax(-along))
 end
 
 * INJECTED CHARGE
@@ -112,7 +132,7 @@ let charge_miss = vecmax(miss)
 
 let charge_fc = strike_charge/1f
 let strike_ps = strike_at/1p
-echo "strike $instance nodes $struck stored $stored at $&charge_fc fC and $&strike_ps ps: $case_result, Q wrong for $&glitch ps"
+echo "strike $instance nodes $struck stored $stored at $&charge_fc fC and $&strike_ps ps: $case_result, Q wrong for $&glitch ps, $&wrong wrong first moves"
 set case_wrong = "$&wrong"
 set case_charge_miss = "$&charge_miss"
 set case_glitch = "$&glitch"

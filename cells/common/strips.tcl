@@ -1,28 +1,101 @@
-# Two-finger strips whose five terminals reach vertical met2 buses.
+# One- and two-finger strips whose terminals reach vertical met2 buses.
 
 namespace eval strips {}
 
-# nets: left, top gate, middle, bottom gate, right, and lengths one per
-# finger, left first. The middle net's contact is centred on its own column.
+# nets: left, gate, right for one finger, or left, top gate, middle, bottom
+# gate, right for two; lengths one per finger, left first. The diffusion
+# terminal named by at (left, middle or right; middle by default on two
+# fingers, left on one) has its contact centred on its own column. A
+# diffusion net with no column is left on li, as inside a series stack.
+# Gates alternate top first; one finger may take gate top or bottom.
 # Returns the y span each net needs on its bus.
-proc strips::two_finger {device w lengths y0 nets column} {
-    lassign $nets left gate_top middle gate_bottom right
+proc strips::fingers {device w lengths y0 nets column {at ""} {gate_side alternate}} {
+    switch [llength $nets] {
+        3 {
+            lassign $nets left gate right
+            set sides [list $left $right]
+            set names {left right}
+            set gates [list $gate]
+        }
+        5 {
+            lassign $nets left gate_top middle gate_bottom right
+            set sides [list $left $middle $right]
+            set names {left middle right}
+            set gates [list $gate_top $gate_bottom]
+        }
+        default {
+            error "strips: {$nets} is neither {left gate right} nor {left gate_top middle gate_bottom right}"
+        }
+    }
+    set count [llength $gates]
+    if {[llength $lengths] != $count} {
+        error "strips: {$nets} has $count fingers but lengths {$lengths}"
+    }
+    if {$gate_side ne "alternate" && ($count != 1 || $gate_side ni {top bottom})} {
+        error "strips: {$nets} cannot take gate $gate_side"
+    }
+    if {$at eq ""} {
+        set at [expr {$count == 2 ? "middle" : "left"}]
+    }
+    set index [lsearch -exact $names $at]
+    if {$index < 0} {
+        error "strips: {$nets} has no $at terminal"
+    }
+    set anchor [lindex $sides $index]
+    if {![dict exists $column $anchor]} {
+        error "strips: {$nets} sits on the column of $anchor, which has none"
+    }
+    foreach net $gates {
+        if {![dict exists $column $net]} {
+            error "strips: gate net $net of {$nets} has no column"
+        }
+    }
+
+    # contact centres from the diffusion's left edge
     set cut [pcell::r licon.1]
     set to_gate [pcell::r licon.11]
-    set offset [expr {[pcell::r licon.5a] + $cut + 2 * $to_gate + [lindex $lengths 0] + $cut / 2.0}]
-    set x0 [pcell::snap [expr {[dict get $column $middle] - $offset}]]
-    set fet [pcell::fet -device $device -w $w -l $lengths -fingers 2 \
-        -gates separate -gate_side alternate -at [list $x0 $y0]]
+    set centre [expr {[pcell::r licon.5a] + $cut / 2.0}]
+    set centres [list $centre]
+    foreach length $lengths {
+        set centre [expr {$centre + $cut + 2 * $to_gate + $length}]
+        lappend centres $centre
+    }
+    set x0 [pcell::snap [expr {[dict get $column $anchor] - [lindex $centres $index]}]]
+    set fet [pcell::fet -device $device -w $w -l $lengths -fingers $count \
+        -gates separate -gate_side $gate_side -at [list $x0 $y0]]
 
-    set reach [dict create]
+    # DIFFUSION STUBS
+    # The stubs of one strip share a line, so their met1 must keep apart.
     set y [pcell::snap [expr {$y0 + $w / 2.0}]]
-    foreach index {0 1 2} net [list $left $middle $right] {
+    set stubs {}
+    set index -1
+    foreach net $sides {
+        incr index
+        if {![dict exists $column $net]} {
+            continue
+        }
         lassign [dict get $fet sd $index] a b c d
         set x [pcell::snap [expr {($a + $c) / 2.0}]]
+        lappend stubs [list $net $x [stub_extent $x [dict get $column $net]]]
+    }
+    foreach first [lrange $stubs 0 end-1] second [lrange $stubs 1 end] {
+        lassign $first net_a -> span_a
+        lassign $second net_b -> span_b
+        if {[lindex $span_b 0] - [lindex $span_a 1] < [pcell::r m1.2] - 1e-6} {
+            error "strips: stubs of $net_a and $net_b in {$nets} meet; their columns are out of order"
+        }
+    }
+    set reach [dict create]
+    foreach stub $stubs {
+        lassign $stub net x
         pcell::contact_stub $x $y [dict get $column $net]
         extend reach $net $y
     }
-    foreach index {0 1} net [list $gate_top $gate_bottom] {
+
+    # GATE STUBS
+    set index -1
+    foreach net $gates {
+        incr index
         lassign [dict get $fet gate $index] a b c d
         set x [pcell::snap [expr {($a + $c) / 2.0}]]
         set y [pcell::snap [expr {($b + $d) / 2.0}]]
@@ -30,6 +103,13 @@ proc strips::two_finger {device w lengths y0 nets column} {
         extend reach $net $y
     }
     return $reach
+}
+
+# x span of the met1 that pcell::contact_stub draws for a terminal at x.
+proc strips::stub_extent {x bus_x} {
+    set contact [expr {[pcell::r ct.1] / 2.0 + [pcell::r m1.4]}]
+    set landing [expr {([pcell::r via.1a] + 2 * [pcell::r via.4a]) / 2.0 + [pcell::r via.5a] - [pcell::r via.4a]}]
+    return [list [expr {min($x - $contact, $bus_x - $landing)}] [expr {max($x + $contact, $bus_x + $landing)}]]
 }
 
 # Widen a net's span in a dict of spans held by the caller.
@@ -58,17 +138,56 @@ proc strips::write {root cell {folder build}} {
     ::magic::lef write [file join $root $folder lef $cell.lef] -pinonly
 }
 
-# A latch of two-finger strips in three tap-ringed regions: B (ptap) at the
+# A latch of strips in rows in three tap-ringed regions: B (ptap) at the
 # VGND rail, P (ntap) in the middle and A (ptap) under the VPWR rail. The
-# layout dict holds column (net to bus x), strips (row, device, nets and an
-# optional out flag), regions (rows of B, P and A, with "bar" for a tap bar
-# across the P ring), lengths (n, p and p_out) and storage (nets to label).
-# Every column net other than the pins D, GATE and Q gets a bus.
+# layout dict holds column (net to bus x), strips, regions (rows of B, P and
+# A, with "bar" for a tap bar across the P ring) and storage (nets to label).
+# It may add lengths (n, p and p_out) for strips that give none, and a
+# folder other than build. A strip holds row, device and nets, and may add
+# w (0.42 by default), l (one length per finger, or one for all), at and
+# gate (see strips::fingers) or an out flag, which gives its last finger
+# p_out. Strips that share a row sit side by side on their columns, bottom
+# edges aligned, and the row is as tall as the widest; only DRC sees the
+# stubs of one strip against another's. Nets may share a column where their
+# spans are apart; every column net other than the pins D, GATE and Q gets
+# a bus.
 proc strips::cell {root cell layout} {
     set width [slice::spec bit_pitch]
     set rail [slice::spec rails width]
     set column [dict get $layout column]
-    lassign [dict get $layout lengths] ln lp lp_out
+    set lengths_by_kind {}
+    if {[dict exists $layout lengths]} {
+        set lengths_by_kind [dict get $layout lengths]
+    }
+    lassign $lengths_by_kind ln lp lp_out
+    set folder build
+    if {[dict exists $layout folder]} {
+        set folder [dict get $layout folder]
+    }
+
+    # NMOS in the ptap rings and PMOS in the ntap ring
+    set row_w [dict create]
+    set row_region [dict create]
+    foreach {region rows} [dict get $layout regions] {
+        foreach row $rows {
+            dict set row_region $row $region
+        }
+    }
+    foreach strip [dict get $layout strips] {
+        set row [dict get $strip row]
+        if {![dict exists $row_region $row]} {
+            error "strips: row $row is in no region"
+        }
+        set device [dict get $strip device]
+        if {[string match pfet* $device] != ([dict get $row_region $row] eq "P")} {
+            error "strips: $device in row $row of region [dict get $row_region $row]"
+        }
+        set w [expr {[dict exists $strip w] ? [dict get $strip w] : 0.42}]
+        if {[dict exists $row_w $row]} {
+            set w [expr {max($w, [dict get $row_w $row])}]
+        }
+        dict set row_w $row $w
+    }
 
     load $cell -force
 
@@ -77,7 +196,7 @@ proc strips::cell {root cell layout} {
     # distance from any tap. A bar is a tap strip across the ring, which ties
     # the well between two pull-up rows.
     set ring_side 0.29
-    set pitch 1.70
+    set row_gap 1.28    ;# diffusion top to the next row's diffusion
     set clear [expr {0.41 + [pcell::r licon.9] + 0.005}]
     set row_y [dict create]
     set bars [dict create]
@@ -93,16 +212,19 @@ proc strips::cell {root cell layout} {
         set y [expr {$y + $clear}]
         foreach row $rows {
             if {$row eq "bar"} {
-                set bar [pcell::snap [expr {$last + 0.42 + $clear}]]
+                set bar [pcell::snap [expr {$last + $clear}]]
                 dict lappend bars $region $bar
                 set y [expr {$bar + $ring_side + $clear}]
                 continue
             }
+            if {![dict exists $row_w $row]} {
+                error "strips: row $row holds no strip"
+            }
             dict set row_y $row [pcell::snap $y]
-            set last $y
-            set y [expr {$y + $pitch}]
+            set last [expr {$y + [dict get $row_w $row]}]
+            set y [expr {$last + $row_gap}]
         }
-        set y [pcell::snap [expr {$last + 0.42 + $clear}]]
+        set y [pcell::snap [expr {$last + $clear}]]
         dict lappend inner $region $y
         set y [expr {$y + $ring_side}]
     }
@@ -115,12 +237,26 @@ proc strips::cell {root cell layout} {
     set reach [dict create]
     foreach strip [dict get $layout strips] {
         set device [dict get $strip device]
-        set lengths [expr {[string match nfet* $device] ? [list $ln $ln] : [list $lp $lp]}]
-        if {[dict exists $strip out]} {
-            lset lengths 1 $lp_out
+        set nets [dict get $strip nets]
+        set count [expr {[llength $nets] == 3 ? 1 : 2}]
+        if {[dict exists $strip l]} {
+            set lengths [dict get $strip l]
+            if {[llength $lengths] == 1} {
+                set lengths [lrepeat $count $lengths]
+            }
+        } elseif {$lengths_by_kind eq ""} {
+            error "strips: strip {$nets} has no l and the layout no lengths"
+        } else {
+            set lengths [lrepeat $count [expr {[string match nfet* $device] ? $ln : $lp}]]
+            if {[dict exists $strip out]} {
+                lset lengths end $lp_out
+            }
         }
-        set y [dict get $row_y [dict get $strip row]]
-        set ends [two_finger $device 0.42 $lengths $y [dict get $strip nets] $column]
+        set at [expr {[dict exists $strip at] ? [dict get $strip at] : ""}]
+        set gate_side [expr {[dict exists $strip gate] ? [dict get $strip gate] : "alternate"}]
+        set w [expr {[dict exists $strip w] ? [dict get $strip w] : 0.42}]
+        set row [dict get $strip row]
+        set ends [fingers $device $w $lengths [dict get $row_y $row] $nets $column $at $gate_side]
         dict for {net span} $ends {
             foreach y $span {
                 extend reach $net $y
@@ -177,21 +313,49 @@ proc strips::cell {root cell layout} {
     extend reach VPWR [expr {$height - $rail_via}]
 
     # BUSES
-    # Nets that share a column are split between rows.
+    # Pins run the full height. Nets that share a column are split between
+    # rows, and their spans keep two via landings and m2.2 apart.
     set pins {D GATE Q}
+    set pin_low 0.30
+    set pin_high [expr {$height - 0.30}]
+    set span [dict create]
+    foreach net [dict keys $column] {
+        if {![dict exists $reach $net]} {
+            error "strips: net $net has a column but no terminal"
+        }
+        lassign [dict get $reach $net] low high
+        if {$net in $pins} {
+            set low [expr {min($low, $pin_low)}]
+            set high [expr {max($high, $pin_high)}]
+        }
+        dict set span $net [list $low $high]
+    }
+    set landing [expr {[pcell::r via.1a] / 2.0 + [pcell::r m2.5]}]
+    dict for {net x} $column {
+        lassign [dict get $span $net] low high
+        dict for {other other_x} $column {
+            if {$other eq $net || abs($other_x - $x) > 1e-6} {
+                continue
+            }
+            lassign [dict get $span $other] other_low other_high
+            if {$other_low >= $low && $other_low - $high < 2 * $landing + [pcell::r m2.2] - 1e-6} {
+                error "strips: $net and $other share the column at $x but their spans meet"
+            }
+        }
+    }
     foreach net [dict keys $column] {
         if {$net in $pins} {
             continue
         }
-        lassign [dict get $reach $net] low high
-        pcell::bus [dict get $column $net] $low $high
+        lassign [dict get $span $net] low high
+        if {$high > $low} {
+            pcell::bus [dict get $column $net] $low $high
+        }
     }
-    set pin_low 0.30
-    set pin_high [expr {$height - 0.30}]
     set pin_box [dict create]
     foreach net $pins {
-        lassign [dict get $reach $net] low high
-        dict set pin_box $net [pcell::bus [dict get $column $net] [expr {min($low, $pin_low)}] [expr {max($high, $pin_high)}]]
+        lassign [dict get $span $net] low high
+        dict set pin_box $net [pcell::bus [dict get $column $net] $low $high]
     }
 
     # LABELS
@@ -211,5 +375,5 @@ proc strips::cell {root cell layout} {
     # OUTPUT
     # FIXED_BBOX is read in lambda, 0.01 um with this tech file.
     property FIXED_BBOX [join [lmap v [list 0 0 $width $height] {expr {round($v / 0.01)}}]]
-    write $root $cell
+    write $root $cell $folder
 }

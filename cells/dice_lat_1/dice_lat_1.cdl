@@ -1,4 +1,4 @@
-* DICE latch, transparent while GATE is high
+* DICE latch, transparent while GATE is high, one data net per access device and Q from a C-element of n1 and n3
 .SUBCKT dice_lat_1 D GATE Q VPWR VGND
 *.PININFO D:I GATE:I Q:O VPWR:P VGND:G
 
@@ -15,16 +15,27 @@ XMN2 n2 n3 VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
 XMN3 n3 n0 VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
 
 * WRITE ACCESS
-XMA0 n0 GATE D VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
-XMA1 n1 GATE DB VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
-XMA2 n2 GATE D VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
-XMA3 n3 GATE DB VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
+XMA0 n0 GATE D0 VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
+XMA1 n1 GATE DB1 VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
+XMA2 n2 GATE D2 VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
+XMA3 n3 GATE DB3 VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
 
-* DATA COMPLEMENT
-XMPI DB D VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.35
-XMNI DB D VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
+* DATA DRIVERS
+* Each access device has a data net of its own: DB1 and DB3 = !D, D0 and D2 = !DE = D.
+XMPI1 DB1 D VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.25
+XMNI1 DB1 D VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
+XMPI3 DB3 D VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.25
+XMNI3 DB3 D VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
+XMPIE DE D VPWR VPWR sky130_fd_pr__pfet_01v8 w=1.26 l=0.25
+XMNIE DE D VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
+XMPI0 D0 DE VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.25
+XMNI0 D0 DE VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
+XMPI2 D2 DE VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.25
+XMNI2 D2 DE VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
 
-* OUTPUT, Q = !n1
-XMPO Q n1 VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.18
-XMNO Q n1 VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
+* OUTPUT, Q = !n1 when n1 and n3 agree
+XMPO1 QP n1 VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.35
+XMPO3 Q n3 QP VPWR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.35
+XMNO1 Q n1 QN VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
+XMNO3 QN n3 VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
 .ENDS

@@ -1,0 +1,93 @@
+strike window of dice_lat_1 across the falling edge of GATE, at ten times the reference's critical charge
+* Variant shared_db_c: dice_lat_1 as first drawn, one DB net for the n1 and n3 access devices, Q from a C-element of n1 and n3.
+* Written by benches/variants/decks.tcl from benches/variants/strike_window.template.
+
+* Models and cells come from signoff, the strike scripts from benches/strike:
+*   signoff sim signoff/purlin.toml strike_window_dice_lat_1 --corner tt
+*   signoff sim signoff/dice_lat_1_variants.toml strike_window_dice_lat_1 -D variant=shared_db_c --schematic
+
+.param stored=0
+.param charge=100f
+.param tau_rise=5p
+.param tau_fall=50p
+.param amplitude={charge/(tau_fall-tau_rise)}
+* The strike comes strike_delay after the 50 % point of GATE's fall. The reference is
+* bisected with GATE falling at 1.12 ns and the strike at 2.1 ns, as in strike_dice_lat_1.
+.param gate_fall=1.12n
+.param strike_delay=0.97n
+.param strike_at={gate_fall+10p+strike_delay}
+.param settle=5n
+.param push_ref0=0 push_ref1=0
+.param push_dut0=0 push_dut1=0 push_dut2=0 push_dut3=0 push_dut4=0
+.csparam strike_at={strike_at}
+.csparam stop_at={strike_at+settle}
+.csparam time_step=5p
+
+* SUPPLIES AND INPUTS
+vpwr VPWR 0 {vdd}
+vgnd VGND 0 0
+vd D VGND {stored*vdd}
+vgate GATE VGND pwl(0 0 0.1n 0 0.12n {vdd} {gate_fall} {vdd} {gate_fall+20p} 0)
+
+xref D GATE QREF VPWR VGND ref_lat_1
+xdut D GATE Q VPWR VGND dice_lat_1
+
+* STRIKES
+* Each source draws current out of its node into VGND, so push = 1 (toward VPWR)
+* needs a negative current and push = -1 (toward VGND) a positive one. Every net is pushed
+* toward the rail it does not hold.
+iref0 xref.n0 VGND exp(0 {-push_ref0*amplitude} {strike_at} {tau_rise} {strike_at} {tau_fall})
+iref1 xref.n1 VGND exp(0 {-push_ref1*amplitude} {strike_at} {tau_rise} {strike_at} {tau_fall})
+idut0 xdut.n0 VGND exp(0 {-push_dut0*amplitude} {strike_at} {tau_rise} {strike_at} {tau_fall})
+idut1 xdut.n1 VGND exp(0 {-push_dut1*amplitude} {strike_at} {tau_rise} {strike_at} {tau_fall})
+idut2 xdut.n2 VGND exp(0 {-push_dut2*amplitude} {strike_at} {tau_rise} {strike_at} {tau_fall})
+idut3 xdut.n3 VGND exp(0 {-push_dut3*amplitude} {strike_at} {tau_rise} {strike_at} {tau_fall})
+idut4 xdut.db VGND exp(0 {-push_dut4*amplitude} {strike_at} {tau_rise} {strike_at} {tau_fall})
+
+.control
+set num_threads=1
+set rndseed=1
+* ngspice folds a control line to lower case; setcs keeps the checkout path as written.
+setcs scripts = "$ROOT/benches/strike"
+let undecided = 0
+let wrong_sense = 0
+let charge_error = 0
+
+* REFERENCE
+set prefix = "ref_"
+set tag = ref
+set instance = xref
+set output = qref
+set nodes = ( 0 1 )
+set nets = ( n0 n1 )
+set inverted = ( 0 1 )
+source $scripts/search.ctl
+let test_charge = 10*least
+let test_charge_fc = test_charge/1f
+echo "test_charge_fc = $&test_charge_fc"
+
+* WINDOW
+* GATE stays high until 3 ns, so the write and Q have settled well before the earliest
+* strike, Q within 1.6 ns of GATE rising at ss.
+* In a scan of the first dice_lat_1 at 10 ps steps the cell upset from 0.46 ns to 0.04 ns
+* before the 50 % point of the fall, at tt and ss, and held from there to 0.3 ns after it.
+* The grid runs from -575 ps to +75 ps, about 0.1 ns past either end of that span.
+alterparam gate_fall = 3n
+set tag = dut
+set instance = xdut
+set output = q
+set nodes = ( 0 1 2 3 4 )
+set nets = ( n0 n1 n2 n3 db )
+set inverted = ( 0 1 0 1 1 )
+let window_from = -575p
+let window_step = 25p
+let window_points = 27
+source $scripts/window.ctl
+
+* SECOND SIMULATION
+echo "undecided = $&undecided"
+echo "wrong_sense = $&wrong_sense"
+echo "charge_error_pct = $&charge_error"
+.endc
+
+.end

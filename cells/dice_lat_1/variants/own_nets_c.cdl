@@ -1,0 +1,1 @@
+../dice_lat_1.cdl

@@ -1,0 +1,35 @@
+* dice_lat_1 written through n0 from D and through n1 and n3 from one DB inverter each, n2 by the loop, Q from a C-element of n1 and n3
+.SUBCKT dice_lat_1 D GATE Q VPWR VGND
+*.PININFO D:I GATE:I Q:O VPWR:P VGND:G
+
+* STORAGE PULL-UPS
+* MP3 is at minimum length to lift n3 from the threshold drop of MA3 to the rail, which the C-element waits for.
+XMP0 n0 n3 VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.35
+XMP1 n1 n0 VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.35
+XMP2 n2 n1 VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.35
+XMP3 n3 n2 VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+
+* STORAGE PULL-DOWNS
+* MN2 is wider than the other pull-downs because n2 has no access device and is written through it.
+XMN0 n0 n1 VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
+XMN1 n1 n2 VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
+XMN2 n2 n3 VGND VGND sky130_fd_pr__nfet_01v8 w=1.26 l=0.18
+XMN3 n3 n0 VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
+
+* WRITE ACCESS
+XMA0 n0 GATE D VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
+XMA1 n1 GATE DB1 VGND sky130_fd_pr__nfet_01v8 w=1.0 l=0.18
+XMA3 n3 GATE DB3 VGND sky130_fd_pr__nfet_01v8 w=0.84 l=0.18
+
+* DATA DRIVERS
+XMPI1 DB1 D VPWR VPWR sky130_fd_pr__pfet_01v8 w=1.26 l=0.25
+XMNI1 DB1 D VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
+XMPI3 DB3 D VPWR VPWR sky130_fd_pr__pfet_01v8 w=1.26 l=0.25
+XMNI3 DB3 D VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
+
+* OUTPUT, Q = !n1 when n1 and n3 agree
+XMPO1 QP n1 VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.18
+XMPO3 Q n3 QP VPWR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.18
+XMNO1 Q n1 QN VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
+XMNO3 QN n3 VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
+.ENDS

@@ -28,6 +28,7 @@ Three targets stand outside `make` and write committed documents:
 | Target | Writes |
 | --- | --- |
 | `make length-study` | the channel-length leakage study in doc/leakage.rst |
+| `make variant-study` | the circuit variants of dice_lat_1 on their schematics, into build/variants/table.txt for doc/dice_lat_1.rst (about 112 signoff runs; `JOBS=N` runs N at once) |
 | `make leakage-hot` | the hold-leakage bench at ff, 125 C and 1.8 V, and dlxtp_1 from the kit's SPICE netlist beside its extraction at tt, ss and ff, into doc/leakage.rst |
 | `make datasheets` | doc/datasheets/CELL.rst from the last `make test` and `make leakage-hot` |
 
@@ -66,7 +67,7 @@ installs what is missing, and runs both commands above.
 | `cells/common/` | the strip drawer shared by the latch layouts, and the latch description shared by their `char.tcl` |
 | `char/` | characteriser (`char.tcl`), its Liberty reader and the Verilog writer (`verilog.tcl`) |
 | `lef/`, `lib/`, `verilog/` | committed LEF, Liberty (tt and ss) and Verilog views |
-| `benches/` | ngspice decks run by signoff: hold leakage, strikes (with their shared scripts in `benches/strike/`), pair strikes, the length study |
-| `signoff/` | sign-off configurations (`purlin.toml` for the library, `pcells.toml` for the PCell sweep), the locked limits and the pending list |
+| `benches/` | ngspice decks run by signoff: hold leakage, strikes (with their shared scripts in `benches/strike/`), pair strikes, strikes on every net, write and timing, the length study; `benches/variants/` holds the variant study's decks and their generator |
+| `signoff/` | sign-off configurations (`purlin.toml` for the library, `pcells.toml` for the PCell sweep, `dice_lat_1_variants.toml` for the variant study), the locked limits and the pending list |
 | `tests/` | own tests, test cases (the PCell sweep among them) and planted faults |
 | `doc/` | design notes, the datasheet generator (`datasheet.tcl`) and the datasheets |
