@@ -16,7 +16,8 @@ signoff/pending.
    * - dice_lat_1
      - DICE latch, transparent while GATE is high
      - D, GATE, Q, VPWR, VGND
-     - drawn, every check passes
+     - drawn, every check passes; the goals on the least charge over every
+       net and on setup are not met (signoff/pending)
    * - dice_latr_1
      - dice_lat_1 with asynchronous active-low reset
      - D, GATE, RESET_B, Q, VPWR, VGND
@@ -51,13 +52,17 @@ Reference latch
 
 ref_lat_1 is the unhardened latch that the strike benches measure the DICE
 cells against. Its two storage nodes n0 (at the level of D) and n1 are a plain
-cross-coupled pair with exactly the devices of dice_lat_1: pull-ups
+cross-coupled pair with the storage devices of dice_lat_1: pull-ups
 pfet_01v8_hvt W 0.42 L 0.35, pull-downs and NMOS access devices nfet_01v8
-W 0.42 L 0.18, the same D-complement inverter and the same output inverter
-(Q = !n1). It is drawn by the same strip drawer as dice_lat_1 in five strips
-instead of eight. signoff's area figure is 86.09 um2 against 124.98 um2 for
-dice_lat_1 and 15.01 um2 (Liberty area) for the kit's dlxtp_1. Neither latch
-is drawn at library density yet.
+W 0.42 L 0.18. Its data and output stages are those of the first dice_lat_1,
+with D on the n0 access device, one D-complement inverter (DB) on the n1 one
+and an output inverter (Q = !n1). dice_lat_1 now gives every access device a
+data net of its own and takes Q from a C-element of n1 and n3
+(doc/dice_lat_1.rst). ref_lat_1 is drawn by the same strip drawer in five
+strips, against fourteen for dice_lat_1. Its Liberty area is 79.764 um2,
+against 201.756 um2 for dice_lat_1 (lib/purlin_guard__tt_025C_1v80.lib) and
+15.01 um2 for the kit's dlxtp_1. Neither latch is drawn at library density
+yet.
 
 Rules for cells not drawn yet
 -----------------------------
@@ -74,11 +79,23 @@ changes made since, and bind the cells when they are drawn.
   shared inverted clock.
 - dice_df_1 feeds slave node k from master node k, so one strike on a master
   node drives only one slave node.
+- In dice_latr_1 and dice_df_1 no net other than a storage node may reach
+  two access devices. A strike that pulls a shared data net below ground
+  opens every access device on it at once and writes a same-value pair, which
+  the loop cannot resist (doc/dice_lat_1.rst, Variants). Each access device
+  therefore gets a data net of its own, driven by its own gate, and the
+  strike benches strike each of those nets. The same holds for an internal
+  clock or reset net: none may gate or feed more than one device that writes
+  a storage node. Only the pins (D, GATE, CLK, RESET_B) and the storage nodes
+  reach several such devices, and the slice bench strikes the pins.
+- The outputs of dice_latr_1 and dice_df_1 follow dice_lat_1's output stage:
+  Q comes from a C-element of n1 and n3, so a strike on one storage node that
+  the loop recovers from does not reach Q.
 - In dice_latr_1 only n0 and n2 get reset devices, each with its own reset
   inverter, because the loop pulls n1 and n3 by itself. The reset must also
-  win while GATE is high, so the data path is gated by RESET_B (DB = NAND(D,
-  RESET_B), with n0 and n2 fed from its inverse), and Q stays low while
-  RESET_B is low whatever GATE and D do.
+  win while GATE is high, so the data path is gated by RESET_B (each data
+  driver a NAND or NOR with RESET_B, one per access device), and Q stays low
+  while RESET_B is low whatever GATE and D do.
 - The strike benches of dice_df_1 and dice_latr_1 also strike every internal
   clock and reset node, with the stored bit opposite to the value that node
   would write, and count those flips with the others.

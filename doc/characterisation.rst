@@ -145,10 +145,13 @@ transitions, from any arc and input slew, passes 1.5 ns, the largest input
 slew of the tables; transitions are taken as linear in the load between
 points.
 
-The capacitance of D is taken with GATE high, where D also drives the storage
-nodes through the access devices. That state gives 27 fF at tt against 7 fF
-with GATE low, and a driver of D sees the larger load while the latch is
-transparent.
+The capacitance of D is the larger of its values with GATE low and with GATE
+high. In ref_lat_1, D also drives a storage node through its access device
+while GATE is high, so a driver of D sees the larger load while the latch is
+transparent. In the first dice_lat_1, where D fed two access devices, that
+state gave 27 fF at tt against 7 fF with GATE low (``make char`` at commit
+"Characteriser, Liberty at tt and ss, Verilog for dice_lat_1"). dice_lat_1
+now takes D only on the gates of its three data drivers.
 
 Constraints
 -----------
@@ -231,16 +234,17 @@ simulated by the characteriser alone.
 
 In ``signoff run signoff/purlin.toml --only arcs`` at main 663430e all 88
 items passed. The three leakage states of dice_lat_1 were !D&!GATE&Q,
-D&!GATE&!Q and !D&!GATE&!Q at both corners, so none of its GATE-high states,
-where D drives the storage nodes, was simulated again. The three of ref_lat_1
-at tt included !D&GATE&!Q.
+D&!GATE&!Q and !D&!GATE&!Q at both corners, so none of its GATE-high
+states, where D then drove the storage nodes, was simulated again. The three
+of ref_lat_1 at tt included !D&GATE&!Q.
 
 Figures of dice_lat_1
 ---------------------
 
-Middle entries (slew 0.15 ns, load 4 fF; constraints at 0.15 ns) and leakage,
-from ``make char`` at commit "Characteriser, Liberty at tt and ss, Verilog
-for dice_lat_1":
+Middle entries (slew 0.15 ns, load 4 fF; constraints at 0.15 ns), leakage
+and the largest load of Q, from the Liberty views
+lib/purlin_guard__tt_025C_1v80.lib and lib/purlin_guard__ss_100C_1v60.lib at
+commit "dice_lat_1 with one data net per access device and a C-element output, chosen by a variant study that strikes every net":
 
 .. list-table::
    :header-rows: 1
@@ -249,32 +253,39 @@ for dice_lat_1":
      - tt
      - ss
    * - D to Q rise / fall (ns)
-     - 0.461 / 0.525
-     - 0.799 / 0.750
+     - 0.997 / 0.728
+     - 1.505 / 1.165
    * - GATE to Q rise / fall (ns)
-     - 0.412 / 0.397
-     - 0.714 / 0.590
+     - 0.936 / 0.498
+     - 1.404 / 0.841
    * - setup, D rise / fall (ns)
-     - 0.342 / 0.300
-     - 0.546 / 0.374
+     - 0.338 / 0.607
+     - 0.514 / 0.960
    * - hold, D rise / fall (ns)
-     - -0.306 / -0.235
-     - -0.477 / -0.299
+     - -0.306 / -0.430
+     - -0.458 / -0.608
    * - pulse width of GATE (ns)
-     - 0.296
-     - 0.464
+     - 0.412
+     - 0.686
    * - capacitance D / GATE (fF)
-     - 27.3 / 7.1
-     - 24.8 / 7.0
+     - 17.5 / 9.0
+     - 17.4 / 9.0
+   * - max_capacitance of Q (fF)
+     - 12.2
+     - 6.7
    * - leakage, worst state D&!GATE&!Q (pW)
-     - 9.44
-     - 15.66
+     - 6.35
+     - 25.88
    * - leakage, mean of six states (pW)
-     - 6.79
-     - 14.57
+     - 5.29
+     - 24.07
 
-In the same run signoff's arcs check passed all 44 items of dice_lat_1 at tt
-and ss, the sample that Checks in signoff describes.
+Q rises through two hvt PMOS in series (the C-element), so its rise
+transition passes 1.5 ns inside the load index. The 35 fF column of the
+tables lies past max_capacitance at tt, and the 12 fF column too at ss. The
+first dice_lat_1 gave 9.44 pW in its worst state at tt and a setup of
+0.300 ns for a falling D (``make char`` at commit "Characteriser, Liberty at
+tt and ss, Verilog for dice_lat_1").
 
 Figures of ref_lat_1
 --------------------

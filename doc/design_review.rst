@@ -625,3 +625,173 @@ Repairing C1 found C6.
        their seventh digit.
      - tests/char.test tran-1; ``make char`` in CI, which now fails on any
        abort.
+
+Review of the storage circuit change
+------------------------------------
+
+The variant study of dice_lat_1 (doc/dice_lat_1.rst, Variants) changed the
+storage circuit, so it was reviewed again from the requirements, the plan
+and a description of the chosen circuit alone. That review gave S1 to S15.
+S16 to S19 were found while building the change.
+
+.. list-table::
+   :header-rows: 1
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - S1
+     - The chosen driver PMOS (hvt W 1.0 L 0.25, and DE's pfet_01v8 W 1.26
+       L 0.25) leak far less in the kit's models than narrower devices, which
+       looks like a fit of the models' width bins, not physics. A lone off
+       hvt PMOS at L 0.25 reads 1.80 pA at W 0.42 and 0.023 pA at W 1.0 at
+       tt. Scaled by width from W 0.42, the three off driver PMOS of the
+       worst state would add about 31 pW at tt, three times dlxtp_1's worst
+       state.
+     - high
+     - None in this change. The locked ratio row and the choice use the kit's
+       models as signoff does; the dependence is stated in doc/dice_lat_1.rst
+       and the driver sizes stay open in signoff/pending until a sizing with a
+       bound that does not lean on the bins settles them.
+     - benches/pmos_width_bins.sp (doc/dice_lat_1.rst, Known limits);
+       signoff/pending row plan:study:driver_leakage_bins.
+   * - S2
+     - Nothing in CI keeps the property that each access device has a net of
+       its own, and the least-charge row is only a goal.
+     - high
+     - A rule check on the CDL, with a planted fault that feeds MA2 from D0,
+       and a hard row that no net flips below 400 fC (the first design
+       flipped at 48 fC at ss through its shared DB).
+     - tests/layout_rules.test access-dice_lat_1 and access-shared, fault
+       access_shared; row dice_lat_1_nets_floor.
+   * - S3
+     - D0 and D2 are two stages from D and DB1 and DB3 one, so near GATE's
+       fall n1 and n3 can take the new value while n0 and n2 keep the old
+       one.
+     - high
+     - The timing bench of the variant study accepts a setup point only
+       when Q and all four storage nodes end at the new value, with Q's delay
+       pushed out by at most 10 %. The characteriser's setup is judged on Q.
+     - benches/timing_dice_lat_1.sp in the variant study; signoff's arcs
+       check, which works the cell at each setup and 30 % short of it.
+   * - S4
+     - DE feeds both D0 and D2, so a strike on DE just before GATE falls
+       writes n0 and n2 together.
+     - medium
+     - None: while GATE is high a strike on DE is a strike on the data, as
+       one on D is. The window bench strikes DE with the other data nets.
+     - strike_window_dice_lat_1 (nets n0 to n3, db1, db3, d0, d2, de), row
+       dice_lat_1_window_width.
+   * - S5
+     - The rule for the next cells names data nets only; an internal clock or
+       reset net on several access or reset devices is the same fault.
+     - high
+     - The rule in doc/cells.rst now covers every internal data, clock and
+       reset net; only pins and storage nodes reach several such devices.
+     - The strike benches of dice_latr_1 and dice_df_1, listed in
+       signoff/pending (plan:bench:strike_internal_nodes).
+   * - S6
+     - The fixed cases could pass without striking anything if a net of the
+       first design were missing from this one.
+     - medium
+     - A db case strikes DB1 and DB3 in turn, and the deck generator stops
+       on a case whose net has no stand-in. The variant study runs the same
+       cases on the first design, where they flip.
+     - Row dice_lat_1_fixed_strikes_run (24 runs); the fixed-case column of
+       the variant table.
+   * - S7
+     - The worst hold state stands at 0.99 of dlxtp_1 at ss 100 C, so a
+       redraw that adds diffusion can break the locked ratio row.
+     - medium
+     - None in this change: the dense redraw must hold the row, and the
+       C-element PMOS were already lengthened to 0.35 um to reach it. DE's
+       standard-threshold PMOS has its reason in doc/dice_lat_1.rst.
+     - Row dice_lat_1_leakage at tt and ss; ``make leakage-hot`` at ff
+       125 C.
+   * - S8
+     - Writes are checked at tt and ss only, and the hardest write corner may
+       be fs or sf.
+     - low
+     - None: the specification's corners are tt and ss.
+     - Row dice_lat_1_writes at tt and ss.
+   * - S9
+     - While Q floats (n1 and n3 disagree) charge sharing with QP or QN, or
+       coupling from n1 and n3, can move Q.
+     - medium
+     - Measured: the single-node strikes at the test charge report Q's time
+       past mid-rail.
+     - strike_dice_lat_1 q_glitch_ps at tt and ss, in the datasheet.
+   * - S10
+     - Only the chosen circuit's schematic figures were compared; its
+       extracted ones were not shown.
+     - medium
+     - The variant table has a row for the extracted cell from the signoff
+       run.
+     - doc/dice_lat_1.rst, Variants.
+   * - S11
+     - Q rises through two hvt PMOS at L 0.35 in series, so it is slow, at
+       ss most of all.
+     - medium
+     - None in this change; the Liberty gives the delays and the rise is
+       listed as a known limit.
+     - lib/ tables; signoff's arcs check.
+   * - S12
+     - The nets bench strikes at one time in the hold and with two pulse
+       shapes, and a band between two grid points can go unseen.
+     - medium
+     - The fixed cases strike 0.3 ns and 2.4 ns after GATE falls, and the
+       bench prints its grid, limit and halvings. Other strike times are not
+       swept.
+     - strike_nets_dice_lat_1 fixed cases.
+   * - S13
+     - The new bench adds to the CI time.
+     - medium
+     - Measured on clean clones and written in doc/ci.rst.
+     - doc/ci.rst.
+   * - S14
+     - The 55 um2 target of the dense redraw was set for a 16-device cell;
+       this one has 26, with five wide PMOS.
+     - medium
+     - None in this change; the dense redraw measures it against the row.
+     - signoff/pending (dense redraw).
+   * - S15
+     - The pair-distance audit counts storage drains only, but a data net
+       pulled below ground acts on its node, so its driver's n+ drain belongs
+       with that node.
+     - low
+     - Each driver NMOS sits in its node's half today; an audit of that is
+       left for the dense generator.
+     - signoff/pending row plan:check:data_net_halves.
+   * - S16
+     - The first dice_lat_1 could not write a 1 from the kit's inv_1: its two
+       access devices on D pulled D down to about 0.4 V, below the switching
+       point of its DB inverter.
+     - high
+     - Each access device has its own driver, so D only drives gates.
+     - Row dice_lat_1_writes (D ideal and from inv_1, both values, tt and ss).
+   * - S17
+     - The strike decks wrote the cell with a 0.4 ns GATE pulse, below the
+       chosen cell's least GATE width at ss (0.64 ns), and checked the write
+       before its Q had risen, so at ss every run storing 1 read unwritten.
+     - high
+     - GATE is high for 1.0 ns, and the strike comes 0.97 ns after its fall,
+       in every strike deck; the window deck holds GATE until 3 ns.
+     - Rows dice_lat_1_strike_decided, dice_lat_1_window_decided and
+       dice_lat_1_nets_decided at ss.
+   * - S18
+     - A strike on a p+ only net (QP) pushed toward ground, or on an n+ only
+       net (QN) pushed up, is no strike a particle can make, and in the
+       three-access variant it flipped the cell at 711 fC at tt through QP.
+     - medium
+     - The nets bench pushes a net up only if it has a p+ diffusion and down
+       only if it has an n+ one, from the CDL's devices.
+     - tests/strike_scripts.test nets-20 to nets-24.
+   * - S19
+     - In the nets bench the down case of a net at 0 struck the last net of
+       the list, because the verdict script reused the loop variable.
+     - high
+     - The entry is kept under its own name; found by the script tests before
+       any figure was used.
+     - tests/strike_scripts.test nets-10.

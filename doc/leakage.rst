@@ -1,9 +1,12 @@
 Channel-length leakage
 ======================
 
-The devices of dice_lat_1 are all drawn at W 0.42 um, which is the least gate
-width the SKY130 periphery design rules allow outside a standard-cell area
-(difftap.2). The 0.36 um minimum applies only inside areaid.sc. With the width
+The storage and access devices of dice_lat_1 are drawn at W 0.42 um, which is
+the least gate width the SKY130 periphery design rules allow outside a
+standard-cell area (difftap.2). The first dice_lat_1 had every device at that
+width, and this study set its lengths; the present cell keeps them for its
+storage and access devices and sizes its data drivers and output stage in
+doc/dice_lat_1.rst. The 0.36 um minimum applies only inside areaid.sc. With the width
 fixed, the channel length is the one free choice for hold leakage. We measured
 the off-current of a lone sky130_fd_pr__nfet_01v8 and a lone
 sky130_fd_pr__pfet_01v8_hvt over thirteen lengths and chose L for each device role
@@ -205,16 +208,26 @@ the faulty range unnoticed.
 Hold leakage budget
 -------------------
 
-In any hold state of dice_lat_1 two storage pull-ups are off with the full
-supply across them, and so is one PMOS of each inverter in the worst input
-state. The worst state (D&!GATE&!Q) therefore has three off PMOS at L 0.35
-and the output PMOS at L 0.18. From the tt 25 C column of the study that is
-3 x 1.15 + 1.81 = 5.26 pA, or 9.5 pW at 1.8 V. Its six off NMOS (the four
+In any hold state of the first dice_lat_1 two storage pull-ups were off with
+the full supply across them, and so was one PMOS of each inverter in the worst
+input state. Its worst state (D&!GATE&!Q) therefore had three off PMOS at L
+0.35 and the output PMOS at L 0.18. From the tt 25 C column of the study that
+is 3 x 1.15 + 1.81 = 5.26 pA, or 9.5 pW at 1.8 V. Its six off NMOS (the four
 access devices and two pull-downs) add 6 x 0.0146 = 0.088 pA, which is 1.7 %
-more. The leakage bench measures both cells in one deck. In the tables under
-The kit cell beside ours it gives 9.44 pW for this state at tt 25 C and 1.8 V,
-and 12.4 pW for the worst hold state of the kit's dlxtp_1 as extracted, a
-ratio of 0.764.
+more. The leakage bench at main 7eb234a gave 9.44 pW for this state at tt
+25 C and 1.8 V, and 12.4 pW for the worst hold state of the kit's dlxtp_1 as
+extracted, a ratio of 0.764.
+
+The present dice_lat_1 (doc/dice_lat_1.rst) keeps the same storage devices
+and worst state, now with D high, 0 stored, DB1, DB3 and DE low and D0 and D2
+high. Off with the full supply across them are the two storage pull-ups, the
+C-element's PMOS stack, the DB1, DB3 and DE driver PMOS, the four access
+devices, two pull-downs and the D0 and D2 driver NMOS. The bench's sum of
+these devices standing alone (benches/variants/own_nets_c/offsum.sp) equals
+the cell's state within 0.004 % at tt and ss. The storage pull-ups and the
+stack carry nearly all of it at tt, because the wide driver PMOS read almost
+no off-current in the kit's models, which doc/dice_lat_1.rst (Known limits)
+questions.
 
 The locked leakage rows judge every corner at 1.8 V, which is why the study
 runs ss at 1.8 V too. The ss Liberty leakage is at the corner's own 1.6 V. We
@@ -248,9 +261,9 @@ next section in build/leakage_hot/BENCH_REFERENCE_CORNER.txt.
 .. leakage-hot leak_dice_lat_1 begin
 
 Written by ``make leakage-hot`` (tools/leakage_hot.tcl) from
-benches/leak_dice_lat_1.sp at ff, 125 C and 1.8 V, at commit "Leakage,
-characterisation and review figures agree with the runs that give them, and
-name those runs".
+benches/leak_dice_lat_1.sp at ff, 125 C and 1.8 V, at commit "dice_lat_1 with
+one data net per access device and a C-element output, chosen by a variant
+study that strikes every net".
 
 .. list-table::
    :header-rows: 1
@@ -262,17 +275,17 @@ name those runs".
    * - kit_readback_errors
      - 0
    * - d0_q0_pw
-     - 214
+     - 273
    * - d0_q1_pw
-     - 251
+     - 352
    * - d1_q0_pw
-     - 276
+     - 392
    * - d1_q1_pw
-     - 161
+     - 319
    * - worst_pw
-     - 276
+     - 392
    * - best_pw
-     - 161
+     - 273
    * - kit_d0_q0_pw
      - 2990
    * - kit_d0_q1_pw
@@ -286,11 +299,11 @@ name those runs".
    * - kit_best_pw
      - 2990
    * - ratio_to_kit
-     - 0.0706
+     - 0.100
    * - offsum_pw
-     - 276
+     - 392
    * - offsum_error_pct
-     - 0.000131
+     - 0.000102
 
 .. leakage-hot leak_dice_lat_1 end
 
@@ -329,10 +342,10 @@ At tt 25 C the junctions hardly count, and the extraction reads 1 % to 3 %
 below the netlist. At ss 100 C they carry a large share, and the extraction
 reads 1.66 to 1.99 times the netlist. At ff 125 C the channel current
 dominates again, and the extraction reads 3 % to 4 % above the netlist. Against
-the netlist our worst state stands at 1.23 times dlxtp_1 at ss, where against
-the extraction it stands at 0.743. The locked ratio row is judged by signoff
+the netlist our worst state stands at 1.64 times dlxtp_1 at ss, where against
+the extraction it stands at 0.990. The locked ratio row is judged by signoff
 on the extracted cells. The kit's tt Liberty gives 8.62 pW for dlxtp_1's worst
-state, below both simulations (12.4 and 12.5 pW) and below our 9.44 pW. The
+state, below both simulations (12.4 and 12.5 pW) and above our 6.35 pW. The
 datasheet quotes the extraction, the netlist and the Liberty side by side.
 
 .. leakage-hot leak_dice_lat_1 kit netlist begin
@@ -340,8 +353,8 @@ datasheet quotes the extraction, the netlist and the Liberty side by side.
 Written by ``make leakage-hot`` (tools/leakage_hot.tcl) from
 benches/leak_dice_lat_1.sp at 1.8 V, with sky130_fd_sc_hd__dlxtp_1 as signoff
 extracts it, from the kit's SPICE netlist and as extracted without diffusion
-areas, at commit "Leakage, characterisation and review figures agree with the
-runs that give them, and name those runs".
+areas, at commit "dice_lat_1 with one data net per access device and a
+C-element output, chosen by a variant study that strikes every net".
 
 .. csv-table:: sky130_fd_sc_hd__dlxtp_1 hold leakage (pW)
    :header: "Corner", "D", "Q", "Extracted", "Netlist", "No diffusions", "Extracted / netlist"
@@ -365,8 +378,8 @@ runs that give them, and name those runs".
 .. csv-table:: Worst hold state of ours against each reference
    :header: "Corner", "Ours (pW)", "Over extracted", "Over netlist"
 
-   "tt, 25 C", 9.44, 0.764, 0.754
-   "ss, 100 C", 26.2, 0.743, 1.23
-   "ff, 125 C", 276, 0.0706, 0.0725
+   "tt, 25 C", 6.35, 0.514, 0.508
+   "ss, 100 C", 34.9, 0.990, 1.64
+   "ff, 125 C", 392, 0.100, 0.103
 
 .. leakage-hot leak_dice_lat_1 kit netlist end

@@ -1,19 +1,28 @@
 Strike benches
 ==============
 
-The strike benches show how much collected charge a storage node can take
-before the stored bit is lost. A strike is a double-exponential current pulse
-(rise 5 ps, fall 50 ps) between a storage node and VGND. A node at 1 is pulled
-toward VGND and a node at 0 toward VPWR, which are the two ways a particle
-strike on a drain can push it. signoff runs the benches on the extracted
-netlists at tt (1.8 V, 25 C) and ss (1.6 V, 100 C).
+The strike benches show how much collected charge a storage node, or any
+other net of the cell, can take before the stored bit is lost. A strike is a
+double-exponential current pulse (rise 5 ps, fall 50 ps) between a net and
+VGND. A node at 1 is pulled toward VGND and a node at 0 toward VPWR, which are
+the two ways a particle strike on a drain can push it. signoff runs the
+benches on the extracted netlists at tt (1.8 V, 25 C) and ss (1.6 V, 100 C).
 
-Each run writes the bit with one GATE pulse (0.12 to 0.52 ns), holds with GATE
-low, strikes at 1.5 ns and ends 5 ns later. The verdict is taken at the end:
+Each run writes the bit with one GATE pulse, high from 0.12 to 1.12 ns with
+its fall done at 1.14 ns, then holds with GATE low. The strike comes at
+2.1 ns, 0.97 ns after the 50 % point of GATE's fall, and the run ends 5 ns
+later. The pulse is longer than dice_lat_1's least GATE width at ss
+(0.64 ns), and Q has risen within 1.6 ns of GATE rising at ss, so the write
+is complete before it is checked. The window deck and the fixed cases of the
+nets deck move the strike (below), and the pair deck keeps its own timing.
+The verdict is taken at the end:
 
 - flipped: Q ends within 10 % of vdd of the opposite rail;
-- held: Q and every storage node end within 10 % of their written levels;
+- held: Q and every checked net end within 10 % of their written levels;
 - undecided: anything else, or a cell that was not written before the strike.
+
+The checked nets are the storage nodes, and in the window deck also the data
+nets it strikes.
 
 Every run also times how long Q stays past mid-rail on the wrong side from
 the strike on, with each crossing placed by linear interpolation within its
@@ -24,9 +33,9 @@ Near its critical charge the reference latch regenerates slowly, with a time
 constant of about 0.47 ns at ss and 0.22 ns at tt, so the settle time is more
 than twice the slowest decision seen in the searches (2.24 ns at ss). A settle
 of 10 ns gave the same figures in both benches at both corners. The time step
-is 5 ps, at which the integrated pulse is within 0.4 % of the named charge and
-every critical charge is equal to, or one bisection step below, its value at
-a 1 ps step.
+is 5 ps, at which the integrated pulse is within 0.53 % of the named charge in
+every bench that uses it (Results) and every critical charge is equal to, or
+one bisection step below, its value at a 1 ps step.
 
 Benches
 -------
@@ -52,11 +61,18 @@ Benches
        ``q_glitch_NODE_ps`` and ``q_glitch_ps``, ``grid_flips``, the DICE
        cases and least, ``two_node_flips``
    * - strike_window_dice_lat_1
-     - bisects ref_lat_1 as above, then strikes n0 to n3 and db of
-       dice_lat_1 at the test charge with each stored value, at strike times
-       across the falling edge of GATE
+     - bisects ref_lat_1 as above, then strikes n0 to n3 and the data nets
+       db1, db3, d0, d2 and de of dice_lat_1 at the test charge with each
+       stored value, at strike times across the falling edge of GATE
      - ``ref_qcrit_fc``, ``test_charge_fc``, the window of each case, its
        widest and latest, and the counts listed under Strike window
+   * - strike_nets_dice_lat_1
+     - strikes every net of dice_lat_1 but the supplies and Q while the
+       latch holds, on a charge grid up to 2 pC and then by bisection, and
+       the fixed cases that upset the first dice_lat_1
+     - the critical charge of each case and the least as ``nets_qcrit_fc``,
+       the counts listed under Strikes on every net, ``fixed_flips`` and
+       ``fixed_runs``
    * - pair_strike_dice_lat_1
      - strikes two storage nodes of dice_lat_1 together at 150 fC each, every
        adjacent and same-value pair with each stored value
@@ -81,41 +97,52 @@ undecided or as a flip, both of which fail the bench. The reference is bisected
 without a grid, because it flips on every node and the grid would add 36
 runs to its 48.
 
-Q is buffered from n1 alone, so a strike that the DICE recovers from can still
-drive Q to the wrong rail for a while. The DICE deck keeps the worst time
-past mid-rail of each node at the test charge over both stored values
+Q comes from a C-element of n1 and n3 (doc/dice_lat_1.rst), so while the
+loop restores one struck node Q floats on its own capacitance instead of
+being driven to the wrong rail. Charge sharing with the stack nodes, or
+coupling from n1 and n3, can still move it. The DICE deck keeps the worst
+time past mid-rail of each node at the test charge over both stored values
 (``q_glitch_NODE_ps``) and the worst over the nodes (``q_glitch_ps``). It is
 a figure for the datasheet, and no row limits it.
 
 Every run also checks itself. The current of every strike source is
-integrated and must equal the charge the deck names for the struck nodes (and
-zero for the others) within 2 %, and each struck node must first move toward
-the rail it is pushed to. Every bench prints the worst as
-``charge_error_pct``, ``wrong_sense`` and ``undecided``, which rows of
-signoff/purlin.toml hold at 2 %, 0 and 0. The faults strike_double (pulse
-amplitude doubled) and strike_sense (sources of dice_lat_1 pushing the wrong
-way) must fail those rows.
+integrated and must equal the charge the deck names for the struck nets (and
+zero for the others) within 2 %. Over the first 50 ps of the strike, each
+struck net must also move further the way it is pushed than against it. One
+early sample is not enough, because a net held hard by its driver moves by
+microvolts at 1 fC and that sample can lie on either side of its drift.
+Every bench prints the worst as ``charge_error_pct``, ``wrong_sense`` and
+``undecided``, which rows of signoff/purlin.toml hold at 2 %, 0 and 0. The
+faults strike_double (pulse amplitude doubled) and strike_sense (sources of
+dice_lat_1 pushing the wrong way) must fail those rows.
 
 Strike window
 -------------
 
-While GATE is high the access devices tie n0 and n2 to D and n1 and n3 to db,
-the complement of D inside the cell. A strike on one node then pulls its
-same-value partner along through the access devices and db, and if GATE
-closes before the cell recovers, the wrong value is kept. The deck
-strike_window_dice_lat_1 bisects ref_lat_1 for the test charge exactly as the
-DICE deck does, then holds GATE high until 2 ns and strikes n0 to n3 and db at
-the test charge with each stored value, at 27 strike times 25 ps apart from
-575 ps before to 75 ps after the 50 % point of GATE's fall. The span was chosen
-from a scan at 10 ps steps, so that several strike times that held lie beyond
-either end of the window at tt and ss.
+While GATE is high the access devices tie each storage node to its data net
+(n0 to d0, n1 to db1, n2 to d2, n3 to db3). A strike on a node or a data net
+just before GATE closes can be written into the cell before the loop
+recovers, and the wrong value is then kept. In the first dice_lat_1, whose n1
+and n3 access devices shared one db net, a strike on one node pulled its
+same-value partner along through db. A strike on de, which feeds both d0 and
+d2, acts while GATE is high as a strike on the data does.
+
+The deck strike_window_dice_lat_1 bisects ref_lat_1 for the test charge
+exactly as the DICE deck does. It then holds GATE high until 3 ns, so that
+the write and Q have settled before the earliest strike, and strikes n0 to n3
+and the data nets db1, db3, d0, d2 and de at the test charge with each stored
+value. The 27 strike times lie 25 ps apart, from 575 ps before to 75 ps after
+the 50 % point of GATE's fall. The span was chosen from a scan of the first
+dice_lat_1 at 10 ps steps, which upset from 0.46 ns to 0.04 ns before the
+50 % point at tt and ss and held from there to 0.3 ns after it, so that
+several strike times that held lay beyond either end.
 
 A strike time belongs to the window when the cell did not hold: it flipped, or
 it was left undecided after a good write. A strike at the closing edge can
 leave the cell metastable for longer than the settle, and such a run counts as
 an upset (``window_undecided``) rather than voiding the bench. Every run checks
 the write at the earliest strike time of the grid, because the falling edge of
-GATE itself pulls db and the nodes off their levels for a while.
+GATE itself pulls the nodes and data nets off their levels for a while.
 
 The deck prints, per case, ``window_NET_storedVALUE_ps`` (first to last upset
 as grid points times the step, 0 when none) and
@@ -144,13 +171,13 @@ alone. A case flips when all four nodes end within 10 % of vdd of the opposite
 level and holds when all four end at their written levels. Anything else, or a
 cell that was not written before the strike, is undecided.
 
-The deck checks itself in the same way as the other benches. ``wrong_sense``
-counts struck nodes that have not moved toward the rail they are pushed to by
-the first point 10 ps into the strike, and ``charge_error_pct`` compares the
-integrated current of every source with 150 fC on a struck node and zero
-elsewhere. As in run.ctl, the charge check compares magnitudes, so a source
-that pushes the wrong way shows up in ``wrong_sense`` and not as a charge
-error.
+The deck checks itself much as the other benches do, with a first-move test of
+its own. ``wrong_sense`` counts struck nodes that have not moved toward the
+rail they are pushed to by the first point 10 ps into the strike, and
+``charge_error_pct`` compares the integrated current of every source with 150
+fC on a struck node and zero elsewhere. As in run.ctl, the charge check
+compares magnitudes, so a source that pushes the wrong way shows up in
+``wrong_sense`` and not as a charge error.
 
 .. list-table::
    :header-rows: 1
@@ -188,51 +215,108 @@ sense row and the forward row. pair_strike_sense reverses all four sources and
 must fail the forward row, and pair_strike_double doubles the pulse amplitude
 and must fail the charge row.
 
-From ``signoff sim signoff/purlin.toml pair_strike_dice_lat_1`` with
-``--corner tt`` and with ``--corner ss``, at main 4ba610b:
+At main 4ba610b, on the first dice_lat_1, the bench with the n3 source
+reversed (as the faults check of ``signoff run signoff/purlin.toml`` runs it)
+gave 6 wrong first moves, one forward flip for each stored value and two
+same-value flips of four at both corners. The figures of the current cell are
+under Results.
+
+Strikes on every net
+--------------------
+
+The deck strike_nets_dice_lat_1 strikes every net of dice_lat_1 but the
+supplies and Q while the latch holds: the storage nodes n0 to n3, the data
+nets db1, db3, d0, d2 and de, the C-element stack nodes qp and qn, and the pin
+D. D is driven through 5 kOhm, as from a small driver, so a strike can move
+it. The cell is written as in the other decks, with D at the stored value,
+and D moves to the case's level 0.27 ns after GATE has closed. The strike
+comes at 2.1 ns.
+
+Each case is one net, stored value, level of D and pulse fall (50 ps or
+200 ps). One run without a strike gives the level of every net at the strike
+time. A net at 1 is pushed down, and a net at 0 is pushed up and also down
+below ground, where a data net opens the access device it feeds while GATE
+is low. A strike pushes an n+ diffusion down and a p+ diffusion up, so a net
+is pushed up only if it has a p+ diffusion and down only if it has an n+ one,
+as the CDL gives them. qp therefore never goes down and qn never up, and D
+counts as both, for its driver. This gives 128 cases.
+
+Each case is struck at 1, 2, 5, 10, 20, 50, 100, 200, 500, 1000 and 2000 fC
+until it first upsets, and then bisected in 6 halvings between that point
+and the one below it. The grid's runs end 2.5 ns after the strike and the
+halvings 5 ns after it. A case that holds on the whole grid gets the limit,
+2000 fC. The verdict checks Q and the storage nodes. A run that follows a
+good write and ends undecided counts as an upset, because near its critical
+charge the cell can take longer to decide than any settle, and it is counted
+in ``nets_undecided``, not ``undecided``.
+
+The deck then runs the 14 fixed cases of
+tests/cases/strike_nets/fixed_cases.txt. They are the strikes that upset the
+first dice_lat_1, with a pulse of 5 ps rise and 200 ps fall, 0.3, 1.7 or 2.4
+ns after the 50 % point of GATE's fall. A db case strikes db1 and db3 in turn,
+the nets that stand in for the first cell's db, so the cases make 24 runs.
+
+The deck prints ``qcrit_NET_storedVALUE_dLEVEL_DIRECTION_fallPS_fc`` for each
+case and the least over the cases as ``nets_qcrit_fc``, with its case on the
+line ``least critical charge:`` and as ``least_on_NET``. It also prints
+``nets_cases``, ``nets_flipped_cases``, ``nets_undecided``,
+``nets_search_limit_fc`` and ``nets_halvings``, and for the fixed cases
+``fixed_NAME_NET_flipped``, ``fixed_flips`` and ``fixed_runs``.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - tt
-     - ss
-   * - forward flips with 0 stored (of 2)
-     - 2
-     - 2
-   * - forward flips with 1 stored (of 2)
-     - 2
-     - 2
-   * - reverse flips (of 4)
+     - Row
+     - Bound
+   * - ``nets_qcrit_fc``
+     - dice_lat_1_nets_least_charge (stretch)
+     - at least 2000 fC
+   * - ``nets_qcrit_fc``
+     - dice_lat_1_nets_floor
+     - at least 400 fC
+   * - ``nets_cases``
+     - dice_lat_1_nets_cases
+     - at least 128
+   * - ``undecided``
+     - dice_lat_1_nets_decided
      - 0
+   * - ``wrong_sense``
+     - dice_lat_1_nets_sense
      - 0
-   * - same-value flips (of 4)
-     - 4
-     - 4
-   * - undecided cases
+   * - ``charge_error_pct``
+     - dice_lat_1_nets_charge
+     - 2 %
+   * - ``fixed_flips``
+     - dice_lat_1_fixed_strikes_hold
      - 0
-     - 0
-   * - wrong first moves
-     - 0
-     - 0
-   * - worst charge error (%)
-     - 0.017
-     - 0.017
+   * - ``fixed_runs``
+     - dice_lat_1_fixed_strikes_run
+     - at least 24
 
-With the n3 source reversed, as the faults check of ``signoff run
-signoff/purlin.toml`` runs it, the bench gives 6 wrong first moves, one forward
-flip for each stored value and two same-value flips of four at both corners.
+The floor is more than three times the test charge. A data net shared by two
+access devices would fall far below it, as the first dice_lat_1 did at 48 fC
+at ss on its schematic (doc/dice_lat_1.rst, Variants). The fault
+nets_strike_sense reverses the db1 source and must fail the sense row, and
+nets_not_below_ground never pushes a net at 0 below ground and must fail the
+cases row.
 
 Shared scripts
 --------------
 
 The verdict of one strike (benches/strike/run.ctl), the bisection with its
 optional grid (search.ctl), the single-node strikes at the test charge
-(single.ctl) and the strike window (window.ctl) are written once, and each deck
-sources them from ``$ROOT``, which signoff replaces with the project's root.
-A deck names its strike sources by entry number and lists, for each entry, the
-net (``nets``) and whether it sits at the complement of the stored value
-(``inverted``), so db can be struck beside the storage nodes. The first line
+(single.ctl), the strike window (window.ctl), the search over every net
+(nets.ctl, with nets_verdict.ctl) and the fixed cases (fixed.ctl) are written
+once, and each deck sources them from ``$ROOT``, which signoff replaces with
+the project's root. A deck names its strike sources by entry number and lists,
+for each entry, the net (``nets``) and whether it sits at the complement of
+the stored value (``inverted``), so data nets can be struck beside the
+storage nodes. The nets deck also gives each entry's push (``push_given``),
+its node by full name (``probes``, for D at the top level) and the entries
+the verdict checks (``checked``). Its circuit is in benches/strike/nets_rig.sp.
+The window and nets decks are written by benches/variants/decks.tcl from the
+templates in benches/variants, so they are changed there. The first line
 of each script is ``*ng_script``, which makes ngspice run the file as commands
 on the loaded circuit; without it, ngspice reads the file as a netlist of its
 own and the circuit is replaced. ngspice loop variables are global, so the
@@ -242,9 +326,9 @@ the scripts on a made-up cell of sources, with cases just past each limit.
 Results
 -------
 
-From ``signoff run signoff/purlin.toml`` at commit "Strike window across
-GATE's fall, Q glitch width, charge grid before each DICE bisection, and make
-test holds the datasheet to the last runs":
+From ``signoff run signoff/purlin.toml`` at commit "dice_lat_1 with one data
+net per access device and a C-element output, chosen by a variant study that
+strikes every net":
 
 .. list-table::
    :header-rows: 1
@@ -270,22 +354,52 @@ test holds the datasheet to the last runs":
    * - dice_lat_1 two-node flips at the test charge (of 8)
      - 8
      - 8
-   * - worst Q glitch at the test charge, strike on n1 (ps)
-     - 584
-     - 749
+   * - worst Q glitch at the test charge (ps)
+     - 0
+     - 0
    * - strike window across GATE's fall, widest case (ps)
-     - 375
-     - 425
-   * - latest upset from the 50 % point of GATE's fall (ps)
-     - -50
-     - -50
-   * - worst charge error (%)
-     - 0.52
-     - 0.52
+     - 0
+     - 0
+   * - pair strikes, forward / reverse / same-value flips (of 4 each)
+     - 4 / 0 / 4
+     - 4 / 0 / 4
+   * - least critical charge over every net (fC)
+     - 570
+     - 562.5
+   * - net cases that flipped (of 128)
+     - 9
+     - 11
+   * - net runs undecided after a good write
+     - 28
+     - 21
+   * - fixed strikes that upset (of 24)
+     - 0
+     - 0
+   * - worst charge error, strike_dice_lat_1 (%)
+     - 0.446
+     - 0.436
+   * - worst charge error, strike_window_dice_lat_1 (%)
+     - 0.526
+     - 0.522
+   * - worst charge error, pair_strike_dice_lat_1 (%)
+     - 0.017
+     - 0.017
+   * - worst charge error, strike_nets_dice_lat_1 (%)
+     - 0.50
+     - 0.45
 
-Only strikes with 0 stored upset the cell inside the window, on n1, n3 and
-db, which are the nodes at 1 that D's complement feeds through the access
-devices.
+No strike time of the window grid upset the cell at either corner. The first
+dice_lat_1 had a window of 375 ps at tt and 425 ps at ss (``signoff run`` at
+commit "Strike window across GATE's fall, Q glitch width, charge grid before
+each DICE bisection, and make test holds the datasheet to the last runs").
+
+Over every net the least critical charge is on a storage node at 0 pushed up
+by a 50 ps pulse, with 1 stored and D at 0. It is 570 fC at tt, on n1 and on
+n3 alike, and 562.5 fC at ss, on n3. That clears the floor of 400 fC but not
+the 2000 fC goal of the stretch row. With a 200 ps fall, n1 and n3 need 1188
+to 1266 fC. The only net other than a storage node that flipped the cell is D
+pushed up, at 1719 fC at tt and 1688 fC at ss, so no data net or stack node
+flipped it up to 2000 fC. No struck net moved the wrong way first.
 
 On its schematic, without the extracted wiring capacitance, ref_lat_1 needs
 about half these charges: 6.96 fC at tt and 5.74 fC at ss (``signoff sim
@@ -295,11 +409,14 @@ The per-case figures are in doc/datasheets/dice_lat_1.rst.
 
 The fault dice_rewired gates the n2 pull-down by n1 instead of n3, in layout
 and CDL together, so LVS passes and n1 and n2 become a plain cross-coupled
-pair. On a copy with the patch applied and its layout drawn again, ``signoff
-sim signoff/purlin.toml strike_dice_lat_1`` at that commit gave three single-node flips at
-the test charge at tt and at ss (least critical charge 22.5 fC and 16.8 fC),
-and signoff's faults check finds the locked row dice_lat_1_single_node
-failing.
+pair. The faults check of ``signoff run`` requires the locked row
+dice_lat_1_single_node to fail with the patch. On the first dice_lat_1, a
+copy with the patch applied and its layout drawn again gave three
+single-node flips at the test charge at tt and at ss (least critical charge
+22.5 fC and 16.8 fC) in ``signoff sim signoff/purlin.toml
+strike_dice_lat_1`` at commit "Strike benches of ref_lat_1 and dice_lat_1,
+datasheet generator, and the DICE rewire fault". The patch now applies to
+the current CDL and to row B2 of cells/dice_lat_1/layout.tcl.
 
 Limits
 ------
@@ -308,11 +425,13 @@ Limits
   the reference's threshold can still be undecided after 5 ns, which fails
   the row. The points are fixed, so a given netlist either does this every
   time or never.
-- The DICE bench simulates both cells in every run, because ngspice cannot
-  drop an instance between runs; it takes about 41 s a corner against 4.5 s
-  for the reference bench alone, and the window bench about 59 s.
-- The grid sees a flip only at its own charges, so a flip band that lies
+- The DICE and window benches simulate both cells in every run, because
+  ngspice cannot drop an instance between runs.
+- The grids see a flip only at their own charges, so a flip band that lies
   between two of them is still missed.
+- The nets bench strikes at one time in the hold, 0.97 ns after GATE's fall.
+  The fixed cases add 0.3 ns and 2.4 ns, and other strike times are not
+  swept.
 - The strike window is resolved to one step of 25 ps, and a window whose
   upsets reach the first or last strike time may be wider than the grid, which
   the datasheet refuses.

@@ -3,12 +3,13 @@ namespace import ::tcltest::*
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set scratch [file join $root build tests variant_decks]
+source [file join $root tools text.tcl]
 
 # The generator runs on a copy of its inputs, and every deck it writes there
 # must equal the committed one.
 proc generate {} {
     file delete -force $::scratch
-    foreach path {benches/variants cells/dice_lat_1 tests/cases/strike_nets} {
+    foreach path {benches/variants cells/dice_lat_1 tests/cases/strike_nets tools/text.tcl} {
         file mkdir [file dirname [file join $::scratch $path]]
         file copy [file join $::root $path] [file join $::scratch $path]
     }
@@ -18,13 +19,6 @@ proc generate {} {
         }
     }
     exec tclsh [file join $::scratch benches variants decks.tcl]
-}
-
-proc read_text {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
 }
 
 proc written {} {

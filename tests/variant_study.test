@@ -41,7 +41,7 @@ Not a sign-off. Schematic of dice_lat_1; runs in build/variants/shared_db/timing
 # GOOD LOGS
 test log-1 {every net, with the net of the least charge} -body {
     read_log [case_log strike_nets_dice_lat_1] strike_nets_dice_lat_1
-} -result {nets_qcrit_fc 242.188 undecided 0 wrong_sense 0 charge_error_pct 0.673806 least_net d}
+} -result {nets_qcrit_fc 242.188 fixed_flips 11 fixed_runs 14 undecided 0 wrong_sense 0 charge_error_pct 0.673806 least_net d}
 
 test log-2 {window, glitch and pair strikes} -body {
     lmap bench {strike_window_dice_lat_1 strike_dice_lat_1 pair_strike_dice_lat_1} {
@@ -112,12 +112,13 @@ test table-1 {one variant row from the good logs, the same at both corners} -bod
             dict set results shared_db $bench $corner [read_log [case_log $bench] $bench]
         }
     }
-    join [lrange [split [table_text $results {shared_db 16}] \n] 15 end] \n
+    join [lrange [split [table_text $results {shared_db 16}] \n] 16 end] \n
 } -result [join {
     {   * - shared_db}
     {     - 16}
     {     - 242 (d)}
     {     - 242 (d)}
+    {     - 11 of 14 / 11 of 14}
     {     - 275 / 275}
     {     - 321 / 321}
     {     - 9.61 (0.768)}

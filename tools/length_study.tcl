@@ -3,6 +3,7 @@ package require Tcl 8.6
 # SETUP
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root char ngspice.tcl]
+source [file join $root tools text.tcl]
 set bench [file join $root benches length_study.sp]
 set build [file join $root build length_study]
 set command "tclsh tools/length_study.tcl"
@@ -25,19 +26,6 @@ proc near {a b} {
 # Whole amperes to picoamperes, 3 significant digits
 proc picoamps {amps} {
     number::figure [expr {$amps * 1e12}]
-}
-
-proc read_text {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc write_text {path text} {
-    set handle [open $path w]
-    puts $handle $text
-    close $handle
 }
 
 # PER-CORNER DECK

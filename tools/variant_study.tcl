@@ -3,6 +3,7 @@ package require Tcl 8.6
 # SETUP
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root char ngspice.tcl]
+source [file join $root tools text.tcl]
 set config signoff/dice_lat_1_variants.toml
 set build build/variants
 set command "tclsh tools/variant_study.tcl"
@@ -14,7 +15,7 @@ set corners {tt ss}
 # Every figure each bench must print. The strike benches all print undecided
 # and wrong_sense, and both are checked wherever they appear.
 set benches {
-    strike_nets_dice_lat_1 {nets_qcrit_fc undecided wrong_sense charge_error_pct}
+    strike_nets_dice_lat_1 {nets_qcrit_fc fixed_flips fixed_runs undecided wrong_sense charge_error_pct}
     strike_window_dice_lat_1 {window_ps undecided wrong_sense}
     strike_dice_lat_1 {q_glitch_ps flips_at_test test_charge_fc undecided wrong_sense}
     pair_strike_dice_lat_1 {adjacent_forward_flips same_value_flips adjacent_reverse_flips undecided wrong_sense}
@@ -22,26 +23,13 @@ set benches {
     timing_dice_lat_1 {d_q_rise_ps d_q_fall_ps setup_ps}
     write_dice_lat_1 {write_errors}
 }
-set counts {undecided wrong_sense readback_errors write_errors flips_at_test
+set counts {undecided wrong_sense readback_errors write_errors flips_at_test fixed_flips fixed_runs
     adjacent_forward_flips same_value_flips adjacent_reverse_flips}
 set must_be_zero {undecided wrong_sense readback_errors}
 
 proc fail {message} {
     puts stderr "variant_study: $message"
     exit 1
-}
-
-proc read_text {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc write_text {path text} {
-    set handle [open $path w]
-    puts $handle $text
-    close $handle
 }
 
 # RUN FOLDERS
@@ -192,6 +180,7 @@ proc table_text {results devices} {
     set header {
         Variant Devices
         "Least charge tt (fC)" "Least charge ss (fC)"
+        "Fixed strikes that upset, tt / ss"
         "Window tt / ss (ps)" "Q glitch tt / ss (ps)"
         "Hold leakage tt (pW, x dlxtp_1)" "Hold leakage ss (pW, x dlxtp_1)"
         "D to Q rise tt (ps)" "D to Q fall tt (ps)" "Setup tt (ps)"
@@ -205,6 +194,12 @@ proc table_text {results devices} {
             set nets [dict get $run strike_nets_dice_lat_1 $corner]
             lappend row "[number::figure [dict get $nets nets_qcrit_fc]] ([dict get $nets least_net])"
         }
+        set fixed {}
+        foreach corner {tt ss} {
+            set nets [dict get $run strike_nets_dice_lat_1 $corner]
+            lappend fixed "[count_text [dict get $nets fixed_flips]] of [count_text [dict get $nets fixed_runs]]"
+        }
+        lappend row [pair_text {*}$fixed]
         foreach {bench name} {strike_window_dice_lat_1 window_ps strike_dice_lat_1 q_glitch_ps} {
             lappend row [pair_text \
                 [number::figure [dict get $run $bench tt $name]] \

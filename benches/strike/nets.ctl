@@ -9,9 +9,10 @@
 * A net at 1 is pushed down. A net at 0 is pushed up and also below ground, where an
 * access device it feeds would open. A strike pushes an n+ diffusion down and a p+
 * diffusion up, so when the caller sets can_rise and can_sink (1 or 0 for each entry), a
-* net is pushed up only if it has a p+ diffusion and down only if it has an n+ one. Each case is struck on the grid until it first flips,
-* then bisected between that point and the one below it; a case that holds on the whole
-* grid has the search limit as its charge. A run that follows a good write and ends
+* net is pushed up only if it has a p+ diffusion and down only if it has an n+ one.
+* Each case is struck on the grid until it first flips, then bisected between that point
+* and the one below it; a case that holds on the whole grid has the search limit as its
+* charge. A run that follows a good write and ends
 * undecided counts as an upset, because near its critical charge the cell can take longer
 * to decide than any settle time, and it is counted in nets_undecided instead of undecided.
 

@@ -1,6 +1,7 @@
 # Run as: tclsh benches/variants/decks.tcl   (writes every variant's strike decks, and the
 # chosen variant's as the decks of benches/)
 set root [file normalize [file join [file dirname [info script]] .. ..]]
+source [file join $root tools text.tcl]
 
 # VARIANTS
 # Struck nets past n0 to n3, each with its probe; the C-element variants add the
@@ -24,20 +25,6 @@ set titles {
 
 proc source_line {index node} {
     return "idut$index $node VGND exp(0 {-push_dut$index*amplitude} {strike_at} {tau_rise} {strike_at} {tau_fall})"
-}
-
-proc read_text {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc write_text {path text} {
-    file mkdir [file dirname $path]
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
 }
 
 # Internal nets of a CDL subcircuit, in the order of first use.
@@ -114,7 +101,7 @@ proc leak_deck {name title cdl offsum path kit_suffix} {
     set map [list NAME $name TITLE $title DUT_NODESET_PARAMS [join $params \n] \
         DUT_NODESETS [join $nodesets \n] DUT_NODES $nets OFFSUM_DEVICES $devices \
         OFFSUM_CONTROL $control OFFSUM_PRINT $print KIT_SUFFIX $kit_suffix]
-    write_text $path [string map $map [read_text [file join $::root benches variants leak.template]]]
+    write_text $path [string trimright [string map $map [read_text [file join $::root benches variants leak.template]]] \n]
 }
 
 # STRIKE DECKS
@@ -195,7 +182,7 @@ proc decks {name variant title folder rig suffix cdl} {
     }
     foreach deck {strike_nets strike_window} {
         set template [read_text [file join $::root benches variants $deck.template]]
-        write_text [file join $folder $deck$suffix.sp] [string map $map $template]
+        write_text [file join $folder $deck$suffix.sp] [string trimright [string map $map $template] \n]
     }
 }
 
