@@ -12,7 +12,7 @@ source $tool
 
 # HELPERS
 proc case_log {bench} {
-    file join $::cases $bench.log
+    file join $::cases $bench.txt
 }
 
 # Apply string edits to a bench's log, which must each change it, and read the result.
@@ -20,7 +20,7 @@ proc read_edited {bench edits} {
     set text [read_text [case_log $bench]]
     foreach {old new} $edits {
         if {[string first $old $text] < 0} {
-            error "edit not found in $bench.log: $old"
+            error "edit not found in $bench.txt: $old"
         }
         set text [string map [list $old $new] $text]
     }
