@@ -630,9 +630,9 @@ Review of the storage circuit change
 ------------------------------------
 
 The variant study of dice_lat_1 (doc/dice_lat_1.rst, Variants) changed the
-storage circuit, so it was reviewed again from the requirements, the plan
-and a description of the chosen circuit alone. That review gave S1 to S15.
-S16 to S19 were found while building the change.
+storage circuit, so the change went through a design review that read only
+the requirements, the plan and a description of the chosen circuit. It gave
+S1 to S15. S16 to S19 were found while building the change.
 
 .. list-table::
    :header-rows: 1

@@ -106,16 +106,17 @@ of the other two nodes, so the weak threshold drop on a rising node does not
 matter. Transmission gates would add an off PMOS in every hold state. The
 storage channel lengths come from the study in doc/leakage.rst. The driver
 PMOS are wider and shorter than the storage devices, and DE's is of standard
-threshold, because with the storage sizes the two-stage path to D0 and D2 gave
-a setup of 2.3 times the first cell's (Variants, below).
+threshold, because with the storage sizes the two-stage path to D0 and D2
+missed the setup bound of the variant study (Variants, below).
 
 Q comes from a C-element of n1 and n3, so it changes only when both have
 changed. A strike that moves one storage node, which the loop then restores,
 leaves Q floating on its own capacitance for that time rather than driving it
 to the wrong rail. The C-element PMOS are 0.35 um long, because at 0.18 um
 the stack was the largest single leak of the worst hold state and the cell
-leaked 1.03 times dlxtp_1 at ss 100 C. The output load never reaches the
-storage loop.
+leaked 1.03 times dlxtp_1 at ss 100 C (``signoff sim signoff/purlin.toml
+leak_dice_lat_1`` on that layout, a run that was not kept). The output load
+never reaches the storage loop.
 
 Upsetting pairs
 ---------------

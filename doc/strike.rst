@@ -297,9 +297,11 @@ line ``least critical charge:`` and as ``least_on_NET``. It also prints
 The floor is more than three times the test charge. A data net shared by two
 access devices would fall far below it, as the first dice_lat_1 did at 48 fC
 at ss on its schematic (doc/dice_lat_1.rst, Variants). The fault
-nets_strike_sense reverses the db1 source and must fail the sense row, and
-nets_not_below_ground never pushes a net at 0 below ground and must fail the
-cases row.
+nets_strike_sense reverses the db1 source and must fail the sense row.
+nets_not_below_ground never pushes a net at 0 below ground. It is caught by
+the case count of the same search on the made-up cell of
+tests/strike_scripts.test (nets-9), which takes seconds, where running the
+bench again would take minutes a corner.
 
 Shared scripts
 --------------

@@ -652,4 +652,10 @@ test nets-24 {can_rise shorter than nodes fails in ngspice} -body {
     regexp -line {^Error: bad set form} $output
 } -result 1
 
+# The exit status tells a planted fault's run whether a case failed.
+proc ::tcltest::cleanupTestsHook {} {
+    variable numTests
+    set ::failed_cases $numTests(Failed)
+}
 cleanupTests
+exit [expr {$failed_cases > 0}]
