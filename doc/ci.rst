@@ -69,8 +69,8 @@ affinity, so they run two or eight jobs.
      - 0.6
    * - whole CI, HOME empty
      - ``env -i PATH=$PATH HOME= CI=true bash .ci/run``
-     - 883.8
-     - 498.2
+     - 2568.9
+     - 1654.3
 
 Every row comes from one run of each command, in a clean clone with each
 step after the ones above it, at commit "Bench figures, datasheet and review
@@ -118,6 +118,25 @@ run alone is no slower than before. The two-core whole run of 883.8 s is
 close to the sum of the steps timed now, while the earlier one was shorter
 than the sum of its own step rows, so the machine's speed has varied again.
 Both stay inside the 60 minutes.
+
+The storage circuit change (doc/dice_lat_1.rst, Variants) added the bench
+that strikes every net of dice_lat_1, which runs a few minutes a corner as one
+ngspice process, and the write and timing benches. Whole runs from clean
+clones took 1654.3 s under ``taskset -c 0-7`` at commit "Variant study
+fixtures as .txt, which the ignore list does not hide" and 2568.9 s under
+``taskset -c 0,1`` at commit "Below-ground fault caught by the nets search on
+the made-up cell ...". Both ended with "855 passed, 0 failed", SIGNOFF PASS for
+the sweep and SIGNOFF OPEN for the library. In them signoff's library checks
+printed 419 s and 755 s for the spec check and 842 s and 1124 s for the faults
+check (eight and two cores), against about 240 s for the faults on two cores
+before. The spec check runs the new bench at both corners, and the fault
+nets_strike_sense runs it again. The eight-core run still had the fault
+nets_not_below_ground on that bench, which now runs the made-up cell of
+tests/strike_scripts.test instead. The own tests took 144.7 s at the first of
+those commits, timed in its clone after CI under ``taskset -c 2-7`` while the
+two-core run used cores 0 and 1. The other rows of the table were not timed
+again. The two-core whole run stays inside the 60 minutes, with about 17
+minutes to spare.
 
 Checkout paths
 --------------

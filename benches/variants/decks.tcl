@@ -1,11 +1,12 @@
-# Run as: tclsh benches/variants/decks.tcl   (writes every variant's strike decks, and the
-# chosen variant's as the decks of benches/)
+# Run as: tclsh benches/variants/decks.tcl   (writes every variant's strike and leakage
+# decks, and the chosen variant's as the decks of benches/)
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 source [file join $root tools text.tcl]
 
 # VARIANTS
 # Struck nets past n0 to n3, each with its probe; the C-element variants add the
-# midpoints of the output stacks. nets.sp strikes every one, window.sp the data nets.
+# midpoints of the output stacks. strike_nets.sp strikes every one, strike_window.sp the
+# storage and data nets.
 set chosen own_nets_c
 set variants {
     shared_db    {data {db} input d}
@@ -27,7 +28,7 @@ proc source_line {index node} {
     return "idut$index $node VGND exp(0 {-push_dut$index*amplitude} {strike_at} {tau_rise} {strike_at} {tau_fall})"
 }
 
-# Internal nets of a CDL subcircuit, in the order of first use.
+# Internal nets of a CDL subcircuit, n0 to n3 first and the rest in the order of first use.
 proc internal_nets {path} {
     set ports {}
     set nets {}
