@@ -112,6 +112,11 @@ proc strips::stub_extent {x bus_x} {
     return [list [expr {min($x - $contact, $bus_x - $landing)}] [expr {max($x + $contact, $bus_x + $landing)}]]
 }
 
+# Gate width of a strip, the least nfet and pfet width when it gives none.
+proc strips::width {strip} {
+    expr {[dict exists $strip w] ? [dict get $strip w] : 0.42}
+}
+
 # Widen a net's span in a dict of spans held by the caller.
 proc strips::extend {spans_name net y} {
     upvar 1 $spans_name spans
@@ -182,7 +187,7 @@ proc strips::cell {root cell layout} {
         if {[string match pfet* $device] != ([dict get $row_region $row] eq "P")} {
             error "strips: $device in row $row of region [dict get $row_region $row]"
         }
-        set w [expr {[dict exists $strip w] ? [dict get $strip w] : 0.42}]
+        set w [width $strip]
         if {[dict exists $row_w $row]} {
             set w [expr {max($w, [dict get $row_w $row])}]
         }
@@ -254,7 +259,7 @@ proc strips::cell {root cell layout} {
         }
         set at [expr {[dict exists $strip at] ? [dict get $strip at] : ""}]
         set gate_side [expr {[dict exists $strip gate] ? [dict get $strip gate] : "alternate"}]
-        set w [expr {[dict exists $strip w] ? [dict get $strip w] : 0.42}]
+        set w [width $strip]
         set row [dict get $strip row]
         set ends [fingers $device $w $lengths [dict get $row_y $row] $nets $column $at $gate_side]
         dict for {net span} $ends {
