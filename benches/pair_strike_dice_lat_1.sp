@@ -84,7 +84,7 @@ foreach stored 0 1
     reset
     * reset discards the save list, so it is given again before every run
     save all @istrike0[current] @istrike1[current] @istrike2[current] @istrike3[current]
-    tran 1p $&stop_at
+    tran 5p $&stop_at
 
     * SAMPLES
     * before is the last point ahead of the strike, probe the first point 10 ps into it

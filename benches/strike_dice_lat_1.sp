@@ -58,7 +58,12 @@ set output = qref
 set nodes = ( 0 1 )
 set nets = ( n0 n1 )
 set inverted = ( 0 1 )
+* Every case of the reference flips below 31.25 fC (the limit over 2^4) at tt and ss.
+set least_only
+set search_lead = 4
 source $scripts/search.ctl
+unset least_only
+unset search_lead
 let test_charge = 10*least
 let test_charge_fc = test_charge/1f
 echo "test_charge_fc = $&test_charge_fc"
@@ -72,14 +77,6 @@ set nodes = ( 0 1 2 3 )
 set nets = ( n0 n1 n2 n3 )
 set inverted = ( 0 1 0 1 )
 source $scripts/single.ctl
-
-* CRITICAL CHARGE
-* A flip at low charge would go unseen by a bisection that never flips, so each case is
-* first struck on a fixed grid. The DICE decided within 1.14 ns of every grid strike at
-* ss, so grid runs settle for 2.5 ns.
-set grid = ( 1 2 5 10 20 50 100 200 500 )
-set grid_settle = 2.5n
-source $scripts/search.ctl
 
 * SENSITIVE PAIRS
 * Entries 0 to 3 hold 0, entries 4 to 7 hold 1: the same-value pairs (0,2) and (1,3), then

@@ -52,6 +52,8 @@ set output = q
 set nodes = ( 0 1 )
 set nets = ( n0 n1 )
 set inverted = ( 0 1 )
+* Every case of the reference flips below 31.25 fC (the limit over 2^4) at tt and ss.
+set search_lead = 4
 source $scripts/search.ctl
 
 * SECOND SIMULATION

@@ -7,14 +7,14 @@ source [file join $root tests cases pcell_sweep_cases.tcl]
 
 # LIBRARY CELLS
 foreach cell [audit::library_cells $root] {
-    test audit-$cell "GDS audit of $cell" -body {
+    test audit-cell-$cell "GDS audit of $cell" -body {
         audit::run $root $cell
     } -result pass
 }
 
 # SWEEP CASES
 foreach name [sweep::names] {
-    test audit-$name "GDS audit of sweep case $name" -body {
+    test audit-sweep-$name "GDS audit of sweep case $name" -body {
         audit::run $root $name
     } -result pass
 }

@@ -13,6 +13,8 @@ let fixed_runs = 0
 alterparam tau_fall = 200p
 alterparam settle = 5n
 let row = 0
+set fixed_held_stored = -1
+set fixed_held_level = -1
 foreach fixed_name $fixed_names
   let row = row + 1
   set entry = $fixed_entries[$&row]
@@ -22,6 +24,13 @@ foreach fixed_name $fixed_names
   alterparam level = $fixed_level
   set fixed_delay = $fixed_delays[$&row]
   let strike_time = gate_half + $fixed_delay*1p
+  * A row with the stored value and level of the row before it keeps that row's held state.
+  if ($stored ne $fixed_held_stored) | ($fixed_level ne $fixed_held_level)
+    source $scripts/held.ctl
+    set fixed_held_stored = $stored
+    set fixed_held_level = $fixed_level
+  end
+  alterparam write = 1
   alterparam strike_at = $&strike_time
   set fixed_charge = $fixed_charges[$&row]
   let strike_charge = $fixed_charge*1f

@@ -5,16 +5,18 @@
 * each level of D and each pulse fall time. The caller sets tag, instance, output, nodes,
 * nets, probes (the node each entry strikes), inverted, checked, falls (in ps), grid (in fC,
 * the last point the search limit), grid_settle and nets_halvings, and the deck has the
-* parameters stored, level and tau_fall.
+* parameters stored, level, tau_fall and write and the clamps that held.ctl sets.
 * A net at 1 is pushed down. A net at 0 is pushed up and also below ground, where an
 * access device it feeds would open. A strike pushes an n+ diffusion down and a p+
 * diffusion up, so when the caller sets can_rise and can_sink (1 or 0 for each entry), a
 * net is pushed up only if it has a p+ diffusion and down only if it has an n+ one.
-* Each case is struck on the grid until it first flips, then bisected between that point
-* and the one below it; a case that holds on the whole grid has the search limit as its
-* charge. A run that follows a good write and ends
-* undecided counts as an upset, because near its critical charge the cell can take longer
-* to decide than any settle time, and it is counted in nets_undecided instead of undecided.
+* Each case is struck at the search limit first. A case that holds there has the limit as
+* its charge. One that upsets is struck on the grid from the bottom until it first upsets,
+* then bisected between that point and the one below it. A run that follows a good write
+* and ends undecided counts as an upset, because near its critical charge the cell can take
+* longer to decide than any settle time, and it is counted in nets_undecided instead of
+* undecided. Each stored value and level of D is written once by held.ctl, and its strikes
+* start from the state that write leaves.
 
 * LISTS
 * An entry past the end of a list would reuse the last entry's values, so the run is voided.
@@ -34,6 +36,7 @@ let nets_least = 0
 let nets_cases = 0
 let nets_flipped_cases = 0
 let nets_undecided = 0
+let nets_write_misses = 0
 let nets_named = 0
 let nets_search_settle = stop_at - strike_at
 set nets_least_case = none
@@ -46,26 +49,17 @@ foreach fall_ps $falls
 alterparam tau_fall = {$fall_ps}p
 foreach stored 0 1
   foreach level 0 1
-    * LEVELS
-    * One run without a strike gives the level of every net just before the strike time.
-    alterparam stored = $stored
+    * WRITE
+    * One write for each stored value and level of D, and every strike starts from the state
+    * it leaves, so the levels of the nets come from it too.
     alterparam level = $level
-    foreach each $nodes
-      alterparam push_$tag$each = 0
+    source $scripts/held.ctl
+    set highs = ( $held_highs )
+    if $held_misses gt 0
+      echo "nets: the write of $stored with D at $level leaves $held_misses nets off their level"
+      let nets_write_misses = nets_write_misses + $held_misses
+      let undecided = undecided + $held_misses
     end
-    reset
-    save all
-    tran $&time_step $&strike_at
-    let last = length(time) - 1
-    let rail = v(vpwr)[last]
-    set highs = ( )
-    foreach each $nodes
-      let slot = $each + 1
-      set probe = $probes[$&slot]
-      let high_now = v($probe)[last] gt rail/2
-      set highs = ( $highs "$&high_now" )
-    end
-    destroy all
 
     foreach each $nodes
       * run.ctl loops over each too, so the entry is kept under a name of its own
@@ -96,20 +90,29 @@ foreach stored 0 1
         end
 
         * GRID
+        * The top of the grid first. A case that holds there is taken to hold below it too,
+        * and one that upsets is struck on the grid from the bottom until it first upsets.
         alterparam settle = $grid_settle
         let low = 0
         let high = nets_limit
-        let case_flips = 0
-        foreach grid_fc $grid
-          let strike_charge = $grid_fc*1f
-          source $scripts/run.ctl
-          source $scripts/nets_verdict.ctl
-          if upset
-            let high = strike_charge
-            let case_flips = 1
-            break
+        let strike_charge = nets_limit
+        source $scripts/run.ctl
+        source $scripts/nets_verdict.ctl
+        let case_flips = upset
+        if case_flips
+          foreach grid_fc $grid
+            let strike_charge = $grid_fc*1f
+            if strike_charge ge nets_limit
+              break
+            end
+            source $scripts/run.ctl
+            source $scripts/nets_verdict.ctl
+            if upset
+              let high = strike_charge
+              break
+            end
+            let low = strike_charge
           end
-          let low = strike_charge
         end
         alterparam settle = $&nets_search_settle
 
@@ -154,6 +157,7 @@ echo "{$prefix}nets_flipped_cases = $&nets_flipped_cases"
 echo "{$prefix}nets_search_limit_fc = $&limit_fc"
 echo "{$prefix}nets_halvings = $nets_halvings"
 echo "{$prefix}nets_undecided = $&nets_undecided"
+echo "{$prefix}nets_write_misses = $&nets_write_misses"
 echo "least critical charge: $nets_least_case"
 if nets_named
   echo "{$prefix}least_on_{$nets_least_net} = 1"

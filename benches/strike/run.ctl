@@ -119,11 +119,19 @@ end
 
 * INJECTED CHARGE
 * Every source of the cell is integrated, so a pulse on a node that is not struck counts as a miss.
-let hit = vector($#nodes) * 0
+* The tallies are indexed by entry, and sized one past the highest entry so that a single
+* entry does not make them scalars.
+let entries = 1
+foreach each $nodes
+  if $each ge entries
+    let entries = $each + 1
+  end
+end
+let hit = vector(entries + 1) * 0
 foreach each $struck
   let hit[$each] = 1
 end
-let miss = vector($#nodes) * 0
+let miss = vector(entries + 1) * 0
 foreach each $nodes
   let flow = integ(@i$tag{$each}[current])
   let miss[$each] = 100*abs(abs(flow[last]) - hit[$each]*strike_charge)/strike_charge
@@ -143,4 +151,16 @@ let undecided = undecided + $case_open
 let wrong_sense = wrong_sense + $case_wrong
 if $case_charge_miss gt charge_error
   let charge_error = $case_charge_miss
+end
+
+* STOP
+* A strike that first moves the wrong way, or a source 10 % or more off its charge, makes
+* every later figure of the session meaningless, so the session ends here with its tallies
+* and prints nothing else.
+if ($case_wrong gt 0) | ($case_charge_miss ge 10)
+  echo "stopped: the strike source is wrong, so the bench ends before its figures"
+  echo "undecided = $&undecided"
+  echo "wrong_sense = $&wrong_sense"
+  echo "charge_error_pct = $&charge_error"
+  quit
 end

@@ -115,10 +115,12 @@ proc decks {name variant title folder rig suffix cdl} {
     }
     set window_nets $nets
     set window_probes $probes
+    set window_clamped $probes
     if {[dict exists $variant output]} {
         foreach net [dict get $variant output] {
             lappend nets $net
             lappend probes xdut.$net
+            lappend window_clamped xdut.$net
         }
     }
     lappend nets [dict get $variant input]
@@ -166,7 +168,10 @@ proc decks {name variant title folder rig suffix cdl} {
     foreach key [array names fixed] {
         lappend map FIXED_$key $fixed($key)
     }
-    foreach {key list_nets list_probes} [list NETS $nets $probes WINDOW $window_nets $window_probes] {
+    # Every net of the cell is clamped at the start of a run, the struck ones first in the
+    # order of their entries.
+    foreach {key list_nets list_probes clamped} [list NETS $nets $probes $probes \
+            WINDOW $window_nets $window_probes $window_clamped] {
         set indices {}
         set params {}
         set sources {}
@@ -178,8 +183,18 @@ proc decks {name variant title folder rig suffix cdl} {
             lappend sources [source_line $index $probe]
             lappend inverted [regexp {^(n1|n3|db\d?|de)$} $net]
         }
+        set clamp_params {}
+        set clamps {}
+        foreach probe $clamped {
+            set index [llength $clamp_params]
+            lappend clamp_params ic_dut$index=0
+            lappend clamps "v($probe)={ic_dut$index}"
+        }
+        lappend clamp_params ic_out=0
+        lappend clamps "v(q)={ic_out}"
         lappend map ${key}_INDICES $indices ${key}_NETS $list_nets ${key}_PROBES $list_probes \
-            ${key}_PARAMS $params ${key}_SOURCES [join $sources \n] ${key}_INVERTED $inverted
+            ${key}_PARAMS $params ${key}_SOURCES [join $sources \n] ${key}_INVERTED $inverted \
+            ${key}_IC_PARAMS $clamp_params ${key}_IC $clamps ${key}_CLAMPED $clamped
     }
     foreach deck {strike_nets strike_window} {
         set template [read_text [file join $::root benches variants $deck.template]]

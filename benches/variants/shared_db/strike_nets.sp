@@ -6,6 +6,11 @@ strike on every net of dice_lat_1 while the latch holds
 .include ../../strike/nets_rig.sp
 .param push_dut0=0 push_dut1=0 push_dut2=0 push_dut3=0 push_dut4=0 push_dut5=0
 
+* START
+* Every net of the cell, clamped at the start of each run by benches/strike/held.ctl.
+.param ic_dut0=0 ic_dut1=0 ic_dut2=0 ic_dut3=0 ic_dut4=0 ic_dut5=0 ic_out=0
+.ic v(xdut.n0)={ic_dut0} v(xdut.n1)={ic_dut1} v(xdut.n2)={ic_dut2} v(xdut.n3)={ic_dut3} v(xdut.db)={ic_dut4} v(d)={ic_dut5} v(q)={ic_out}
+
 * STRIKES
 * Each source draws current out of its net into VGND, so push = 1 (toward VPWR) needs a
 * negative current and push = -1 (toward VGND) a positive one.

@@ -13,24 +13,38 @@ strike window of dice_lat_1 across the falling edge of GATE, at ten times the re
 .param amplitude={charge/(tau_fall-tau_rise)}
 * The strike comes strike_delay after the 50 % point of GATE's fall. The reference is
 * bisected with GATE falling at 1.12 ns and the strike at 2.1 ns, as in strike_dice_lat_1.
+* With write = 0 GATE is high from the start and falls at held_fall, and a run starts from
+* the clamped state that benches/strike/held.ctl takes from a write run at written_at,
+* as far before the fall of the write run.
+.param write=1
 .param gate_fall=1.12n
+.param held_fall=0.7n
+.param fall_at={write > 0.5 ? gate_fall : held_fall}
+.param written_at={gate_fall-held_fall}
 .param strike_delay=0.97n
-.param strike_at={gate_fall+10p+strike_delay}
+.param strike_at={fall_at+10p+strike_delay}
 .param settle=5n
 .param push_ref0=0 push_ref1=0
 .param push_dut0=0 push_dut1=0 push_dut2=0 push_dut3=0 push_dut4=0
 .csparam strike_at={strike_at}
 .csparam stop_at={strike_at+settle}
+.csparam written_at={written_at}
+.csparam supply={vdd}
 .csparam time_step=5p
 
 * SUPPLIES AND INPUTS
 vpwr VPWR 0 {vdd}
 vgnd VGND 0 0
 vd D VGND {stored*vdd}
-vgate GATE VGND pwl(0 0 0.1n 0 0.12n {vdd} {gate_fall} {vdd} {gate_fall+20p} 0)
+vgate GATE VGND pwl(0 {(1-write)*vdd} 0.1n {(1-write)*vdd} 0.12n {vdd} {fall_at} {vdd} {fall_at+20p} 0)
 
 xref D GATE QREF VPWR VGND ref_lat_1
 xdut D GATE Q VPWR VGND dice_lat_1
+
+* START
+* Every net of dice_lat_1, clamped at the start of each run by benches/strike/held.ctl.
+.param ic_dut0=0 ic_dut1=0 ic_dut2=0 ic_dut3=0 ic_dut4=0 ic_out=0
+.ic v(xdut.n0)={ic_dut0} v(xdut.n1)={ic_dut1} v(xdut.n2)={ic_dut2} v(xdut.n3)={ic_dut3} v(xdut.db)={ic_dut4} v(q)={ic_out}
 
 * STRIKES
 * Each source draws current out of its node into VGND, so push = 1 (toward VPWR)
@@ -61,27 +75,40 @@ set output = qref
 set nodes = ( 0 1 )
 set nets = ( n0 n1 )
 set inverted = ( 0 1 )
+* Every case of the reference flips below 31.25 fC (the limit over 2^4) at tt and ss.
+set least_only
+set search_lead = 4
 source $scripts/search.ctl
+unset least_only
+unset search_lead
 let test_charge = 10*least
 let test_charge_fc = test_charge/1f
 echo "test_charge_fc = $&test_charge_fc"
 
 * WINDOW
-* GATE stays high until 3 ns, so the write and Q have settled well before the earliest
-* strike, Q within 1.6 ns of GATE rising at ss.
+* The write run of held.ctl keeps GATE high until 3 ns, so the write and Q have settled
+* (Q within 1.6 ns of GATE rising at ss) when the state is taken at 2.3 ns. Every window
+* run starts from that state and GATE falls at 0.7 ns.
 * In a scan of the first dice_lat_1 at 10 ps steps the cell upset from 0.46 ns to 0.04 ns
 * before the 50 % point of the fall, at tt and ss, and held from there to 0.3 ns after it.
-* The grid runs from -575 ps to +75 ps, about 0.1 ns past either end of that span.
+* The grid runs from -575 ps to +75 ps, about 0.1 ns past either end of that span, and is
+* struck every 100 ps first, so a window of 100 ps or more is found whole.
 alterparam gate_fall = 3n
+* The DICE decided within 1.14 ns of every grid strike of the critical-charge search at
+* ss, so window runs settle for 2.5 ns as those do; one still undecided then widens the
+* window. At 1.5 ns the window at ss came out 325 ps wide, all of it runs left undecided.
+alterparam settle = 2.5n
 set tag = dut
 set instance = xdut
 set output = q
 set nodes = ( 0 1 2 3 4 )
 set nets = ( n0 n1 n2 n3 db )
+set probes = ( xdut.n0 xdut.n1 xdut.n2 xdut.n3 xdut.db )
 set inverted = ( 0 1 0 1 1 )
 let window_from = -575p
 let window_step = 25p
 let window_points = 27
+let window_coarse = 4
 source $scripts/window.ctl
 
 * SECOND SIMULATION

@@ -17,6 +17,16 @@ made-up cell of voltage sources for the strike script tests, not a library cell
 .csparam stop_at={strike_at+settle}
 .csparam time_step=1p
 
+* START
+* held.ctl writes with write = 1 up to written_at and clamps every run after it at the
+* state it took there. The made-up cell is the same either way, and each net sits behind
+* 1 kOhm with no capacitance, so a clamp holds only the point at t = 0.
+.param write=1
+.param ic_fake0=0 ic_fake1=0 ic_out=0
+.ic v(xfake.n0)={ic_fake0} v(xfake.n1)={ic_fake1} v(q)={ic_out}
+.csparam written_at=50p
+.csparam supply=1.8
+
 * LEVELS
 * Levels are fractions of the rail. A strike flips the cell when the charge on a struck node
 * passes that node's threshold for the stored value, or lies inside the band, and the strike
@@ -48,19 +58,21 @@ made-up cell of voltage sources for the strike script tests, not a library cell
 .param glitch_at={strike_at + 200p}
 
 * GATE EDGE
-* n1 dips toward VGND by edge_dip (a fraction of the rail) for 60 ps from gate_half.
+* n1 leaves its level toward the other rail by edge_dip (a fraction of the rail) for 60 ps
+* from gate_half, the way a strike there pushes it, so the strike's first move stays right.
 .param edge_dip=0
 
 vpwr VPWR 0 1.8
 xfake Q VPWR fake
 
 .subckt fake Q VPWR
-* Each node sits behind 1 kOhm, so a strike source moves it by its current.
-vq Q qbase pwl(0 0 {glitch_at} 0 {glitch_at + 10p} {1.8*glitch*(1 - 2*stored)} {glitch_at + 10p + glitch_width} {1.8*glitch*(1 - 2*stored)} {glitch_at + 20p + glitch_width} 0)
+* Each node and Q sit behind 1 kOhm, so a strike source moves a node by its current.
+vq qdrive qbase pwl(0 0 {glitch_at} 0 {glitch_at + 10p} {1.8*glitch*(1 - 2*stored)} {glitch_at + 10p + glitch_width} {1.8*glitch*(1 - 2*stored)} {glitch_at + 20p + glitch_width} 0)
 vqbase qbase 0 pwl(0 {1.8*(stored + q_shift_start)} {strike_at + flip_delay} {1.8*(stored + q_shift_start)} {strike_at + flip_delay + 50p} {1.8*(after + q_shift_end + stall*(0.5 - after))})
 v0 a0 0 pwl(0 {1.8*(stored + n0_shift_start)} {strike_at + flip_delay} {1.8*(stored + n0_shift_start)} {strike_at + flip_delay + 50p} {1.8*(after + n0_shift_end)})
 v1 a1x 0 pwl(0 {1.8*(1 - stored + n1_shift_start)} {strike_at + flip_delay} {1.8*(1 - stored + n1_shift_start)} {strike_at + flip_delay + 50p} {1.8*(1 - after + n1_shift_end)})
-vdip a1 a1x pwl(0 0 {gate_half} 0 {gate_half + 1p} {-1.8*edge_dip} {gate_half + 60p} {-1.8*edge_dip} {gate_half + 61p} 0)
+vdip a1 a1x pwl(0 0 {gate_half} 0 {gate_half + 1p} {-1.8*edge_dip*(1 - 2*stored)} {gate_half + 60p} {-1.8*edge_dip*(1 - 2*stored)} {gate_half + 61p} 0)
+rq qdrive Q 1k
 r0 a0 n0 1k
 r1 a1 n1 1k
 .ends
@@ -80,6 +92,7 @@ set instance = xfake
 set output = q
 set nodes = ( 0 1 )
 set nets = ( n0 n1 )
+set probes = ( xfake.n0 xfake.n1 )
 set inverted = ( 0 1 )
 CASE
 echo "undecided = $&undecided"
