@@ -45,6 +45,7 @@ namespace eval datasheet {
         window_from       window_from_ps
         window_step       window_step_ps
         window_points     window_points
+        window_coarse     window_coarse
         separation        pair_separation_um
         nets_case         qcrit_NET_storedVALUE_dLEVEL_DIRECTION_fallFALL_fc
         nets_least        nets_qcrit_fc
@@ -111,10 +112,11 @@ namespace eval datasheet {
     # CELLS
     # Per cell: its pins and timing figures, the kit cell beside it, its
     # leakage bench and hold states with the kit's Liberty state for each. A
-    # storage cell adds its strike benches, storage nodes, output stage and
-    # reference, the window keys where it has a window bench and the every-net
-    # bench where it has one. A timing figure with "kit none" has no arc in the
-    # kit cell. Where several tables are named, the worst is given.
+    # storage cell adds its strike bench, its critical-charge bench (search),
+    # storage nodes, output stage and reference, the window keys where it has a
+    # window bench and the every-net bench where it has one. A timing figure
+    # with "kit none" has no arc in the kit cell. Where several tables are
+    # named, the worst is given.
     variable cells {
         dice_lat_1 {
             function {DICE latch, transparent while GATE is high}
@@ -140,6 +142,7 @@ namespace eval datasheet {
             kit sky130_fd_sc_hd__dlxtp_1
             leakage leak_dice_lat_1
             strike strike_dice_lat_1
+            search qcrit_dice_lat_1
             window strike_window_dice_lat_1
             window_nets {n0 n1 n2 n3 db1 db3 d0 d2 de}
             window_edge {GATE fall}
@@ -990,7 +993,7 @@ proc datasheet::window_names {nets} {
         }
     }
     concat $wanted [lmap key {window window_latest window_upsets window_undecided window_edge
-        window_from window_step window_points} {name $key}]
+        window_from window_step window_points window_coarse} {name $key}]
 }
 
 # The widest and the latest case, each checked against the one the bench
@@ -1005,6 +1008,10 @@ proc datasheet::window {run nets} {
     set points [count [dict get $values [name window_points]] "[name window_points] in $path"]
     if {$step <= 0 || $points < 2} {
         fail "the strike times in $path are $points every [format %g $step] ps, not a grid"
+    }
+    set coarse [count [dict get $values [name window_coarse]] "[name window_coarse] in $path"]
+    if {$coarse < 1} {
+        fail "[name window_coarse] is 0 in $path, so no strike time was struck first"
     }
     set end [expr {$from + ($points - 1) * $step}]
     set before [expr {$from - $step}]
@@ -1063,7 +1070,7 @@ proc datasheet::window {run nets} {
         fail "[name window_latest] is [format %g $printed] in $path but the latest case is [format %g $expected]"
     }
     dict create width $widest latest $latest upsets $upsets undecided $undecided \
-        from $from step $step points $points cases $cases
+        from $from step $step points $points coarse $coarse cases $cases
 }
 
 # STRIKES ON EVERY NET
@@ -1551,11 +1558,13 @@ proc datasheet::strikes {cell facts settings} {
     set reference [dict get $facts reference]
     set reference_facts [dict get $references $reference]
     set strike_bench [dict get $facts strike]
+    set search_bench [dict get $facts search]
     set reference_bench [dict get $reference_facts strike]
     set windowed [dict exists $facts window]
     set every_net [dict exists $facts nets]
 
     set strike_runs [dict create]
+    set search_runs [dict create]
     set reference_runs [dict create]
     set window_runs [dict create]
     set nets_runs [dict create]
@@ -1571,21 +1580,28 @@ proc datasheet::strikes {cell facts settings} {
         dict set run strike [cases $run [dict get $reference_facts nodes]]
         dict set reference_runs $corner $run
 
-        set run [run_log $runs_path $strike_bench $corner strike [concat [list [name least_charge] [name least_flipped] \
-            [name reference_charge] [name test_charge] [name test_flips] [name pair_flips] [name grid_flips] \
-            [name search_limit] [name search_halvings] [name reference_search_limit] [name reference_search_halvings] \
-            [name grid_points]] [glitch_names [dict get $facts nodes]]]]
+        set run [run_log $runs_path $strike_bench $corner strike [concat [list [name reference_charge] \
+            [name test_charge] [name test_flips] [name pair_flips] [name reference_search_limit] \
+            [name reference_search_halvings]] [glitch_names [dict get $facts nodes]]]]
         at_corner $run $conditions
-        dict set run search [run_search $run search_limit search_halvings]
-        lappend searches [run_search $run reference_search_limit reference_search_halvings] [dict get $run search]
-        dict set run grid [grid_charges $run]
-        dict set run strike [cases $run [dict get $facts nodes]]
+        lappend searches [run_search $run reference_search_limit reference_search_halvings]
         dict set run glitch [glitch $run [dict get $facts nodes]]
         set path [shown [dict get $run path]]
-        foreach key {grid_flips test_flips pair_flips} {
+        foreach key {test_flips pair_flips} {
             dict set run $key [count [dict get $run values [name $key]] "[name $key] in $path"]
         }
         dict set strike_runs $corner $run
+
+        set run [run_log $runs_path $search_bench $corner strike [lmap key {least_charge least_flipped
+            grid_flips search_limit search_halvings grid_points} {name $key}]]
+        at_corner $run $conditions
+        dict set run search [run_search $run search_limit search_halvings]
+        lappend searches [dict get $run search]
+        dict set run grid [grid_charges $run]
+        dict set run strike [cases $run [dict get $facts nodes]]
+        set path [shown [dict get $run path]]
+        dict set run grid_flips [count [dict get $run values [name grid_flips]] "[name grid_flips] in $path"]
+        dict set search_runs $corner $run
 
         if {$windowed} {
             set window_nets [dict get $facts window_nets]
@@ -1616,10 +1632,10 @@ proc datasheet::strikes {cell facts settings} {
     if {$every_net} {
         set nets_search [same_search $nets_searches]
     }
-    set first_run [dict get $strike_runs [lindex $corners 0]]
+    set first_run [dict get $search_runs [lindex $corners 0]]
     set grid [dict get $first_run grid]
     foreach corner $corners {
-        set run [dict get $strike_runs $corner]
+        set run [dict get $search_runs $corner]
         set points [dict get $run grid]
         if {[llength $points] != [llength $grid]} {
             fail "[name grid_points] is [llength $points] in [shown [dict get $run path]]
@@ -1649,7 +1665,7 @@ proc datasheet::strikes {cell facts settings} {
             fail "$reference did not flip up to [number::figure $search_limit] fC in $path, so there is no test charge"
         }
         dict set reference_runs $corner least [bench_least $run]
-        dict set strike_runs $corner least [bench_least [dict get $strike_runs $corner]]
+        dict set search_runs $corner least [bench_least [dict get $search_runs $corner]]
 
         set decks [list [dict get $strike_runs $corner]]
         if {$windowed} {
@@ -1675,7 +1691,7 @@ proc datasheet::strikes {cell facts settings} {
         set first [dict get $window_runs [lindex $corners 0] window]
         foreach corner $corners {
             set window [dict get $window_runs $corner window]
-            foreach key {from step points} {
+            foreach key {from step points coarse} {
                 if {abs([dict get $window $key] - [dict get $first $key]) > 1e-6 * abs([dict get $first step])} {
                     fail "the strike times in [shown [dict get $window_runs $corner path]] are not those of
                         [shown [dict get $window_runs [lindex $corners 0] path]]"
@@ -1685,7 +1701,7 @@ proc datasheet::strikes {cell facts settings} {
     }
 
     dict create reference $reference reference_facts $reference_facts strike_runs $strike_runs \
-        reference_runs $reference_runs window_runs $window_runs search $search \
+        search_runs $search_runs reference_runs $reference_runs window_runs $window_runs search $search \
         nets_runs $nets_runs nets_search $nets_search separation [separation $python $tool $gds_path $cell]
 }
 
@@ -1871,6 +1887,7 @@ proc datasheet::charge_section {cell data} {
     set facts [dict get $data facts]
     set reference [dict get $data reference]
     set strike_runs [dict get $data strike_runs]
+    set search_runs [dict get $data search_runs]
     set reference_runs [dict get $data reference_runs]
     set window_runs [dict get $data window_runs]
     set corners [dict keys $signoff_corners]
@@ -1880,14 +1897,16 @@ proc datasheet::charge_section {cell data} {
 
     # critical charge per case
     set methods {}
-    foreach runs [list $strike_runs $reference_runs] {
+    foreach runs [list $search_runs $reference_runs] {
         foreach corner $corners {
             lappend methods [dict get $runs $corner strike method]
         }
     }
+    set limit_text "[number::figure $search_limit] fC"
     set text "One storage node is struck while the cell holds, at [join_words $strike_corners], and the
-        least charge that flips the bit is found by bisection from 0 to [number::figure $search_limit] fC in
-        [dict get $data search halvings] steps, after strikes at [join_words $grid] fC on each case of $cell."
+        least charge that flips the bit is found by bisection from 0 to $limit_text in
+        [dict get $data search halvings] steps, in $cell only for a case that flips at $limit_text and
+        after strikes at [join_words $grid] fC."
     set flag [name case_flipped NODE NODE VALUE VALUE]
     set held " Whether a case held at every charge is decided by"
     switch -- [lsort -unique $methods] {
@@ -1905,9 +1924,9 @@ proc datasheet::charge_section {cell data} {
     }
     set grid_flipped {}
     foreach corner $corners {
-        set flips [dict get $strike_runs $corner grid_flips]
+        set flips [dict get $search_runs $corner grid_flips]
         if {$flips} {
-            lappend grid_flipped "$flips at [dict get $strike_runs $corner corner process]"
+            lappend grid_flipped "$flips at [dict get $search_runs $corner corner process]"
         }
     }
     if {[llength $grid_flipped]} {
@@ -1928,7 +1947,7 @@ proc datasheet::charge_section {cell data} {
     foreach node $nodes {
         foreach value {0 1} {
             set entry [list $node $value]
-            foreach runs [list $strike_runs $reference_runs] {
+            foreach runs [list $search_runs $reference_runs] {
                 foreach corner $corners {
                     set cases [dict get $runs $corner strike cases]
                     if {[dict exists $cases $node]} {
@@ -1942,7 +1961,7 @@ proc datasheet::charge_section {cell data} {
         }
     }
     set entry [list least either]
-    foreach runs [list $strike_runs $reference_runs] {
+    foreach runs [list $search_runs $reference_runs] {
         foreach corner $corners {
             lappend entry [charge_text [least [dict get $runs $corner strike cases]] $search_limit \
                 [grid_clean $runs $corner]]
@@ -1963,7 +1982,7 @@ proc datasheet::charge_section {cell data} {
     foreach corner $corners {
         set run [dict get $strike_runs $corner]
         lappend rows [list $corner [number::figure [dict get $run values [name test_charge]]] [dict get $run test_flips] \
-            [dict get $run pair_flips] [dict get $run grid_flips] \
+            [dict get $run pair_flips] [dict get $search_runs $corner grid_flips] \
             [join [lmap node $nodes {number::figure [dict get $run glitch $node]}] {, }] [number::figure [dict get $run glitch worst]]]
     }
 
@@ -1971,10 +1990,20 @@ proc datasheet::charge_section {cell data} {
         lassign [dict get $facts window_edge] clock edge
         set window [dict get $window_runs [lindex $corners 0] window]
         set from [dict get $window from]
-        set end [expr {$from + ([dict get $window points] - 1) * [dict get $window step]}]
+        set step [dict get $window step]
+        set coarse [dict get $window coarse]
+        set end [expr {$from + ([dict get $window points] - 1) * $step}]
+        set spacing [picoseconds [expr {$coarse * $step}]]
         append text " The deck [dict get $facts window] strikes [join_words [dict get $facts window_nets]] every
-            [picoseconds [dict get $window step]] ps from [time_text $from] to [time_text $end] the 50 %
-            point of $clock's $edge, and the window spans the strike times after which the cell did not hold."
+            $spacing ps from [time_text $from] to [time_text $end] the 50 % point of $clock's $edge"
+        if {$coarse > 1} {
+            append text ", then every [picoseconds $step] ps within [picoseconds [expr {($coarse - 1) * $step}]] ps
+                of an upset"
+        }
+        append text ", and the window spans the strike times after which the cell did not hold."
+        if {$coarse > 1} {
+            append text " A window under $spacing ps can go unseen."
+        }
         set upset_cases {}
         foreach corner $corners {
             foreach item [dict get $window_runs $corner window cases] {
