@@ -1,5 +1,6 @@
 channel-length leakage study, nfet_01v8 and pfet_01v8_hvt off-current at W 0.42 um
-* tools/length_study.tcl rewrites the .lib section and .temp for each corner.
+* tools/length_study.tcl puts the FET model files of each corner in place of
+* the .lib line, and sets .temp.
 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 25

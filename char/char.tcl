@@ -3,7 +3,7 @@
 package require Tcl 8.6
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
-foreach file {settings cell ngspice pick deck groups pool liberty} {
+foreach file {settings cell ngspice pick models deck groups pool liberty} {
     source [file join char $file.tcl]
 }
 

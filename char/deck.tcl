@@ -27,9 +27,8 @@ proc deck::ports {netlist cell} {
 # every output, and the cell. The sources are rewritten with alter before each
 # run.
 proc deck::header {title netlist corner} {
-    set models [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
     set lines [list $title]
-    lappend lines ".lib \"$models\" [dict get $corner process]"
+    lappend lines {*}[models::header [dict get $corner process]]
     lappend lines ".include \"[file normalize $netlist]\""
     lappend lines ".temp [dict get $corner temp]"
     lappend lines ".options gmin=1e-15 abstol=1e-15 method=gear"

@@ -17,7 +17,7 @@ proc pool::size {} {
 
 # Runs ngspice on every job's deck in the job's own folder, at most size at
 # once, and returns each job's log text in the order given. A failed run is an
-# error naming its log.
+# error naming its log and its first problems.
 proc pool::run {jobs size} {
     variable running 0
     variable finished [dict create]
@@ -36,7 +36,9 @@ proc pool::run {jobs size} {
         lassign [dict get $finished $n] status text
         set folder [dict get [lindex $jobs $n] folder]
         if {$status ne ""} {
-            lappend errors "$folder: ngspice failed ($status); see $folder/deck.log"
+            set problems [lrange [ngspice::log_problems $text] 0 2]
+            set reason [expr {[llength $problems] ? ": [join $problems {; }]" : ""}]
+            lappend errors "$folder: ngspice failed ($status)$reason; see $folder/deck.log"
         } elseif {[catch {ngspice::check_log $text} message]} {
             lappend errors "$folder: $message"
         }

@@ -3,7 +3,7 @@ Characterisation
 
 The Liberty views are characterised by our own Tcl characteriser, char/char.tcl,
 which drives ngspice 45 on the netlist that ``signoff extract`` writes
-(build/extracted/CELL.spice) with the kit's combined models. signoff's arcs
+(build/extracted/CELL.spice) with the FET models of the kit. signoff's arcs
 check then simulates the same netlist again, but only at one point of each
 table and in three of the six leakage states (see Checks in signoff below).
 
@@ -35,6 +35,47 @@ Corners
      - 1.6
      - 100
      - purlin_guard__ss_100C_1v60
+
+Models
+------
+
+Each deck includes the FET model files of its corner's section in the kit's
+combined library (libs.tech/combined/sky130.lib.spice) rather than the whole
+section:
+
+- the five switches the section sets (MC_MM_SWITCH, MC_PR_SWITCH,
+  corner_factor, process_mc_factor and mismatch_factor);
+- from continuous/, parameters_fet_CORNER, parameters_res_nom,
+  parameters_cap_nom, models_global and models_fet, in the section's order.
+
+char/models.tcl reads the switches and the file names from the section itself
+and fails when a file is missing or the section does not include it. The
+leakage runner and the length study take their headers from the same place.
+The whole section also loads the kit's BJT, diode, resistor, capacitor and
+legacy models, none of which our extracted netlists use. One ngspice session
+that loads ref_lat_1 and solves one operating point took 5.74 s with the
+whole section and 0.09 s with the FET files (``taskset -c 0 ngspice -b``, one
+run each).
+
+A device of any other kind now stops ngspice with an unknown subcircuit, and
+the characteriser stops with it and writes no Liberty. tests/char_models.test
+holds a made-up cell with an antenna diode (char-1) and a kit without
+models_fet.spice (char-2), and both end that way. The kit's standard cells
+also use special_nfet_01v8 and special_pfet_01v8_hvt, whose models sit in the
+section's legacy corner file, so the leakage runner, whose decks hold
+dlxtp_1, adds those four files.
+
+The FET files give the same figures as the whole library:
+
+- ``taskset -c 0,1 make -B char`` at main ce4a9b9 (whole library) and at
+  commit "Characteriser and study runners load only the kit's FET model
+  files" wrote Liberty files identical byte for byte (``cmp``) at tt and ss.
+- tests/char_models.test full-1 runs one delay point of dice_lat_1 at tt
+  (D to Q, slew 0.15 ns, load 4 fF, both edges) with each header, and every
+  printed figure (delay, slew, and the charge and quiet current of each
+  supply) must be the same. It passed at that commit.
+- ``make leakage-check`` wrote its nine figure files identical byte for byte
+  with either header, and the length study's table was the same.
 
 Jobs
 ----
@@ -337,6 +378,12 @@ The characterisation of dice_lat_1 and ref_lat_1 at both corners (``make
 char``) took 219.8 s on two cores and 69.5 s on eight in the step table of CI
 time, run from a clean clone at commit "Bench figures, datasheet and review of
 the benches from the runs at the strike-window commit".
+
+``taskset -c 0,1 make -B char`` took 297 s at main ce4a9b9, and 214 s and
+224 s in two runs with the FET files alone, the second at commit
+"Characteriser and study runners load only the kit's FET model files" (the
+times char.tcl prints). All ran on cores 0 and 1 while another user's ngspice
+runs held three of the other six cores.
 
 Verilog
 -------

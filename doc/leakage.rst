@@ -18,13 +18,17 @@ Bench
 Each device has its gate and body tied to its source and 1.8 V across drain
 and source. The off-current is the magnitude of the current in the drain
 supply, so it includes GIDL and the drain junction as well as the channel. The
-bench uses the kit's combined models, gmin and abstol of 1e-15 and one thread,
-and steps L inside a single ngspice session per corner. The table is made by::
+bench uses the kit's FET models (doc/characterisation.rst, Models), gmin and
+abstol of 1e-15 and one thread, and steps L inside a single ngspice session
+per corner. The table is made by::
 
     make length-study
 
-which took 12.8 s on two cores (``taskset -c 0,1``) at main 663430e and
-leaves the per-corner decks and logs under build/length_study. The judged
+which took 2.8 s on two cores (``taskset -c 6,7``) at commit "Characteriser
+and study runners load only the kit's FET model files", against 23.2 s with
+the whole combined library at main ce4a9b9 on the same cores, and gave the
+same table byte for byte. It leaves the per-corner decks and logs under
+build/length_study. The judged
 leakage corners are tt 25 C and ss 100 C at 1.8 V. We add ff 125 C at 1.8 V
 as the hot, fast bound.
 
@@ -246,8 +250,13 @@ The hold-leakage bench of dice_lat_1 holds every hold state of our cell and of
 the kit's dlxtp_1 in one deck, and signoff runs it at tt and ss, both at
 1.8 V. ``make leakage-hot`` runs the same deck at ff, 125 C and 1.8 V outside
 signoff, as the hot and fast bound. The runner gives the deck the header that
-signoff would give it: the kit's combined models, gmin and abstol of 1e-15,
-the supply, and the netlists of both cells from ``signoff extract``. ngspice
+signoff would give it: the kit's models, gmin and abstol of 1e-15, the
+supply, and the netlists of both cells from ``signoff extract``. Its models
+are the FET files of the corner (doc/characterisation.rst, Models) and the
+special FETs of the kit's standard cells, where signoff loads the whole
+combined library. The nine figure files of ``make leakage-check`` were
+identical byte for byte with either, and the check took 11.6 s against
+56.7 s (``taskset -c 6,7``, at the commit named above and at main ce4a9b9). ngspice
 runs with one thread and with the kit's start-up file as .spiceinit, which
 selects the HSPICE compatibility mode that the models are written for. When we
 ran the deck that ``make leakage-hot`` writes without that file, at main

@@ -5,7 +5,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 set cases [file join $root tests cases char]
 set scratch [file join $root build tests char]
 file mkdir $scratch
-foreach file {settings cell ngspice pick deck groups pool liberty} {
+foreach file {settings cell ngspice pick models deck groups pool liberty} {
     source [file join $root char $file.tcl]
 }
 

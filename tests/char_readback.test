@@ -3,7 +3,7 @@ namespace import ::tcltest::*
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
-foreach file {settings cell ngspice pick deck groups pool} {
+foreach file {settings cell ngspice pick models deck groups pool} {
     source [file join char $file.tcl]
 }
 set corner [dict merge [dict get $corners tt] {name tt}]

@@ -101,14 +101,22 @@ test format-2 {the figure file says which command wrote it} -body {
 # DECK
 test deck-1 {header, cells, one thread and the end line} -body {
     set lines [split [hot_deck [case_text deck.sp] leak_test {a.spice b.spice} $hot] \n]
-    list [lindex $lines 0] [lrange $lines 2 6] [lrange $lines end-3 end-1] [llength [lsearch -all $lines "set num_threads=1"]]
+    set temp [lsearch -exact $lines ".temp 125"]
+    list [lindex $lines 0] [lrange $lines $temp [expr {$temp + 4}]] [lrange $lines end-3 end-1] [llength [lsearch -all $lines "set num_threads=1"]]
 } -result [list "bench deck made up as a test input of tests/leakage_hot.test, ff 125 C 1.8 V, written by tclsh tools/leakage_hot.tcl from benches/leak_test.sp" \
     {{.temp 125} {.option gmin=1e-15 abstol=1e-15} {.param vdd=1.8} {.include "a.spice"} {.include "b.spice"}} \
     {{print load_pw} {echo "@char done"} .endc} 1]
 
-test deck-2 {the models come from the kit's combined library at ff} -body {
-    lindex [split [hot_deck [case_text deck.sp] leak_test {} $hot] \n] 1
-} -match glob -result {.lib "*/sky130A/libs.tech/combined/sky130.lib.spice" ff}
+test deck-2 {the models are the kit's FET files at ff, with the special FETs of its cells} -body {
+    set lines [split [hot_deck [case_text deck.sp] leak_test {} $hot] \n]
+    set includes [lmap line [lsearch -all -inline -regexp $lines {^\.include }] {
+        regexp -inline {[^/"]+(?="$)} $line
+    }]
+    list [lrange $lines 1 5] [join $includes \n] [lsearch -all -regexp $lines {^\.lib\M}]
+} -result [list {{.param MC_MM_SWITCH=0} {.param MC_PR_SWITCH=0} {.param corner_factor=1} {.param process_mc_factor=1} {.param mismatch_factor=1}} \
+    [join {parameters_fet_ff.spice parameters_res_nom.spice parameters_cap_nom.spice models_global.spice models_fet.spice
+        sky130_fd_pr__special_nfet_01v8__ff.pm3.spice sky130_fd_pr__special_nfet_01v8__mismatch.corner.spice
+        sky130_fd_pr__special_pfet_01v8_hvt__ff.pm3.spice sky130_fd_pr__special_pfet_01v8_hvt__mismatch.corner.spice} \n] {}]
 
 test deck-3 {a deck with its own include fails} -body {
     hot_deck [edited deck.sp {"rload" ".include cells.spice\nrload"}] leak_test {} $hot
@@ -341,8 +349,10 @@ test run-1 {the extracted run at the hot corner keeps the bench's own name} -bod
 } -result {leak_test leak_test_extracted_tt leak_test_netlist_ff}
 
 test deck-7 {a run at tt gets the tt models and 25 C} -body {
-    lrange [split [hot_deck [case_text deck.sp] leak_test {} [dict get $corners tt]] \n] 1 2
-} -match glob -result {{.lib "*/sky130.lib.spice" tt} {.temp 25}}
+    set lines [split [hot_deck [case_text deck.sp] leak_test {} [dict get $corners tt]] \n]
+    list [regexp -inline {parameters_fet_\w+} [lsearch -inline -regexp $lines {parameters_fet_}]] \
+        [lsearch -inline -regexp $lines {^\.temp }]
+} -result {parameters_fet_tt {.temp 25}}
 
 # REAL RUN
 test child-1 {the runner exits non-zero without a PDK} -body {

@@ -304,6 +304,17 @@ test child-1 {a failed read exits 1 with the message} -body {
     list $status [lindex [dict get $options -errorcode] end] [lindex [split $output \n] 0]
 } -result {1 1 {length_study: no off-current for nfet_01v8 L = 0.15 at corner ff}}
 
+# CORNER DECK
+test deck-1 {the bench's .lib line gives way to the FET model files of the corner} -body {
+    set lines [split [corner_deck [split [read_text $bench] \n] ss 100] \n]
+    list [lsearch -all -regexp $lines {^\.lib\M}] [regexp -all -inline {parameters_fet_\w+} [join $lines \n]] \
+        [expr {[string first [join [models::header ss] \n] [join $lines \n]] > 0}] [lsearch -inline -regexp $lines {^\.temp}]
+} -result {{} parameters_fet_ss 1 {.temp 100}}
+
+test deck-2 {a bench without its .lib line fails} -body {
+    corner_deck [lsearch -all -inline -not -regexp [split [read_text $bench] \n] {^\.lib\M}] tt 25
+} -returnCodes error -result {benches/length_study.sp needs exactly one combined .lib line and one .temp line}
+
 # PICOAMPS
 test picoamps-1 {3 significant digits across magnitudes} -body {
     lmap amps {1.46168E-14 1.14672E-12 1.63806E-10} {picoamps $amps}

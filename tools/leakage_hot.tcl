@@ -3,7 +3,7 @@ package require fileutil
 
 # SETUP
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach file {ngspice pool} {
+foreach file {ngspice pool models} {
     source [file join $root char $file.tcl]
 }
 set build [file join $root build leakage_hot]
@@ -45,11 +45,10 @@ proc fail {message} {
 # supply and the cells come from the header, as signoff supplies them, so a
 # deck that brings its own fails rather than being silently overridden.
 proc hot_deck {text bench netlists corner} {
-    global command env
+    global command
     set lines [split [string trimright $text] \n]
-    set models [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
     set out [list "[lindex $lines 0], [corner_words $corner], written by $command from benches/$bench.sp"]
-    lappend out ".lib \"$models\" [dict get $corner process]"
+    lappend out {*}[models::header [dict get $corner process] -cells]
     lappend out ".temp [dict get $corner temp]"
     lappend out ".option gmin=1e-15 abstol=1e-15"
     lappend out ".param vdd=[dict get $corner vdd]"
@@ -421,8 +420,7 @@ if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
     fail "PDK_ROOT is not set"
 }
 set kit_netlist [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
-foreach path [list [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice] \
-        [file join $env(PDK_ROOT) sky130A libs.tech ngspice spinit] $kit_netlist $doc] {
+foreach path [list [file join $env(PDK_ROOT) sky130A libs.tech ngspice spinit] $kit_netlist $doc] {
     if {![file readable $path]} {
         fail "cannot read $path"
     }

@@ -3,6 +3,7 @@ package require Tcl 8.6
 # SETUP
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root char ngspice.tcl]
+source [file join $root char models.tcl]
 source [file join $root tools text.tcl]
 set bench [file join $root benches length_study.sp]
 set build [file join $root build length_study]
@@ -29,15 +30,20 @@ proc picoamps {amps} {
 }
 
 # PER-CORNER DECK
+# The bench's .lib line gives way to the corner's FET model files.
 proc corner_deck {deck corner temperature} {
     global command
     set out [list "length study, corner $corner at $temperature C, written by $command from benches/length_study.sp"]
     set library_lines 0
     set temp_lines 0
     foreach line [lrange $deck 1 end] {
-        if {[regexp {^\.lib\s+(\S+/sky130\.lib\.spice)\s+\S+\s*$} $line -> path]} {
-            set line ".lib $path $corner"
+        if {[regexp {^\.lib\s+\S+/sky130\.lib\.spice\s+\S+\s*$} $line]} {
+            if {[catch {models::header $corner} models]} {
+                fail $models
+            }
+            lappend out {*}$models
             incr library_lines
+            continue
         } elseif {[regexp {^\.temp\s} $line]} {
             set line ".temp $temperature"
             incr temp_lines
@@ -267,10 +273,6 @@ if {[file normalize [info script]] ne [file normalize $::argv0]} {
 
 if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
     fail "PDK_ROOT is not set"
-}
-set library [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
-if {![file readable $library]} {
-    fail "cannot read $library"
 }
 if {[auto_execok ngspice] eq ""} {
     fail "ngspice is not on PATH"
