@@ -132,13 +132,19 @@ proc groups::probe {cell corner setup key step {role search}} {
     set fixed1 [deck::ns [expr {$anchor + $fixed_ramp / 2}]]
     set moving_before [expr {$moving_from ? $vdd : 0}]
     set moving_after [expr {$moving_from ? 0 : $vdd}]
+    # The moving pin's last corner, at the stop time, is a breakpoint that
+    # gives every probe the same last steps. Without it a setup probe of
+    # dice_lat_1 at ss (0.989966 ns) ended its steps 2.5e-23 s short of the
+    # run's end and aborted there as a timestep too small.
+    set end [deck::ns $stop]
     if {$kind eq "pulse"} {
-        dict set tails $pin [list $fixed0 $moving_before $fixed1 $moving_after \$m0_text $moving_after \$m1_text $moving_before]
+        dict set tails $pin [list $fixed0 $moving_before $fixed1 $moving_after \$m0_text $moving_after \$m1_text $moving_before \
+            $end $moving_before]
     } else {
         set fixed_before [expr {$fixed_from ? $vdd : 0}]
         set fixed_after [expr {$fixed_from ? 0 : $vdd}]
         dict set tails $related [list $fixed0 $fixed_before $fixed1 $fixed_after]
-        dict set tails $pin [list \$m0_text $moving_before \$m1_text $moving_after]
+        dict set tails $pin [list \$m0_text $moving_before \$m1_text $moving_after $end $moving_after]
     }
     lappend lines {*}[alters $cell $waves $vdd $tails]
     lappend lines "alter cload_$output = [format %g [expr {[lindex $::loads 0] * 1e-12}]]"

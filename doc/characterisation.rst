@@ -118,6 +118,15 @@ run now ends half a maximum step (10 ps) past the last time it reads. Three
 leakage values of the Liberty moved in their seventh digit with that change,
 because the state-writing runs settle 10 ps longer before the operating point.
 
+A probe's steps can still fall into step with its end. In a trial of another
+constraint search, a setup probe of dice_lat_1 at ss (D rising, 0.989966 ns)
+reached 28.01 ns on a grid of 20 ps steps and then aborted on a last step of
+2.5e-23 s. The moving pin of every probe now has a last corner at the time the
+run stops reading, a breakpoint from which each run takes the same steps (1,
+2, 4 and 3 ps in that probe) to its end. ``taskset -c 0,1 make -B char`` wrote
+the same Liberty files byte for byte with that corner, at commit "Constraint
+probes end on a breakpoint, so no run ends on a step too small".
+
 Cell descriptions
 -----------------
 

@@ -391,6 +391,19 @@ proc expected {deck} {
     lsort -unique [regexp -all -inline -line {expect=\S+} $deck]
 }
 
+# Every probe's moving pin has its last corner where the run stops reading,
+# half a maximum step before the run ends.
+test probe-end-1 {each probe's moving pin ends on a corner half a maximum step before its run ends} -body {
+    cell::load two_latch [file join $::cases two_latch.tcl]
+    set lines [split [pulse_deck two_latch G1] \n]
+    set gaps {}
+    foreach alter [lsearch -all -inline -glob $lines {alter @vG1*}] tran [lsearch -all -inline -glob $lines {tran *}] {
+        set corner [lindex [regexp -inline {(\S+) \S+ \]$} $alter] 1]
+        lappend gaps [format %.3g [expr {([lindex $tran 2] - $corner) * 1e12}]]
+    }
+    list [expr {[llength $gaps] > 1}] [lsort -unique $gaps]
+} -result {1 10}
+
 test pulse-1 {a high pulse is written as rise_constraint and a low one as fall_constraint} -body {
     cell::load two_pulse [file join $::cases two_pulse.tcl]
     width_tables [liberty::cell two_pulse [pulse_results two_pulse {GATE 0.25 RESET_B 0.35}]]
