@@ -190,10 +190,10 @@ proc groups::probe {cell corner setup key step {role search}} {
 
 # A constraint job: setup or hold of one constrained pin to its related pin,
 # or the pulse width of one pin. Points are searched in table order, each
-# seeded from the one before.
+# from a bracket around the value the points before it predict.
 proc groups::constraint {cell corner kind description netlist folder} {
     lassign [dict get $::search $kind] wide_low wide_high
-    set lines [list "let seed = 0"]
+    set lines {}
     set plan {}
     if {$kind eq "pulse"} {
         set pin [dict get $description pin]
@@ -227,7 +227,6 @@ proc groups::constraint {cell corner kind description netlist folder} {
         set anchor [expr {$prefix_end + $::step + 2.0 * max(abs($wide_low), abs($wide_high)) + [deck::ramp [lindex $::constraint_slews end]]}]
         set stop [expr {$anchor + max(abs($wide_low), abs($wide_high)) + [deck::ramp [lindex $::constraint_slews end]] + $::settle}]
         set waves [deck::waves $cell $sequence $::edge_slew]
-        set first 1
         foreach point $grid index [lsearch -all $grid *] {
             set key $kind.$case.$index
             if {$kind eq "pulse"} {
@@ -249,6 +248,7 @@ proc groups::constraint {cell corner kind description netlist folder} {
                     expect $expect]
                 set low $wide_low
             }
+            set probe [list groups::probe $cell $corner $setup $key]
             lappend lines "* $key at $point"
             if {$kind ne "hold"} {
                 lappend lines "let value = $wide_high"
@@ -256,36 +256,115 @@ proc groups::constraint {cell corner kind description netlist folder} {
                 lappend lines "let limit_value = \$delay_text * [expr {1.0 + $::pushout}]" \
                     "set limit = \"\$&limit_value\"" "echo \"@char $key.limit delay=\$limit\""
             }
+
+            # A pulse that passes at the full swing of its ramp needs no search.
             if {$kind eq "pulse"} {
                 lappend lines "let value = $low"
                 lappend lines {*}[probe $cell $corner $setup $key.floor 0]
+                lappend lines "if \$pass eq 1" "let high = $low" "else"
             }
-            if {$first} {
-                lappend lines "let low = $low" "let high = $wide_high"
+            if {$index == 0} {
+                lappend lines "let low = $low" "let high = $wide_high" \
+                    "echo \"@char $key.bracket low=\$&low high=\$&high\"" \
+                    "repeat $::halvings" "let value = (low + high) / 2"
+                lappend lines {*}[{*}$probe 1]
+                lappend lines "if \$pass eq 1" "  let high = value" "else" "  let low = value" "end" "end"
             } else {
-                lappend lines "let value = seed - $::seed_half_width" "if value lt $low" "  let value = $low" "end"
-                lappend lines {*}[probe $cell $corner $setup $key 0]
-                lappend lines "set low_pass = \$pass"
-                lappend lines "let value = seed + $::seed_half_width"
-                lappend lines {*}[probe $cell $corner $setup $key 0]
-                lappend lines "let low = seed - $::seed_half_width" "if low lt $low" "  let low = $low" "end" \
-                    "let high = seed + $::seed_half_width" \
-                    "let outside = \$low_pass + 1 - \$pass" \
-                    "if outside gt 0" "  let low = $low" "  let high = $wide_high" "end"
+                lassign [prediction $case $index] centre half
+                lappend lines "let centre = $centre"
+                lappend lines {*}[search $key $probe $low $wide_high $half]
             }
-            lappend lines "echo \"@char $key.bracket low=\$&low high=\$&high\"" \
-                "repeat $::halvings" "let value = (low + high) / 2"
-            lappend lines {*}[probe $cell $corner $setup $key 1]
-            lappend lines "if \$pass eq 1" "  let high = value" "else" "  let low = value" "end" "end" \
-                "let seed = high"
-            lappend plan $key $case $point
-            set first 0
+            if {$kind eq "pulse"} {
+                lappend lines "end"
+            }
+            lappend lines "let [result $case $index] = high"
+            lappend plan $key $case $point [expr {$index == 0}]
         }
     }
     set title "$cell [dict get $corner name] $kind $pin $related, written by char/char.tcl"
     set text [deck_text $title $cell $netlist $corner $lines]
     dict create name $kind.$pin.$related folder $folder deck $text \
         reader [list groups::read_constraint $kind $corner $plan]
+}
+
+# PREDICTION
+# The ngspice vector that holds a point's result
+proc groups::result {case index} {
+    return result_${case}_$index
+}
+
+# The value of a later point from the points searched before it, as an
+# ngspice expression, and the half width of the bracket around it. Points run
+# along the constrained pin's slews within each slew of the related pin (pulse
+# tables have one row). With a point before it in both directions the value
+# follows the plane through three neighbours; along one slew it follows the
+# line through the two points before, in the slew, or copies the one point
+# before.
+proc groups::prediction {case index} {
+    set columns [llength $::constraint_slews]
+    set row [expr {$index / $columns}]
+    set column [expr {$index % $columns}]
+    if {$row > 0 && $column > 0} {
+        set expression "[result $case [expr {$index - 1}]] + [result $case [expr {$index - $columns}]]\
+            - [result $case [expr {$index - $columns - 1}]]"
+        return [list $expression $::plane_half_width]
+    }
+    if {$row == 0} {
+        set position $column
+        set stride 1
+    } else {
+        set position $row
+        set stride $columns
+    }
+    set before [result $case [expr {$index - $stride}]]
+    if {$position == 1} {
+        return [list $before $::line_half_width]
+    }
+    set earlier [result $case [expr {$index - 2 * $stride}]]
+    lassign [lrange $::constraint_slews [expr {$position - 2}] $position] first second third
+    set ratio [format %.6g [expr {($third - $second) / ($second - $first)}]]
+    list "$before + ($before - $earlier) * $ratio" $::line_half_width
+}
+
+# SEARCH FROM A PREDICTION
+# Two probes at half either side of the vector centre, each held between the
+# limits. Where both pass, or both fail, the bracket moves away from the
+# boundary, doubling each time, until it holds it; at a limit it stops, and
+# the reader finds the point undecided. The bracket is then halved until its
+# ends are at most the resolution apart. probe is a command that takes a step
+# (0 or 1) and gives the lines of one probe at the vector value, leaving its
+# verdict in $pass.
+proc groups::search {key probe low high half} {
+    set lines [list \
+        "if centre lt $low" "  let centre = $low" "end" "if centre gt $high" "  let centre = $high" "end" \
+        "let low = centre - $half" "if low lt $low" "  let low = $low" "end" \
+        "let high = centre + $half" "if high gt $high" "  let high = $high" "end" \
+        "let value = low"]
+    lappend lines {*}[{*}$probe 0] "set low_pass = \$pass" "let value = high"
+    lappend lines {*}[{*}$probe 0] "set high_pass = \$pass" "let width = high - low"
+
+    # both ends pass, so the boundary lies lower
+    lappend lines "if \$low_pass eq 1" "let high = low" "let widening = 1" "while widening gt 0" \
+        "let value = high - width" "if value lt $low" "  let value = $low" "end"
+    lappend lines {*}[{*}$probe 0]
+    lappend lines "if \$pass eq 1" "  let high = value" "  let width = 2 * width" \
+        "  if value le $low" "    let widening = 0" "  end" \
+        "else" "  let low = value" "  let widening = 0" "end" "end" "end"
+
+    # both ends fail, so the boundary lies higher
+    lappend lines "if \$low_pass eq 0" "if \$high_pass eq 0" "let low = high" "let widening = 1" \
+        "while widening gt 0" "let value = low + width" "if value gt $high" "  let value = $high" "end"
+    lappend lines {*}[{*}$probe 0]
+    lappend lines "if \$pass eq 0" "  let low = value" "  let width = 2 * width" \
+        "  if value ge $high" "    let widening = 0" "  end" \
+        "else" "  let high = value" "  let widening = 0" "end" "end" "end" "end"
+
+    # halvings
+    lappend lines "echo \"@char $key.bracket low=\$&low high=\$&high\"" \
+        "while (high - low) gt [expr {1.001 * $::resolution}]" "let value = (low + high) / 2"
+    lappend lines {*}[{*}$probe 1]
+    lappend lines "if \$pass eq 1" "  let high = value" "else" "  let low = value" "end" "end"
+    return $lines
 }
 
 # The latch that a pulse opens, as its data pin and whether the pulse's output
@@ -331,7 +410,7 @@ proc groups::read_constraint {kind corner plan text folder} {
     set records [ngspice::records $text]
     set limits [dict create vdd [dict get $corner vdd] rail_tolerance $::rail_tolerance pushout $::pushout]
     set results [dict create]
-    foreach {key case point} $plan {
+    foreach {key case point first} $plan {
         set limit 0.0
         if {$kind ne "hold"} {
             set fields [ngspice::record $records $key.reference]
@@ -360,8 +439,15 @@ proc groups::read_constraint {kind corner plan text folder} {
             lappend probes $floor
         }
         set bracket [ngspice::record $records $key.bracket]
-        set width [expr {[dict get $bracket high] - [dict get $bracket low]}]
-        if {[catch {pick::boundary $kind $probes $limit $limits $::halvings $width} value]} {
+        if {$first} {
+            set width [expr {[dict get $bracket high] - [dict get $bracket low]}]
+            set resolution [expr {double($width) / (1 << $::halvings)}]
+            set halvings $::halvings
+        } else {
+            set resolution $::resolution
+            set halvings {}
+        }
+        if {[catch {pick::boundary $kind $probes $limit $limits $resolution $halvings} value]} {
             error "$key at $point: $value"
         }
         dict set results $case $point $value

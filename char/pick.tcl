@@ -84,9 +84,10 @@ proc pick::judge {kind probe delay_limit limits} {
 }
 
 # Checks a point's record of probes and returns its boundary: the smallest
-# passing value, with a failing one just below it. Every probe's verdict is
-# judged again here.
-proc pick::boundary {kind probes delay_limit limits halvings width} {
+# passing value, with a failing one at most the resolution below it. Every
+# probe's verdict is judged again here. Given halvings, the search must have
+# made exactly that many.
+proc pick::boundary {kind probes delay_limit limits resolution {halvings {}}} {
     if {![llength $probes]} {
         error "no probes"
     }
@@ -104,7 +105,7 @@ proc pick::boundary {kind probes delay_limit limits halvings width} {
         }
     }
     set steps [llength [lsearch -all -exact [lmap probe $probes {dict get $probe step}] 1]]
-    if {$steps != $halvings} {
+    if {$halvings ne "" && $steps != $halvings} {
         error "$steps halvings, expected $halvings"
     }
     if {![llength $passing] || ![llength $failing]} {
@@ -116,7 +117,7 @@ proc pick::boundary {kind probes delay_limit limits halvings width} {
         error "undecided: fails at $below above a pass at $result"
     }
     # values are printed to six digits
-    if {$result - $below > 1.01 * $width / (1 << $halvings) + 1e-5} {
+    if {$result - $below > 1.01 * $resolution + 1e-5} {
         error "bracket not closed: pass at $result, fail at $below"
     }
     return $result

@@ -23,10 +23,15 @@ set tran_step 0.005
 set tran_max 0.02
 
 # CONSTRAINT SEARCH
-# Twelve halvings, from a bracket around the neighbouring point's result or,
-# where that bracket does not hold the boundary, from the wide one.
+# The first point of a table halves the wide bracket twelve times. Every later
+# point starts from a bracket around the value that the points before it
+# predict, widens it until it holds the boundary, and halves it down to the
+# resolution of twelve halvings of 0.6 ns. The half widths are 0.6 ns over
+# powers of two, so the halvings end on the resolution.
 set halvings 12
-set seed_half_width 0.3
+set resolution [expr {0.6 / 4096}]
+set line_half_width [expr {0.6 / 8}]       ;# predicted along one slew
+set plane_half_width [expr {0.6 / 128}]    ;# predicted from three neighbours
 set search {
     setup {-2.0 4.0}
     hold {-2.0 2.0}

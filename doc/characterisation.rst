@@ -206,12 +206,27 @@ now takes D only on the gates of its three data drivers.
 Constraints
 -----------
 
-Setup, hold and pulse width are found by bisection with 12 halvings. The
-first point of each table starts from a wide bracket (setup -2 to 4 ns, hold
--2 to 2 ns, pulse width from the full swing of the ramp to 5 ns). Each later
-point first tries 0.3 ns either side of the point before; where both ends do
-not fall on either side of the boundary, it takes the wide bracket again. The
-count of halvings is the same either way.
+Setup, hold and pulse width are found by bisection. The first point of each
+table halves a wide bracket (setup -2 to 4 ns, hold -2 to 2 ns, pulse width
+from the full swing of the ramp to 5 ns) twelve times. Every later point
+starts from a bracket around a value predicted from the points searched
+before it in the same table:
+
+- where there is a point before it along both slews, the plane through its
+  three neighbours, with a bracket of 4.7 ps either side (0.6 ns over 128);
+- along one slew, the line through the two points before it, taken as linear
+  in the slew, or the value of the one point before, with 75 ps either side
+  (0.6 ns over 8).
+
+Where both ends of that bracket pass, or both fail, it moves away from the
+boundary, doubling its width each time, and stops at the ends of the wide
+bracket. It is then halved until its ends are at most 0.146 ps apart (0.6 ns
+over 4096). That is the resolution the former search reached from 0.6 ns
+around the point before, and it kept it only where that bracket held the
+boundary; at 68 of the 144 later points of the last ``make char`` at main
+ce4a9b9 it fell back to the wide bracket and ended 1 to 1.5 ps wide. A pulse
+whose full swing already passes is not searched, because the table holds the
+ramp's length there (below).
 
 A probe passes when:
 
@@ -226,9 +241,31 @@ Every probe prints its value, the output's final level, its delay or glitch
 and its verdict. The characteriser judges each probe again from those figures
 and takes the least passing value; it stops where a verdict disagrees, where
 no probe failed or none passed, where a failure lies above a pass, where the
-count of halvings differs, or where the last pass and fail are further apart
-than the bracket over 4096. A pulse on a slew of 1.5 ns needs a full swing,
-so the table holds the ramp's length (2.5 ns) there, as the kit's tables do.
+first point made other than twelve halvings, or where the last pass and fail
+are further apart than the first point's bracket over 4096, or than 0.146 ps
+at a later point. A pulse on a slew of 1.5 ns needs a full swing, so the
+table holds the ramp's length (2.5 ns) there, as the kit's tables do.
+tests/char.test runs the search's own control lines in ngspice with a probe
+made up to pass above a given value (search-1 to search-7), from inside the
+bracket, far below and far above it, past either limit, and with a half width
+that does not divide 0.6 ns by a power of two.
+
+We compared the search with the former one in ``taskset -c 0,1 make -B
+char``, at commit "Constraint probes end on a breakpoint, so no run ends on a
+step too small" and at commit "Constraint searches start from a bracket
+around a predicted value". The constraint jobs made 1945 transient runs in
+place of 2424 (setup 923 in place of 1064, hold 795 in place of 992, pulse
+width 227 in place of 368). Every other figure of the Liberty files, and the
+first point of each constraint table, came out the same byte for byte. No
+constraint entry left the former search's bracket (at every point, the last
+fail of each search lay below the first pass of the other). Entries moved by
+at most 1.37 ps where the former search had fallen back to the wide bracket,
+and by at most 0.12 ps elsewhere. In the tables of dice_lat_1 below, the
+middle entries round as before. The pulse width of ref_lat_1 at ss moved from
+0.373522 to 0.373495 ns, so it now rounds to 0.373 where its table below gives
+0.374. ``signoff run signoff/purlin.toml --only liberty,arcs,rebuilt`` passed
+every item with the refreshed lib/ and verilog/ (88 of 88 for arcs, which
+simulated the changed hold entry of dice_lat_1 at tt, D rising, -255.7 ps).
 
 Leakage
 -------

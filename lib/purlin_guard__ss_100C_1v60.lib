@@ -119,16 +119,16 @@ library ("purlin_guard__ss_100C_1v60") {
                 rise_constraint ("constraint_3x3") {
                     index_1("0.01, 0.15, 1.5");
                     index_2("0.01, 0.15, 1.5");
-                    values("0.387695, 0.442041, 0.913574", \
-                        "0.459473, 0.513672, 0.986816", \
-                        "1.23467, 1.28359, 1.69141");
+                    values("0.387695, 0.442041, 0.913648", \
+                        "0.458594, 0.513672, 0.986157", \
+                        "1.23469, 1.28347, 1.69121");
                 }
                 fall_constraint ("constraint_3x3") {
                     index_1("0.01, 0.15, 1.5");
                     index_2("0.01, 0.15, 1.5");
-                    values("0.90625, 0.960156, 1.24536", \
-                        "0.904785, 0.960449, 1.32959", \
-                        "1.51562, 1.56895, 2.03711");
+                    values("0.90625, 0.960156, 1.24545", \
+                        "0.904639, 0.960449, 1.32967", \
+                        "1.51561, 1.56893, 2.03689");
                 }
             }
             timing () {
@@ -137,16 +137,16 @@ library ("purlin_guard__ss_100C_1v60") {
                 rise_constraint ("constraint_3x3") {
                     index_1("0.01, 0.15, 1.5");
                     index_2("0.01, 0.15, 1.5");
-                    values("-0.332031, -0.38916, -0.859375", \
-                        "-0.401367, -0.45791, -0.930664", \
-                        "-1.01343, -1.06792, -1.53027");
+                    values("-0.332031, -0.38916, -0.860066", \
+                        "-0.401904, -0.457861, -0.931257", \
+                        "-1.01342, -1.06792, -1.53091");
                 }
                 fall_constraint ("constraint_3x3") {
                     index_1("0.01, 0.15, 1.5");
                     index_2("0.01, 0.15, 1.5");
-                    values("-0.481445, -0.549854, -1.17383", \
-                        "-0.540039, -0.608301, -1.22949", \
-                        "-1.10952, -1.17705, -1.77441");
+                    values("-0.481445, -0.549854, -1.17464", \
+                        "-0.540771, -0.608301, -1.23016", \
+                        "-1.10948, -1.17701, -1.77528");
                 }
             }
         }
@@ -373,16 +373,16 @@ library ("purlin_guard__ss_100C_1v60") {
                 rise_constraint ("constraint_3x3") {
                     index_1("0.01, 0.15, 1.5");
                     index_2("0.01, 0.15, 1.5");
-                    values("0.318848, 0.374658, 0.793457", \
-                        "0.374512, 0.430176, 0.844727", \
-                        "1.26514, 1.30806, 1.61084");
+                    values("0.318848, 0.374658, 0.793007", \
+                        "0.373633, 0.430176, 0.844716", \
+                        "1.26491, 1.30812, 1.60987");
                 }
                 fall_constraint ("constraint_3x3") {
                     index_1("0.01, 0.15, 1.5");
                     index_2("0.01, 0.15, 1.5");
-                    values("0.192871, 0.256152, 0.975098", \
-                        "0.293945, 0.352832, 1.07617", \
-                        "1.0498, 1.12217, 1.78369");
+                    values("0.192871, 0.256152, 0.974763", \
+                        "0.293799, 0.352832, 1.07525", \
+                        "1.04979, 1.12216, 1.78232");
                 }
             }
             timing () {
@@ -391,16 +391,16 @@ library ("purlin_guard__ss_100C_1v60") {
                 rise_constraint ("constraint_3x3") {
                     index_1("0.01, 0.15, 1.5");
                     index_2("0.01, 0.15, 1.5");
-                    values("-0.254883, -0.31377, -0.726562", \
-                        "-0.316406, -0.375586, -0.786133", \
-                        "-0.912842, -0.970996, -1.38477");
+                    values("-0.254883, -0.31377, -0.726918", \
+                        "-0.316846, -0.375586, -0.786831", \
+                        "-0.91288, -0.971035, -1.38477");
                 }
                 fall_constraint ("constraint_3x3") {
                     index_1("0.01, 0.15, 1.5");
                     index_2("0.01, 0.15, 1.5");
-                    values("-0.141602, -0.210889, -0.923828", \
-                        "-0.208984, -0.276953, -1.01562", \
-                        "-0.666992, -0.75708, -1.6416");
+                    values("-0.141602, -0.210889, -0.923839", \
+                        "-0.209277, -0.276953, -1.01554", \
+                        "-0.667481, -0.756983, -1.64205");
                 }
             }
         }
@@ -428,7 +428,7 @@ library ("purlin_guard__ss_100C_1v60") {
                 timing_type : min_pulse_width;
                 rise_constraint ("width_3") {
                     index_1("0.01, 0.15, 1.5");
-                    values("0.267027, 0.373522, 2.501");
+                    values("0.267027, 0.373495, 2.501");
                 }
             }
         }

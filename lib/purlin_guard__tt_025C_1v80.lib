@@ -119,16 +119,16 @@ library ("purlin_guard__tt_025C_1v80") {
                 rise_constraint ("constraint_3x3") {
                     index_1("0.01, 0.15, 1.5");
                     index_2("0.01, 0.15, 1.5");
-                    values("0.225098, 0.274756, 0.592773", \
-                        "0.289551, 0.338477, 0.657227", \
-                        "1.01611, 1.05098, 1.25796");
+                    values("0.225098, 0.274756, 0.591738", \
+                        "0.288818, 0.338477, 0.656777", \
+                        "1.01489, 1.05107, 1.2579");
                 }
                 fall_constraint ("constraint_3x3") {
                     index_1("0.01, 0.15, 1.5");
                     index_2("0.01, 0.15, 1.5");
-                    values("0.554688, 0.612695, 1.01318", \
-                        "0.548828, 0.607129, 1.11572", \
-                        "1.34512, 1.38818, 1.68994");
+                    values("0.554688, 0.612695, 1.0121", \
+                        "0.547803, 0.607129, 1.11478", \
+                        "1.34509, 1.38815, 1.68926");
                 }
             }
             timing () {
@@ -137,16 +137,16 @@ library ("purlin_guard__tt_025C_1v80") {
                 rise_constraint ("constraint_3x3") {
                     index_1("0.01, 0.15, 1.5");
                     index_2("0.01, 0.15, 1.5");
-                    values("-0.195312, -0.246875, -0.558594", \
-                        "-0.254883, -0.306299, -0.621094", \
-                        "-0.715283, -0.76626, -1.07324");
+                    values("-0.195312, -0.246875, -0.558636", \
+                        "-0.255664, -0.306201, -0.621624", \
+                        "-0.715311, -0.766288, -1.07321");
                 }
                 fall_constraint ("constraint_3x3") {
                     index_1("0.01, 0.15, 1.5");
                     index_2("0.01, 0.15, 1.5");
-                    values("-0.307617, -0.375879, -0.963867", \
-                        "-0.361328, -0.430176, -1.00586", \
-                        "-0.762695, -0.830225, -1.38867");
+                    values("-0.307617, -0.375879, -0.964391", \
+                        "-0.362109, -0.430225, -1.00585", \
+                        "-0.762619, -0.830295, -1.38878");
                 }
             }
         }
@@ -174,7 +174,7 @@ library ("purlin_guard__tt_025C_1v80") {
                 timing_type : min_pulse_width;
                 rise_constraint ("width_3") {
                     index_1("0.01, 0.15, 1.5");
-                    values("0.359472, 0.412355, 2.501");
+                    values("0.359472, 0.412353, 2.501");
                 }
             }
         }
@@ -373,16 +373,16 @@ library ("purlin_guard__tt_025C_1v80") {
                 rise_constraint ("constraint_3x3") {
                     index_1("0.01, 0.15, 1.5");
                     index_2("0.01, 0.15, 1.5");
-                    values("0.173828, 0.2229, 0.476465", \
-                        "0.234033, 0.283398, 0.527148", \
-                        "1.14209, 1.16245, 1.26836");
+                    values("0.173828, 0.2229, 0.476371", \
+                        "0.234033, 0.283398, 0.527054", \
+                        "1.14212, 1.16248, 1.26844");
                 }
                 fall_constraint ("constraint_3x3") {
                     index_1("0.01, 0.15, 1.5");
                     index_2("0.01, 0.15, 1.5");
-                    values("0.135742, 0.199756, 0.856445", \
-                        "0.254395, 0.303906, 0.963379", \
-                        "0.923389, 1.02563, 1.62695");
+                    values("0.135742, 0.199756, 0.856289", \
+                        "0.253809, 0.303906, 0.962783", \
+                        "0.92341, 1.02566, 1.62696");
                 }
             }
             timing () {
@@ -391,16 +391,16 @@ library ("purlin_guard__tt_025C_1v80") {
                 rise_constraint ("constraint_3x3") {
                     index_1("0.01, 0.15, 1.5");
                     index_2("0.01, 0.15, 1.5");
-                    values("-0.140625, -0.192773, -0.434326", \
-                        "-0.201562, -0.252979, -0.490137", \
-                        "-0.632227, -0.685254, -0.95918");
+                    values("-0.140625, -0.192773, -0.434305", \
+                        "-0.201563, -0.252979, -0.490116", \
+                        "-0.632143, -0.68517, -0.959075");
                 }
                 fall_constraint ("constraint_3x3") {
                     index_1("0.01, 0.15, 1.5");
                     index_2("0.01, 0.15, 1.5");
-                    values("-0.0947266, -0.1646, -0.823242", \
-                        "-0.150391, -0.219092, -0.917969", \
-                        "-0.445312, -0.54375, -1.47461");
+                    values("-0.0947266, -0.1646, -0.823727", \
+                        "-0.150537, -0.219092, -0.918649", \
+                        "-0.446132, -0.543691, -1.47513");
                 }
             }
         }
@@ -428,7 +428,7 @@ library ("purlin_guard__tt_025C_1v80") {
                 timing_type : min_pulse_width;
                 rise_constraint ("width_3") {
                     index_1("0.01, 0.15, 1.5");
-                    values("0.141738, 0.254353, 2.501");
+                    values("0.141738, 0.254369, 2.501");
                 }
             }
         }

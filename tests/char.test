@@ -244,29 +244,142 @@ proc probes {boundary {flip {}}} {
 }
 
 test boundary-1 {the least passing probe is the boundary} -body {
-    pick::boundary setup [probes 0.3] 0.55 $limits 4 1.0
+    pick::boundary setup [probes 0.3] 0.55 $limits [expr {1.0 / 16}] 4
 } -result 0.3125
 
 test boundary-2 {a probe whose printed verdict disagrees fails} -body {
-    fails {pick::boundary setup [probes 0.3 2] 0.55 $limits 4 1.0} "*judged*"
+    fails {pick::boundary setup [probes 0.3 2] 0.55 $limits [expr {1.0 / 16}] 4} "*judged*"
 } -result failed
 
 test boundary-3 {a search where every probe passed is undecided} -body {
-    fails {pick::boundary setup [probes -1] 0.55 $limits 4 1.0} "*undecided*"
+    fails {pick::boundary setup [probes -1] 0.55 $limits [expr {1.0 / 16}] 4} "*undecided*"
 } -result failed
 
 test boundary-4 {a failure above a pass is undecided} -body {
     set probes [probes 0.3]
     lappend probes [dict create step 0 value 0.9 final 0.0 expect 1.8 pass 0]
-    fails {pick::boundary setup $probes 0.55 $limits 4 1.0} "*undecided*"
+    fails {pick::boundary setup $probes 0.55 $limits [expr {1.0 / 16}] 4} "*undecided*"
 } -result failed
 
 test boundary-5 {a search with fewer halvings than set fails} -body {
-    fails {pick::boundary setup [probes 0.3] 0.55 $limits 5 1.0} "*halvings*"
+    fails {pick::boundary setup [probes 0.3] 0.55 $limits [expr {1.0 / 32}] 5} "*halvings*"
 } -result failed
 
-test boundary-6 {a bracket wider than the halvings allow fails} -body {
-    fails {pick::boundary setup [probes 0.3] 0.55 $limits 4 0.5} "*not closed*"
+test boundary-6 {a bracket wider than the resolution fails} -body {
+    fails {pick::boundary setup [probes 0.3] 0.55 $limits [expr {0.5 / 16}] 4} "*not closed*"
+} -result failed
+
+test boundary-7 {without a count of halvings the resolution alone decides} -body {
+    list [pick::boundary setup [probes 0.3] 0.55 $limits [expr {1.0 / 16}]] \
+        [fails {pick::boundary setup [lrange [probes 0.3] 0 end-1] 0.55 $limits [expr {1.0 / 16}]} "*not closed*"]
+} -result {0.3125 failed}
+
+# SEARCH FROM A PREDICTION
+# The search's own control lines run in ngspice with a probe that passes at
+# and above a boundary, in place of a transient. Each case gives the least
+# passing value, the probes made and the gap of the last pass over the
+# boundary, or the reader's error.
+proc stub_probe {key boundary step} {
+    list "set value_text = \"\$&value\"" "set pass = 0" "if value ge $boundary" "  set pass = 1" \
+        "  echo \"@char $key step=$step value=\$value_text final=1.8 expect=1.8 delay=0.5 pass=1\"" \
+        "else" "  echo \"@char $key step=$step value=\$value_text final=0 expect=1.8 pass=0\"" "end"
+}
+
+proc stub_search {name centre boundary {half 0.075}} {
+    set lines [concat [list "stub search" "r1 a 0 1" "v1 a 0 1"] \
+        [groups::control [concat [list op "let centre = $centre"] \
+            [groups::search s [list stub_probe s $boundary] -2.0 4.0 $half]]]]
+    set log [lindex [pool::run [list [dict create folder [file join $::scratch search $name] deck [join $lines \n]]] 1] 0]
+    set probes [lmap record [ngspice::select [ngspice::records $log] s] {lindex $record 1}]
+    if {[catch {pick::boundary setup $probes 0.55 $::limits $::resolution} result]} {
+        return $result
+    }
+    list $result [llength $probes] [expr {$result - $boundary <= $::resolution}]
+}
+
+test prediction-1 {each point of a 3 x 3 table follows the line or plane of the points before it} -body {
+    lmap index {1 2 3 4 5 6 7 8} {
+        lassign [groups::prediction rise $index] expression half
+        list [regsub -all {\s+} $expression " "] [expr {$half == $line_half_width ? "line" : "plane"}]
+    }
+} -result [list {result_rise_0 line} {{result_rise_1 + (result_rise_1 - result_rise_0) * 9.64286} line} \
+    {result_rise_0 line} {{result_rise_3 + result_rise_1 - result_rise_0} plane} \
+    {{result_rise_4 + result_rise_2 - result_rise_1} plane} \
+    {{result_rise_3 + (result_rise_3 - result_rise_0) * 9.64286} line} \
+    {{result_rise_6 + result_rise_4 - result_rise_3} plane} {{result_rise_7 + result_rise_5 - result_rise_4} plane}]
+
+test search-1 {a boundary inside the bracket takes two probes and ten halvings} -body {
+    stub_search inside 0.5 0.52345
+} -result {0.523584 12 1}
+
+test search-2 {a boundary far below the prediction is found by doubling down, then thirteen halvings} -body {
+    stub_search below 0.5 -0.71234
+} -result {-0.712305 19 1}
+
+test search-3 {a boundary far above the prediction is found by doubling up, then thirteen halvings} -body {
+    stub_search above 0.5 1.9
+} -result {1.9001 19 1}
+
+test search-4 {a prediction past a limit is held at it, and the bracket too} -body {
+    stub_search held 7.0 3.95
+} -result {3.95005 11 1}
+
+test search-5 {a boundary below the lower limit stops at the limit, undecided} -body {
+    stub_search under 0.5 -2.5
+} -result {undecided: no failing probe}
+
+test search-6 {a boundary above the upper limit stops at the limit, undecided} -body {
+    stub_search over 0.5 4.5
+} -result {undecided: no passing probe}
+
+test search-7 {a half width that is not a power-of-two share of 0.6 ns still ends within the resolution} -body {
+    stub_search odd 0.5 0.52345 0.05
+} -result {0.523535 12 1}
+
+# A hold search of a boundary at -0.3 ns, as a deck prints it: the first
+# point over the wide bracket in twelve halvings, the next from a bracket
+# around the first's result.
+proc hold_log {} {
+    set lines [list "@char hold.rise.0.bracket low=-2 high=2"]
+    set low -2.0
+    set high 2.0
+    for {set n 0} {$n < 12} {incr n} {
+        set value [expr {($low + $high) / 2}]
+        set pass [expr {$value >= -0.3}]
+        lappend lines [format "@char hold.rise.0 step=1 value=%.6g final=0 expect=0 glitch=%s pass=%d" \
+            $value [expr {$pass ? 0.01 : 0.5}] $pass]
+        if {$pass} {set high $value} else {set low $value}
+    }
+    set first $high
+    set low [expr {$first - 0.075}]
+    set high [expr {$first + 0.075}]
+    foreach value [list $low $high] {
+        lappend lines [format "@char hold.rise.1 step=0 value=%.6g final=0 expect=0 glitch=%s pass=%d" \
+            $value [expr {$value >= -0.31 ? 0.01 : 0.5}] [expr {$value >= -0.31}]]
+    }
+    lappend lines [format "@char hold.rise.1.bracket low=%.6g high=%.6g" $low $high]
+    while {$high - $low > 1.001 * $::resolution} {
+        set value [expr {($low + $high) / 2}]
+        set pass [expr {$value >= -0.31}]
+        lappend lines [format "@char hold.rise.1 step=1 value=%.6g final=0 expect=0 glitch=%s pass=%d" \
+            $value [expr {$pass ? 0.01 : 0.5}] $pass]
+        if {$pass} {set high $value} else {set low $value}
+    }
+    join $lines \n
+}
+
+test read-1 {the first point is held to the wide bracket over 4096, a later one to the resolution} -body {
+    set corner [dict merge [dict get $corners tt] {name tt}]
+    set plan {hold.rise.0 rise {0.01 0.01} 1 hold.rise.1 rise {0.01 0.15} 0}
+    set results [groups::read_constraint hold $corner $plan [hold_log] $scratch]
+    list [dict get $results rise {0.01 0.01}] [dict get $results rise {0.01 0.15}]
+} -result {-0.299805 -0.309912}
+
+test read-2 {a later point that stops one halving short of the resolution fails} -body {
+    set corner [dict merge [dict get $corners tt] {name tt}]
+    set plan {hold.rise.0 rise {0.01 0.01} 1 hold.rise.1 rise {0.01 0.15} 0}
+    set log [join [lrange [split [hold_log] \n] 0 end-1] \n]
+    fails {groups::read_constraint hold $corner $plan $log $scratch} "hold.rise.1 at 0.01 0.15: bracket not closed*"
 } -result failed
 
 # MAXIMUM LOAD

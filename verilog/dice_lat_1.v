@@ -16,9 +16,9 @@ module dice_lat_1 (D, GATE, Q);
     specify
         (D => Q) = (0.997289, 0.727941);
         (posedge GATE => (Q +: D)) = (0.935611, 0.498046);
-        $setuphold(negedge GATE, posedge D, 0.338477, -0.306299);
-        $setuphold(negedge GATE, negedge D, 0.607129, -0.430176);
-        $width(posedge GATE, 0.412355);
+        $setuphold(negedge GATE, posedge D, 0.338477, -0.306201);
+        $setuphold(negedge GATE, negedge D, 0.607129, -0.430225);
+        $width(posedge GATE, 0.412353);
     endspecify
 endmodule
 `endcelldefine

@@ -18,7 +18,7 @@ module ref_lat_1 (D, GATE, Q);
         (posedge GATE => (Q +: D)) = (0.345653, 0.347224);
         $setuphold(negedge GATE, posedge D, 0.283398, -0.252979);
         $setuphold(negedge GATE, negedge D, 0.303906, -0.219092);
-        $width(posedge GATE, 0.254353);
+        $width(posedge GATE, 0.254369);
     endspecify
 endmodule
 `endcelldefine
