@@ -53,9 +53,9 @@ and fails when a file is missing or the section does not include it. The
 leakage runner and the length study take their headers from the same place.
 The whole section also loads the kit's BJT, diode, resistor, capacitor and
 legacy models, none of which our extracted netlists use. One ngspice session
-that loads ref_lat_1 and solves one operating point took 5.74 s with the
-whole section and 0.09 s with the FET files (``taskset -c 0 ngspice -b``, one
-run each).
+that loads ref_lat_1 and solves one operating point took 5.7 to 7.9 s with
+the whole section and 0.09 to 0.16 s with the FET files (``taskset -c 0
+ngspice -b``, four runs of each over the day).
 
 A device of any other kind now stops ngspice with an unknown subcircuit, and
 the characteriser stops with it and writes no Liberty. tests/char_models.test
@@ -74,8 +74,9 @@ The FET files give the same figures as the whole library:
   (D to Q, slew 0.15 ns, load 4 fF, both edges) with each header, and every
   printed figure (delay, slew, and the charge and quiet current of each
   supply) must be the same. It passed at that commit.
-- ``make leakage-check`` wrote its nine figure files identical byte for byte
-  with either header, and the length study's table was the same.
+- ``tclsh tools/leakage_hot.tcl -check`` (``make leakage-check``) wrote its
+  nine figure files identical byte for byte with either header, and the
+  length study's table was the same (doc/leakage.rst).
 
 Jobs
 ----
@@ -425,11 +426,15 @@ char``) took 219.8 s on two cores and 69.5 s on eight in the step table of CI
 time, run from a clean clone at commit "Bench figures, datasheet and review of
 the benches from the runs at the strike-window commit".
 
-``taskset -c 0,1 make -B char`` took 297 s at main ce4a9b9, and 214 s and
-224 s in two runs with the FET files alone, the second at commit
-"Characteriser and study runners load only the kit's FET model files" (the
-times char.tcl prints). All ran on cores 0 and 1 while another user's ngspice
-runs held three of the other six cores.
+``taskset -c 0,1 make -B char`` took 297, 378 and 339 s at main ce4a9b9,
+214 and 224 s with the FET files alone (commit "Characteriser and study
+runners load only the kit's FET model files"), and 188 and 182 s with the
+constraint searches from predicted brackets as well (commit "Constraint
+searches start from a bracket around a predicted value"). These are the
+times char.tcl prints. Every run used cores 0 and 1 of an eight-core machine
+on which other users' ngspice runs came and went, which is why one commit
+gave times up to 27 % apart. The last two runs, 182 s and then 339 s at main,
+were made back to back.
 
 Verilog
 -------

@@ -138,6 +138,15 @@ two-core run used cores 0 and 1. The other rows of the table were not timed
 again. The two-core whole run stays inside the 60 minutes, with about 17
 minutes to spare.
 
+The characterisation was cut afterwards without easing any table, corner or
+resolution (doc/characterisation.rst, Models and Constraints).
+``taskset -c 0,1 make -B char`` took 297 to 378 s in three runs at main
+ce4a9b9 and 182 to 188 s in two runs at commit "Constraint searches start
+from a bracket around a predicted value", with other users' runs on some of
+the other cores. ``tclsh tools/leakage_hot.tcl -check``, the body of ``make
+-s leakage-check``, took 56.7 s at main ce4a9b9 and 11.8 s at the later
+commit under ``taskset -c 6,7``. The rows of the table were not timed again.
+
 Checkout paths
 --------------
 

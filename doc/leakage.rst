@@ -24,8 +24,8 @@ per corner. The table is made by::
 
     make length-study
 
-which took 2.8 s on two cores (``taskset -c 6,7``) at commit "Characteriser
-and study runners load only the kit's FET model files", against 23.2 s with
+which took 3.2 s on two cores (``taskset -c 6,7``) at commit "Constraint
+searches start from a bracket around a predicted value", against 23.2 s with
 the whole combined library at main ce4a9b9 on the same cores, and gave the
 same table byte for byte. It leaves the per-corner decks and logs under
 build/length_study. The judged
@@ -254,9 +254,11 @@ signoff would give it: the kit's models, gmin and abstol of 1e-15, the
 supply, and the netlists of both cells from ``signoff extract``. Its models
 are the FET files of the corner (doc/characterisation.rst, Models) and the
 special FETs of the kit's standard cells, where signoff loads the whole
-combined library. The nine figure files of ``make leakage-check`` were
-identical byte for byte with either, and the check took 11.6 s against
-56.7 s (``taskset -c 6,7``, at the commit named above and at main ce4a9b9). ngspice
+combined library. ``tclsh tools/leakage_hot.tcl -check``, which ``make
+leakage-check`` runs, wrote its nine figure files identical byte for byte
+with either, and took 11.8 s at commit "Constraint searches start from a
+bracket around a predicted value" against 56.7 s at main ce4a9b9
+(``taskset -c 6,7``). ngspice
 runs with one thread and with the kit's start-up file as .spiceinit, which
 selects the HSPICE compatibility mode that the models are written for. When we
 ran the deck that ``make leakage-hot`` writes without that file, at main
