@@ -119,10 +119,10 @@ run now ends half a maximum step (10 ps) past the last time it reads. Three
 leakage values of the Liberty moved in their seventh digit with that change,
 because the state-writing runs settle 10 ps longer before the operating point.
 
-A probe's steps can still fall into step with its end. In a trial of another
-constraint search, a setup probe of dice_lat_1 at ss (D rising, 0.989966 ns)
-reached 28.01 ns on a grid of 20 ps steps and then aborted on a last step of
-2.5e-23 s. The moving pin of every probe now has a last corner at the time the
+A probe's last step can still land on its end. In a first run of the
+constraint search described under Constraints, a setup probe of dice_lat_1 at
+ss (D rising, 0.989966 ns) reached 28.01 ns on a grid of 20 ps steps and then
+aborted on a last step of 2.5e-23 s. The moving pin of every probe now has a last corner at the time the
 run stops reading, a breakpoint from which each run takes the same steps (1,
 2, 4 and 3 ps in that probe) to its end. ``taskset -c 0,1 make -B char`` wrote
 the same Liberty files byte for byte with that corner, at commit "Constraint
@@ -225,7 +225,7 @@ bracket. It is then halved until its ends are at most 0.146 ps apart (0.6 ns
 over 4096). That is the resolution the former search reached from 0.6 ns
 around the point before, and it kept it only where that bracket held the
 boundary; at 68 of the 144 later points of the last ``make char`` at main
-ce4a9b9 it fell back to the wide bracket and ended 1 to 1.5 ps wide. A pulse
+ce4a9b9 it fell back to the wide bracket and ended 0.6 to 1.5 ps wide. A pulse
 whose full swing already passes is not searched, because the table holds the
 ramp's length there (below).
 
@@ -427,10 +427,11 @@ time, run from a clean clone at commit "Bench figures, datasheet and review of
 the benches from the runs at the strike-window commit".
 
 ``taskset -c 0,1 make -B char`` took 297, 378 and 339 s at main ce4a9b9,
-214 and 224 s with the FET files alone (commit "Characteriser and study
-runners load only the kit's FET model files"), and 188 and 182 s with the
-constraint searches from predicted brackets as well (commit "Constraint
-searches start from a bracket around a predicted value"). These are the
+214 and 224 s with the FET files alone (the second at commit "Characteriser
+and study runners load only the kit's FET model files", the first on the same
+code before it was committed), and 188 and 182 s with the constraint searches
+from predicted brackets as well (commit "Constraint searches start from a
+bracket around a predicted value"). These are the
 times char.tcl prints. Every run used cores 0 and 1 of an eight-core machine
 on which other users' ngspice runs came and went, which is why one commit
 gave times up to 27 % apart. The last two runs, 182 s and then 339 s at main,
