@@ -3,7 +3,7 @@ Characterisation
 
 The Liberty views are characterised by our own Tcl characteriser, char/char.tcl,
 which drives ngspice 45 on the netlist that ``signoff extract`` writes
-(build/extracted/CELL.spice) with the kit's combined models. signoff's arcs
+(build/extracted/CELL.spice) with the FET models of the kit. signoff's arcs
 check then simulates the same netlist again, but only at one point of each
 table and in three of the six leakage states (see Checks in signoff below).
 
@@ -35,6 +35,48 @@ Corners
      - 1.6
      - 100
      - purlin_guard__ss_100C_1v60
+
+Models
+------
+
+Each deck includes the FET model files of its corner's section in the kit's
+combined library (libs.tech/combined/sky130.lib.spice) rather than the whole
+section:
+
+- the five switches the section sets (MC_MM_SWITCH, MC_PR_SWITCH,
+  corner_factor, process_mc_factor and mismatch_factor);
+- from continuous/, parameters_fet_CORNER, parameters_res_nom,
+  parameters_cap_nom, models_global and models_fet, in the section's order.
+
+char/models.tcl reads the switches and the file names from the section itself
+and fails when a file is missing or the section does not include it. The
+leakage runner and the length study take their headers from the same place.
+The whole section also loads the kit's BJT, diode, resistor, capacitor and
+legacy models, none of which our extracted netlists use. One ngspice session
+that loads ref_lat_1 and solves one operating point took 5.7 to 7.9 s with
+the whole section and 0.09 to 0.16 s with the FET files (``taskset -c 0
+ngspice -b``, four runs of each over the day).
+
+A device of any other kind now stops ngspice with an unknown subcircuit, and
+the characteriser stops with it and writes no Liberty. tests/char_models.test
+holds a made-up cell with an antenna diode (char-1) and a kit without
+models_fet.spice (char-2), and both end that way. The kit's standard cells
+also use special_nfet_01v8 and special_pfet_01v8_hvt, whose models sit in the
+section's legacy corner file, so the leakage runner, whose decks hold
+dlxtp_1, adds those four files.
+
+The FET files give the same figures as the whole library:
+
+- ``taskset -c 0,1 make -B char`` at main ce4a9b9 (whole library) and at
+  commit "Characteriser and study runners load only the kit's FET model
+  files" wrote Liberty files identical byte for byte (``cmp``) at tt and ss.
+- tests/char_models.test full-1 runs one delay point of dice_lat_1 at tt
+  (D to Q, slew 0.15 ns, load 4 fF, both edges) with each header, and every
+  printed figure (delay, slew, and the charge and quiet current of each
+  supply) must be the same. It passed at that commit.
+- ``tclsh tools/leakage_hot.tcl -check`` (``make leakage-check``) wrote its
+  nine figure files identical byte for byte with either header, and the
+  length study's table was the same (doc/leakage.rst).
 
 Jobs
 ----
@@ -76,6 +118,15 @@ itself. Nothing after that point is read, so no figure was wrong, and every
 run now ends half a maximum step (10 ps) past the last time it reads. Three
 leakage values of the Liberty moved in their seventh digit with that change,
 because the state-writing runs settle 10 ps longer before the operating point.
+
+A probe's last step can still land on its end. In a first run of the
+constraint search described under Constraints, a setup probe of dice_lat_1 at
+ss (D rising, 0.989966 ns) reached 28.01 ns on a grid of 20 ps steps and then
+aborted on a last step of 2.5e-23 s. The moving pin of every probe now has a last corner at the time the
+run stops reading, a breakpoint from which each run takes the same steps (1,
+2, 4 and 3 ps in that probe) to its end. ``taskset -c 0,1 make -B char`` wrote
+the same Liberty files byte for byte with that corner, at commit "Constraint
+probes end on a breakpoint, so no run ends on a step too small".
 
 Cell descriptions
 -----------------
@@ -156,12 +207,27 @@ now takes D only on the gates of its three data drivers.
 Constraints
 -----------
 
-Setup, hold and pulse width are found by bisection with 12 halvings. The
-first point of each table starts from a wide bracket (setup -2 to 4 ns, hold
--2 to 2 ns, pulse width from the full swing of the ramp to 5 ns). Each later
-point first tries 0.3 ns either side of the point before; where both ends do
-not fall on either side of the boundary, it takes the wide bracket again. The
-count of halvings is the same either way.
+Setup, hold and pulse width are found by bisection. The first point of each
+table halves a wide bracket (setup -2 to 4 ns, hold -2 to 2 ns, pulse width
+from the full swing of the ramp to 5 ns) twelve times. Every later point
+starts from a bracket around a value predicted from the points searched
+before it in the same table:
+
+- where there is a point before it along both slews, the plane through its
+  three neighbours, with a bracket of 4.7 ps either side (0.6 ns over 128);
+- along one slew, the line through the two points before it, taken as linear
+  in the slew, or the value of the one point before, with 75 ps either side
+  (0.6 ns over 8).
+
+Where both ends of that bracket pass, or both fail, it moves away from the
+boundary, doubling its width each time, and stops at the ends of the wide
+bracket. It is then halved until its ends are at most 0.146 ps apart (0.6 ns
+over 4096). That is the resolution the former search reached from 0.6 ns
+around the point before, and it kept it only where that bracket held the
+boundary; at 68 of the 144 later points of the last ``make char`` at main
+ce4a9b9 it fell back to the wide bracket and ended 0.6 to 1.5 ps wide. A pulse
+whose full swing already passes is not searched, because the table holds the
+ramp's length there (below).
 
 A probe passes when:
 
@@ -176,9 +242,31 @@ Every probe prints its value, the output's final level, its delay or glitch
 and its verdict. The characteriser judges each probe again from those figures
 and takes the least passing value; it stops where a verdict disagrees, where
 no probe failed or none passed, where a failure lies above a pass, where the
-count of halvings differs, or where the last pass and fail are further apart
-than the bracket over 4096. A pulse on a slew of 1.5 ns needs a full swing,
-so the table holds the ramp's length (2.5 ns) there, as the kit's tables do.
+first point made other than twelve halvings, or where the last pass and fail
+are further apart than the first point's bracket over 4096, or than 0.146 ps
+at a later point. A pulse on a slew of 1.5 ns needs a full swing, so the
+table holds the ramp's length (2.5 ns) there, as the kit's tables do.
+tests/char.test runs the search's own control lines in ngspice with a probe
+made up to pass above a given value (search-1 to search-7), from inside the
+bracket, far below and far above it, past either limit, and with a half width
+that does not divide 0.6 ns by a power of two.
+
+We compared the search with the former one in ``taskset -c 0,1 make -B
+char``, at commit "Constraint probes end on a breakpoint, so no run ends on a
+step too small" and at commit "Constraint searches start from a bracket
+around a predicted value". The constraint jobs made 1945 transient runs in
+place of 2424 (setup 923 in place of 1064, hold 795 in place of 992, pulse
+width 227 in place of 368). Every other figure of the Liberty files, and the
+first point of each constraint table, came out the same byte for byte. No
+constraint entry left the former search's bracket (at every point, the last
+fail of each search lay below the first pass of the other). Entries moved by
+at most 1.37 ps where the former search had fallen back to the wide bracket,
+and by at most 0.12 ps elsewhere. In the tables of dice_lat_1 below, the
+middle entries round as before. The pulse width of ref_lat_1 at ss moved from
+0.373522 to 0.373495 ns, so it now rounds to 0.373 where its table below gives
+0.374. ``signoff run signoff/purlin.toml --only liberty,arcs,rebuilt`` passed
+every item with the refreshed lib/ and verilog/ (88 of 88 for arcs, which
+simulated the changed hold entry of dice_lat_1 at tt, D rising, -255.7 ps).
 
 Leakage
 -------
@@ -337,6 +425,17 @@ The characterisation of dice_lat_1 and ref_lat_1 at both corners (``make
 char``) took 219.8 s on two cores and 69.5 s on eight in the step table of CI
 time, run from a clean clone at commit "Bench figures, datasheet and review of
 the benches from the runs at the strike-window commit".
+
+``taskset -c 0,1 make -B char`` took 297, 378 and 339 s at main ce4a9b9,
+214 and 224 s with the FET files alone (the second at commit "Characteriser
+and study runners load only the kit's FET model files", the first on the same
+code before it was committed), and 188 and 182 s with the constraint searches
+from predicted brackets as well (commit "Constraint searches start from a
+bracket around a predicted value"). These are the
+times char.tcl prints. Every run used cores 0 and 1 of an eight-core machine
+on which other users' ngspice runs came and went, which is why one commit
+gave times up to 27 % apart. The last two runs, 182 s and then 339 s at main,
+were made back to back.
 
 Verilog
 -------
