@@ -59,11 +59,14 @@ set nodes = ( 0 1 )
 set nets = ( n0 n1 )
 set inverted = ( 0 1 )
 * Every case of the reference flips below 31.25 fC (the limit over 2^4) at tt and ss.
+* Its least case is n0 with 1 stored at tt and ss, so 1 is searched first.
 set least_only
 set search_lead = 4
+set search_first_stored = 1
 source $scripts/search.ctl
 unset least_only
 unset search_lead
+unset search_first_stored
 let test_charge = 10*least
 let test_charge_fc = test_charge/1f
 echo "test_charge_fc = $&test_charge_fc"

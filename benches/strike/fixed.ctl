@@ -30,6 +30,7 @@ foreach fixed_name $fixed_names
     set fixed_held_stored = $stored
     set fixed_held_level = $fixed_level
   end
+  unset held_ready
   alterparam write = 1
   alterparam strike_at = $&strike_time
   set fixed_charge = $fixed_charges[$&row]

@@ -46,3 +46,38 @@ let level_now = v($output)[last]
 alterparam ic_out = $&level_now
 destroy all
 alterparam write = 0
+
+* KEPT CIRCUIT
+* With strike_by_alter set, the circuit is reset into the held state here and the runs that
+* follow set their strike sources with alter (run.ctl) until held_ready is unset. Each
+* source is read first with a push up at 1 fC, so those runs keep the sign, scale and time
+* constants that the deck gives it.
+unset held_ready
+if $?strike_by_alter
+  foreach each $nodes
+    alterparam push_$tag$each = 1
+  end
+  alterparam charge = 1f
+  reset
+  let entries = 1
+  foreach each $nodes
+    if $each ge entries
+      let entries = $each + 1
+    end
+  end
+  let source_unit = vector(entries + 1)*0
+  let source_rise = vector(entries + 1)*0
+  let source_fall = vector(entries + 1)*0
+  foreach each $nodes
+    let shape = @i$tag{$each}[exp]
+    let source_unit[$each] = shape[1]/1f
+    let source_rise[$each] = shape[3]
+    let source_fall[$each] = shape[5]
+    let rise_now = shape[3]
+    let fall_now = shape[5]
+    alter @i$tag{$each}[exp] = [ 0 0 $&strike_at $&rise_now $&strike_at $&fall_now ]
+  end
+  let strike_now = strike_at
+  let settle_now = stop_at - strike_at
+  set held_ready
+end

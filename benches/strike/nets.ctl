@@ -93,6 +93,7 @@ foreach stored 0 1
         * The top of the grid first. A case that holds there is taken to hold below it too,
         * and one that upsets is struck on the grid from the bottom until it first upsets.
         alterparam settle = $grid_settle
+        let settle_now = $grid_settle
         let low = 0
         let high = nets_limit
         let strike_charge = nets_limit
@@ -115,6 +116,7 @@ foreach stored 0 1
           end
         end
         alterparam settle = $&nets_search_settle
+        let settle_now = nets_search_settle
 
         * BISECTION
         if case_flips
@@ -147,6 +149,7 @@ foreach stored 0 1
 end
 end
 unset push_given
+unset held_ready
 
 * LEAST
 let qcrit = nets_least/1f

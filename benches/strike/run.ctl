@@ -12,37 +12,65 @@
 * that are storage nodes.
 
 * PUSHES
-alterparam stored = $stored
-alterparam charge = $&strike_charge
-foreach each $nodes
-  alterparam push_$tag$each = 0
-end
-foreach each $struck
-  let word = $each + 1
-  let push = 1 - 2*abs($inverted[$&word] - $stored)
-  if $?push_given
-    let push = $push_given
+* After held.ctl has reset the circuit into its held state (held_ready), only the strike
+* sources change from run to run, so they are set with alter, from the scale and time
+* constants held.ctl read off each source, and the circuit is kept, because a reset reads
+* the whole model library again and costs as much as a short run. The caller then keeps
+* strike_now and settle_now, the strike time and the settle.
+if $?held_ready
+  let run_at = strike_now
+  let run_stop = strike_now + settle_now
+  foreach each $nodes
+    let rise_now = source_rise[$each]
+    let fall_now = source_fall[$each]
+    alter @i$tag{$each}[exp] = [ 0 0 $&run_at $&rise_now $&run_at $&fall_now ]
   end
-  alterparam push_$tag$each = $&push
+  foreach each $struck
+    let word = $each + 1
+    let push = 1 - 2*abs($inverted[$&word] - $stored)
+    if $?push_given
+      let push = $push_given
+    end
+    let level_now = push*source_unit[$each]*strike_charge
+    let rise_now = source_rise[$each]
+    let fall_now = source_fall[$each]
+    alter @i$tag{$each}[exp] = [ 0 $&level_now $&run_at $&rise_now $&run_at $&fall_now ]
+  end
+else
+  alterparam stored = $stored
+  alterparam charge = $&strike_charge
+  foreach each $nodes
+    alterparam push_$tag$each = 0
+  end
+  foreach each $struck
+    let word = $each + 1
+    let push = 1 - 2*abs($inverted[$&word] - $stored)
+    if $?push_given
+      let push = $push_given
+    end
+    alterparam push_$tag$each = $&push
+  end
+  reset
+  let run_at = strike_at
+  let run_stop = stop_at
 end
 
 * RUN
-reset
 * reset discards the save list, so it is given again before every run
 save all
 foreach each $nodes
   save @i$tag{$each}[current]
 end
-tran $&time_step $&stop_at
+tran $&time_step $&run_stop
 
 * SAMPLES
 * before is the last point ahead of the strike
 let last = length(time) - 1
 let index = vector(length(time))
-let before = vecmax((time lt strike_at) * index)
+let before = vecmax((time lt run_at) * index)
 let written = before
 if $?write_lead
-  let written = vecmax((time lt strike_at - $write_lead) * index)
+  let written = vecmax((time lt run_at - $write_lead) * index)
 end
 let rail = v(vpwr)[last]
 let tolerance = 0.1*rail
@@ -92,15 +120,15 @@ let early = beyond[0,last-1]
 let late = beyond[1,last]
 let share = (early + abs(early) + late + abs(late))/(2*(abs(early) + abs(late)) + 1e-12)
 let start = time[0,last-1]
-let start = start + (strike_at - start)*(start lt strike_at)
-let span = (time[1,last] - start)*(time[1,last] gt strike_at)
+let start = start + (run_at - start)*(start lt run_at)
+let span = (time[1,last] - start)*(time[1,last] gt run_at)
 let glitch = mean(share*span)*last/1p
 
 * FIRST MOVES
 * Over the first 50 ps of the strike a node must go further the way it is pushed than
 * against it. A net held hard by its driver moves by microvolts at the smallest charges,
 * where the value at one early point can lie on either side of its drift.
-let early_window = (time ge strike_at) * (time le strike_at + 50p)
+let early_window = (time ge run_at) * (time le run_at + 50p)
 let wrong = 0
 foreach each $struck
   let word = $each + 1
@@ -139,7 +167,7 @@ end
 let charge_miss = vecmax(miss)
 
 let charge_fc = strike_charge/1f
-let strike_ps = strike_at/1p
+let strike_ps = run_at/1p
 echo "strike $instance nodes $struck stored $stored at $&charge_fc fC and $&strike_ps ps: $case_result, Q wrong for $&glitch ps, $&wrong wrong first moves"
 set case_wrong = "$&wrong"
 set case_charge_miss = "$&charge_miss"

@@ -4,7 +4,10 @@
 * Critical charge of every storage node and stored value, bisected in 12 halvings of
 * 0 to 500 fC. The caller sets prefix, tag, instance, output, nodes, nets and inverted,
 * and reads least. A caller that needs the least charge alone sets least_only, and one
-* whose cases flip below the limit over 2^k sets search_lead to k. When the caller also sets grid (charges in fC, none above the limit) and
+* whose cases flip below the limit over 2^k sets search_lead to k. search_first_stored
+* (0 or 1) picks the stored value searched first, which under least_only should be the
+* one that holds the least case, because every case that beats the least so far is
+* bisected in full. When the caller also sets grid (charges in fC, none above the limit) and
 * grid_settle, each case is first struck at the limit and, if it flips there, at every
 * charge of the grid, each run ending grid_settle after its strike, and the flips on them
 * are printed as grid_flips.
@@ -18,7 +21,15 @@ let grid_flips = 0
 let search_settle = stop_at - strike_at
 let search_step = search_limit/2^search_halvings
 let cases_searched = 0
-foreach stored 0 1
+set search_stored = ( 0 1 )
+if $?search_first_stored
+  if $search_first_stored eq 0
+    set search_stored = ( 0 1 )
+  else
+    set search_stored = ( 1 0 )
+  end
+end
+foreach stored $search_stored
   foreach node $nodes
     * LEAST ONLY
     * A case's bisection ends below the least so far only if the case flips one step below

@@ -44,6 +44,9 @@ foreach stored 0 1
         if wanted
           let delay = window_from + point*window_step
           alterparam strike_delay = $&delay
+          if $?held_ready
+            let strike_now = strike_at - strike_lag + delay
+          end
           let lead = point*window_step
           set write_lead = "$&lead"
           set struck = $node
@@ -105,6 +108,7 @@ foreach stored 0 1
   end
 end
 unset write_lead
+unset held_ready
 
 * WIDEST AND LATEST
 let width_ps = window_widest/1p

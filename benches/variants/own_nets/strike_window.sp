@@ -30,6 +30,7 @@ strike window of dice_lat_1 across the falling edge of GATE, at ten times the re
 .csparam stop_at={strike_at+settle}
 .csparam written_at={written_at}
 .csparam supply={vdd}
+.csparam strike_lag={strike_delay}
 .csparam time_step=5p
 
 * SUPPLIES AND INPUTS
@@ -80,11 +81,14 @@ set nodes = ( 0 1 )
 set nets = ( n0 n1 )
 set inverted = ( 0 1 )
 * Every case of the reference flips below 31.25 fC (the limit over 2^4) at tt and ss.
+* Its least case is n0 with 1 stored at tt and ss, so 1 is searched first.
 set least_only
 set search_lead = 4
+set search_first_stored = 1
 source $scripts/search.ctl
 unset least_only
 unset search_lead
+unset search_first_stored
 let test_charge = 10*least
 let test_charge_fc = test_charge/1f
 echo "test_charge_fc = $&test_charge_fc"
@@ -108,6 +112,7 @@ set output = q
 set nodes = ( 0 1 2 3 4 5 6 7 8 )
 set nets = ( n0 n1 n2 n3 db1 db3 d0 d2 de )
 set probes = ( xdut.n0 xdut.n1 xdut.n2 xdut.n3 xdut.db1 xdut.db3 xdut.d0 xdut.d2 xdut.de )
+set strike_by_alter
 set inverted = ( 0 1 0 1 1 1 0 0 1 )
 let window_from = -575p
 let window_step = 25p

@@ -48,6 +48,7 @@ set falls = ( 50 200 )
 set grid = ( 1 2 5 10 20 50 100 200 500 1000 2000 )
 set grid_settle = 2.5n
 set nets_halvings = 6
+set strike_by_alter
 source $scripts/nets.ctl
 
 * FIXED CASES
