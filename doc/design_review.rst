@@ -795,3 +795,67 @@ S1 to S15. S16 to S19 were found while building the change.
      - The entry is kept under its own name; found by the script tests before
        any figure was used.
      - tests/strike_scripts.test nets-10.
+
+CI budget repair
+----------------
+
+Cutting the strike benches to the CI budget (doc/ci.rst) changed how their
+runs start and which charges and strike times they strike. These were found
+while making the change and measuring it on the committed cells.
+
+.. list-table::
+   :header-rows: 1
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - T1
+     - The nets figures depended on the order of the runs. Each run took its
+       own operating point, in which the C-element stack node that floats in
+       the held state lands on a level set by the runs before. With the top
+       of the grid struck first, n1 and n3 at 0 pushed up flipped at 495 fC
+       at tt in place of 570 fC, every parameter of the run the same.
+     - medium
+     - Every net is clamped at the start of a run. One write per stored
+       value, from the opposite value, gives the state every strike of that
+       value starts from.
+     - The nets bench with its pulse falls in the other order gave the same
+       128 charges at tt (doc/strike.rst, Held start); tests/strike_scripts.test
+       clamp and held cases.
+   * - T2
+     - A search that leaves a case at its limit when the top of its grid holds
+       misses a case that upsets lower down but not at the top.
+     - medium
+     - A study that struck every point of every grid found no such case on
+       the extracted cell or on the first dice_lat_1's schematic, at tt and
+       ss (400 net cases, 32 storage-node cases).
+     - doc/strike.rst, Search shortcuts; tests/strike_scripts.test top-first
+       cases.
+   * - T3
+     - The window deck strikes every 100 ps first, so a window narrower than
+       100 ps between two of those times is not seen.
+     - medium
+     - None: the first dice_lat_1's windows were 375 ps and 425 ps wide, and
+       a window of 100 ps or more is found whole at 25 ps. The limit is
+       written in doc/strike.rst.
+     - tests/strike_scripts.test window cases, one of them the miss.
+   * - T4
+     - The fixed cases struck 0.3 ns after GATE's fall read unwritten at ss
+       once the write started from the opposite value, because Q had not
+       settled by then.
+     - medium
+     - Each fixed case starts from the held state of its stored value and
+       writes the same value again, as the first cell's runs did.
+     - Row dice_lat_1_nets_decided at ss.
+   * - T5
+     - A bench whose source pushes the wrong way or is far off its charge
+       spent minutes before its sense or charge row failed, in every fault
+       that plants such a source.
+     - low
+     - run.ctl ends the session at the first such run, printing the sense and
+       charge tallies, so every other row of the bench fails for want of a
+       figure.
+     - Faults strike_double, strike_sense and nets_strike_sense;
+       tests/strike_scripts.test stop cases.

@@ -8,14 +8,15 @@ VGND. A node at 1 is pulled toward VGND and a node at 0 toward VPWR, which are
 the two ways a particle strike on a drain can push it. signoff runs the
 benches on the extracted netlists at tt (1.8 V, 25 C) and ss (1.6 V, 100 C).
 
-Each run writes the bit with one GATE pulse, high from 0.12 to 1.12 ns with
-its fall done at 1.14 ns, then holds with GATE low. The strike comes at
-2.1 ns, 0.97 ns after the 50 % point of GATE's fall, and the run ends 5 ns
-later. The pulse is longer than dice_lat_1's least GATE width at ss
-(0.64 ns), and Q has risen within 1.6 ns of GATE rising at ss, so the write
-is complete before it is checked. The window deck and the fixed cases of the
-nets deck move the strike (below), and the pair deck keeps its own timing.
-The verdict is taken at the end:
+A run of the reference, DICE and critical-charge decks writes the bit with
+one GATE pulse, high from 0.12 to 1.12 ns with its fall done at 1.14 ns, then
+holds with GATE low. The strike comes at 2.1 ns, 0.97 ns after the 50 % point
+of GATE's fall, and the run ends 5 ns later. The pulse is longer than
+dice_lat_1's least GATE width at ss (0.64 ns), and Q has risen within 1.6 ns
+of GATE rising at ss, so the write is complete before it is checked. The
+window and nets decks write once for each stored value and start their runs
+from the state that write leaves (Held start, below), and the pair deck keeps
+its own timing. The verdict is taken at the end:
 
 - flipped: Q ends within 10 % of vdd of the opposite rail;
 - held: Q and every checked net end within 10 % of their written levels;
@@ -52,24 +53,28 @@ Benches
      - ``qcrit_NODE_storedVALUE_fc`` and ``flipped_NODE_storedVALUE`` per
        case, the least as ``qcrit_fc`` with ``flipped``
    * - strike_dice_lat_1
-     - bisects ref_lat_1 as above, strikes every node of dice_lat_1 at each
-       stored value at the test charge (10 times the reference's least),
-       strikes every node of dice_lat_1 on the charge grid and then bisects
-       it the same way, and strikes both nodes of each sensitive pair
+     - bisects ref_lat_1 for its least critical charge, strikes every node of
+       dice_lat_1 at each stored value at the test charge (10 times the
+       reference's least), and strikes both nodes of each sensitive pair
        together at the test charge
      - ``ref_qcrit_fc``, ``test_charge_fc``, ``flips_at_test``,
-       ``q_glitch_NODE_ps`` and ``q_glitch_ps``, ``grid_flips``, the DICE
-       cases and least, ``two_node_flips``
+       ``q_glitch_NODE_ps`` and ``q_glitch_ps``, ``two_node_flips``
+   * - qcrit_dice_lat_1
+     - strikes every node of dice_lat_1 at each stored value at 500 fC, and
+       a case that flips there on the charge grid, and then bisects it as
+       strike_ref_lat_1 does
+     - the DICE cases and least, ``grid_flips``
    * - strike_window_dice_lat_1
-     - bisects ref_lat_1 as above, then strikes n0 to n3 and the data nets
-       db1, db3, d0, d2 and de of dice_lat_1 at the test charge with each
-       stored value, at strike times across the falling edge of GATE
+     - bisects ref_lat_1 for its least, then strikes n0 to n3 and the data
+       nets db1, db3, d0, d2 and de of dice_lat_1 at the test charge with
+       each stored value, at strike times across the falling edge of GATE
      - ``ref_qcrit_fc``, ``test_charge_fc``, the window of each case, its
        widest and latest, and the counts listed under Strike window
    * - strike_nets_dice_lat_1
      - strikes every net of dice_lat_1 but the supplies and Q while the
-       latch holds, on a charge grid up to 2 pC and then by bisection, and
-       the fixed cases that upset the first dice_lat_1
+       latch holds, at 2 pC, and where that upsets the cell on a charge grid
+       and then by bisection, and the fixed cases that upset the first
+       dice_lat_1
      - the critical charge of each case and the least as ``nets_qcrit_fc``,
        the counts listed under Strikes on every net, ``fixed_flips`` and
        ``fixed_runs``
@@ -88,14 +93,36 @@ A case that did not flip anywhere in the search prints the search limit with
 halvings the highest charge struck is 499.88 fC.
 
 A bisection that never flips strikes only 250 to 499.88 fC, so a flip at a
-lower charge would go unseen. The DICE deck therefore strikes every case at 1,
-2, 5, 10, 20, 50, 100, 200 and 500 fC before its bisection and prints the
-flips as ``grid_flips``, which a row holds at 0. The grid's runs end 2.5 ns
-after the strike instead of 5 ns to keep the deck short. The DICE settles well
-within that at ss, and a run cut short before the cell settles ends
-undecided or as a flip, both of which fail the bench. The reference is bisected
-without a grid, because it flips on every node and the grid would add 36
-runs to its 48.
+lower charge would go unseen. The critical-charge deck therefore strikes every
+case at 500 fC first. A case that holds there is taken to hold at every lower
+charge and ends at the limit. A case that flips there is struck at 1, 2, 5,
+10, 20, 50, 100, 200 and 500 fC before its bisection, and the flips are
+printed as ``grid_flips``, which a row holds at 0. The rule rests on a case
+that holds at the top of its grid holding everywhere below it, which held in
+every case of a whole-grid study of the extracted cell and of the first
+dice_lat_1's schematic, where low charges do flip (Search shortcuts, below).
+The grid's runs end 2.5 ns after the strike instead of 5 ns to keep the deck
+short. The DICE settles well within that at ss, and a run cut short before
+the cell settles ends undecided or as a flip, both of which fail the bench.
+
+The DICE and window decks need only the reference's least charge, so they
+bisect its first case in full and strike every later case once, one
+bisection step (0.12 fC) below the least so far. A case's own bisection can
+end below that least only if the case flips there, so only such a case is
+bisected, and the least is the one a bisection of every case gives. These
+decks print no per-case charge of the reference, which strike_ref_lat_1
+gives.
+
+The least case of the reference is n0 with 1 stored at tt and ss, so these
+decks search that stored value first, and the other cases are struck once
+each. The order changes only the number of runs, not the least.
+
+Every case of the reference flips below 31.25 fC, the limit over 16, at tt
+and ss, so the reference searches strike each case at 31.25 fC first. A case
+that flips there would have flipped at the first four midpoints of its
+bisection too, so eight halvings below 31.25 fC end where the twelve would
+have, at the same 0.12 fC step. A case that held there would be bisected in
+full.
 
 Q comes from a C-element of n1 and n3 (doc/dice_lat_1.rst), so while the
 loop restores one struck node Q floats on its own capacitance instead of
@@ -127,15 +154,31 @@ and n3 access devices shared one db net, a strike on one node pulled its
 same-value partner along through db. A strike on de, which feeds both d0 and
 d2, acts while GATE is high as a strike on the data does.
 
-The deck strike_window_dice_lat_1 bisects ref_lat_1 for the test charge
-exactly as the DICE deck does. It then holds GATE high until 3 ns, so that
-the write and Q have settled before the earliest strike, and strikes n0 to n3
-and the data nets db1, db3, d0, d2 and de at the test charge with each stored
-value. The 27 strike times lie 25 ps apart, from 575 ps before to 75 ps after
-the 50 % point of GATE's fall. The span was chosen from a scan of the first
-dice_lat_1 at 10 ps steps, which upset from 0.46 ns to 0.04 ns before the
-50 % point at tt and ss and held from there to 0.3 ns after it, so that
-several strike times that held lay beyond either end.
+The deck strike_window_dice_lat_1 finds the reference's least charge for the
+test charge as the DICE deck does. For each stored value it then writes the
+cell with GATE held high until 3 ns, so that the write and Q have settled,
+and takes the state of every net at 2.3 ns. Each window run starts from that
+state with GATE high and lets GATE fall at 0.7 ns, which is the last 0.7 ns
+of the write run. It strikes n0 to n3 and the data nets db1, db3, d0, d2 and
+de at the test charge with each stored value. The grid of 27 strike times
+lies 25 ps apart, from 575 ps before to 75 ps after the 50 % point of GATE's
+fall. The span was chosen from a scan of the first dice_lat_1 at 10 ps steps,
+which upset from 0.46 ns to 0.04 ns before the 50 % point at tt and ss and
+held from there to 0.3 ns after it, so that several strike times that held
+lay beyond either end.
+
+Each case is struck first at every fourth time of the grid (100 ps apart) and
+at its last time, seven times in all. Where one of those upsets, the case is
+also struck at every time less than 100 ps from it. A window of 100 ps or
+more is therefore found whole, with the same width, latest time and upsets as
+a strike at every time would give, but a window of three times or fewer that
+lies between two of the coarse times is not seen. The first dice_lat_1 had a
+window of 375 ps at tt and 425 ps at ss. Window runs end 2.5 ns after the
+strike, as the grid runs of the critical-charge search do. A run still
+undecided then counts as an upset and widens the window. With runs ending
+1.5 ns after the strike, 22 runs at ss were still undecided and made a window
+of 325 ps that the cell does not have (``signoff sim`` at ss, at the commit
+that brought the coarse strike times).
 
 A strike time belongs to the window when the cell did not hold: it flipped, or
 it was left undecided after a good write. A strike at the closing edge can
@@ -151,7 +194,8 @@ negative before it, one step before the grid when none). It also prints the
 widest as ``window_ps``, the latest as ``window_latest_ps``, ``window_upsets``,
 ``window_undecided``, ``window_edge_upsets`` (upsets at the first or last strike
 time, where the window may reach past the grid), the grid as
-``window_from_ps``, ``window_step_ps`` and ``window_points``, and
+``window_from_ps``, ``window_step_ps``, ``window_points`` and
+``window_coarse`` (4), the runs struck as ``window_runs``, and
 ``undecided``, ``wrong_sense`` and ``charge_error_pct`` as the other benches do.
 The critical charges, the strikes at the test charge and the Q glitch hold
 only for strikes outside this window.
@@ -166,9 +210,10 @@ pairs for each stored value, twelve cases in all. An adjacent pair is forward
 when node k is at 0 and node k+1 at 1, so each stored value has two forward
 and two reverse pairs. The deck has its own verdict and does not source
 run.ctl. It writes the bit while GATE is high (0.12 to 0.92 ns), strikes at
-1.5 ns, runs 2 ns past the strike at a 1 ps step and judges the storage nodes
-alone. A case flips when all four nodes end within 10 % of vdd of the opposite
-level and holds when all four end at their written levels. Anything else, or a
+1.5 ns, runs 2 ns past the strike at a 5 ps step and judges the storage nodes
+alone. At a 1 ps step every case gave the same verdict at tt and ss. A case
+flips when all four nodes end within 10 % of vdd of the opposite level and
+holds when all four end at their written levels. Anything else, or a
 cell that was not written before the strike, is undecided.
 
 The deck checks itself much as the other benches do, with a first-move test of
@@ -228,24 +273,27 @@ The deck strike_nets_dice_lat_1 strikes every net of dice_lat_1 but the
 supplies and Q while the latch holds: the storage nodes n0 to n3, the data
 nets db1, db3, d0, d2 and de, the C-element stack nodes qp and qn, and the pin
 D. D is driven through 5 kOhm, as from a small driver, so a strike can move
-it. The cell is written as in the other decks, with D at the stored value,
-and D moves to the case's level 0.27 ns after GATE has closed. The strike
-comes at 2.1 ns.
+it. For each stored value and level of D one run writes the cell as in the
+other decks, from the opposite stored value, with D at the stored value, and
+D moves to the case's level 0.27 ns after GATE has closed. Every strike of
+those cases then starts from the state that run leaves at 2.1 ns (Held start,
+below) and comes 50 ps into the run.
 
 Each case is one net, stored value, level of D and pulse fall (50 ps or
-200 ps). One run without a strike gives the level of every net at the strike
-time. A net at 1 is pushed down, and a net at 0 is pushed up and also down
+200 ps). The write run gives the level of every net at the strike time. A net at 1 is pushed down, and a net at 0 is pushed up and also down
 below ground, where a data net opens the access device it feeds while GATE
 is low. A strike pushes an n+ diffusion down and a p+ diffusion up, so a net
 is pushed up only if it has a p+ diffusion and down only if it has an n+ one,
 as the CDL gives them. qp therefore never goes down and qn never up, and D
 counts as both, for its driver. This gives 128 cases.
 
-Each case is struck at 1, 2, 5, 10, 20, 50, 100, 200, 500, 1000 and 2000 fC
-until it first upsets, and then bisected in 6 halvings between that point
-and the one below it. The grid's runs end 2.5 ns after the strike and the
-halvings 5 ns after it. A case that holds on the whole grid gets the limit,
-2000 fC. The verdict checks Q and the storage nodes. A run that follows a
+Each case is struck at 2000 fC first. A case that holds there gets the
+limit, 2000 fC, as it did when it held on the whole grid, because a case that
+holds at the top of its grid held at every lower point in the whole-grid
+study (Search shortcuts, below). A case that upsets there is struck at 1, 2,
+5, 10, 20, 50, 100, 200, 500 and 1000 fC until it first upsets, and then
+bisected in 6 halvings between that point and the one below it. The grid's
+runs end 2.5 ns after the strike and the halvings 5 ns after it. The verdict checks Q and the storage nodes. A run that follows a
 good write and ends undecided counts as an upset, because near its critical
 charge the cell can take longer to decide than any settle, and it is counted
 in ``nets_undecided``, not ``undecided``.
@@ -253,14 +301,19 @@ in ``nets_undecided``, not ``undecided``.
 The deck then runs the 14 fixed cases of
 tests/cases/strike_nets/fixed_cases.txt. They are the strikes that upset the
 first dice_lat_1, with a pulse of 5 ps rise and 200 ps fall, 0.3, 1.7 or 2.4
-ns after the 50 % point of GATE's fall. A db case strikes db1 and db3 in turn,
-the nets that stand in for the first cell's db, so the cases make 24 runs.
+ns after the 50 % point of GATE's fall. Each starts from the held state of its
+stored value and level and writes the same value again, so the strike comes
+after a GATE pulse as in the first cell's runs. A db case strikes db1 and db3
+in turn, the nets that stand in for the first cell's db, so the cases make 24
+runs.
 
 The deck prints ``qcrit_NET_storedVALUE_dLEVEL_DIRECTION_fallPS_fc`` for each
 case and the least over the cases as ``nets_qcrit_fc``, with its case on the
 line ``least critical charge:`` and as ``least_on_NET``. It also prints
 ``nets_cases``, ``nets_flipped_cases``, ``nets_undecided``,
-``nets_search_limit_fc`` and ``nets_halvings``, and for the fixed cases
+``nets_search_limit_fc``, ``nets_halvings`` and ``nets_write_misses`` (Q and
+storage nodes that a write run left off their levels, which also count as
+``undecided``), and for the fixed cases
 ``fixed_NAME_NET_flipped``, ``fixed_flips`` and ``fixed_runs``.
 
 .. list-table::
@@ -301,7 +354,102 @@ nets_strike_sense reverses the db1 source and must fail the sense row.
 nets_not_below_ground never pushes a net at 0 below ground. It is caught by
 the case count of the same search on the made-up cell of
 tests/strike_scripts.test (nets-9), which takes seconds, where running the
-bench again would take minutes a corner.
+bench again would take about a minute a corner.
+
+Held start
+----------
+
+The window and nets decks make one write run for each stored value (and, in
+the nets deck, level of D and pulse fall) and start every strike run from the
+state it leaves, which saves the write in each of their runs. The deck clamps
+every net of the cell at the start of a run with ``.ic``. For the write run
+the storage nodes and Q are clamped at the opposite stored value and every
+other net at 0, so the write changes the stored value. Its state at the
+strike time is then the clamp of every run that follows, and those runs keep
+GATE low (in the window deck, high until its fall) with D at its level.
+
+Between two writes only the strike sources change, so the window and nets
+decks reset the circuit once into the held state and set the sources of
+each strike with ``alter``. A reset reads the whole model library again, which
+took about 0.05 s, as long as a short run. Before the first strike of a held
+state each source is read back with a push up at 1 fC, and every strike keeps
+the sign, scale and time constants the deck gives that source, so a source
+the deck reverses or doubles is still caught by the sense and charge rows.
+The nets bench at tt gave the same 128 charges with and without it.
+
+Every net is clamped because the C-element's stack nodes float in the held
+state (qn with 1 stored, qp with 0), and their level at the strike, set by
+the write, moves the critical charge of n1 and n3. Before the clamp each run
+took its own operating point, whose floating node depended on the runs before
+it. Struck in another order (the top of the grid first), the same extracted
+cell at tt gave 495 fC in place of 570 fC for n1 and n3 at 0 pushed up, with
+every parameter of the run the same; the operating point had put qp 0.2 V
+lower at the strike (``signoff sim`` of copies of the deck at the commit
+before the held start). With the clamp the order no longer matters: with the
+two pulse falls taken in the other order, all 128 case charges at tt came
+out the same.
+
+Search shortcuts
+----------------
+
+The nets and critical-charge searches strike the top of their grid first and
+leave a case that holds there at the limit. That rests on a case that holds at
+the top of its grid holding at every lower point too. We checked it on a copy
+of the two decks that strikes every point of the grid in every case, on the
+extracted dice_lat_1 and on the schematic of the first dice_lat_1 (variant
+shared_db, where a strike on db upsets the cell at low charge), at tt and ss
+(``signoff sim`` of signoff/purlin.toml and of
+signoff/dice_lat_1_variants.toml with ``--schematic``, at the commit that
+brought the held start):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell, corner
+     - Cases
+     - Upset at the top
+     - Upset below the top
+     - Held at the top, upset below
+   * - dice_lat_1 extracted, tt, every net
+     - 128
+     - 9
+     - 4
+     - 0
+   * - dice_lat_1 extracted, ss, every net
+     - 128
+     - 13
+     - 4
+     - 0
+   * - first dice_lat_1 schematic, tt, every net
+     - 72
+     - 14
+     - 8
+     - 0
+   * - first dice_lat_1 schematic, ss, every net
+     - 72
+     - 18
+     - 11
+     - 0
+   * - both cells, tt and ss, storage nodes to 500 fC
+     - 8 each
+     - 0
+     - 0
+     - 0
+
+Every case that upset below the top upset at the top as well.
+
+Stopping a bench whose source is wrong
+--------------------------------------
+
+A run whose struck net first moves the wrong way, or whose source is 10 % or
+more off the charge the deck names, makes every later figure of its session
+meaningless. run.ctl then prints ``undecided``, ``wrong_sense`` and
+``charge_error_pct`` and ends the session, so the sense or charge row fails
+with its figure and every other row of the bench fails for want of one. The
+planted faults strike_double, strike_sense and nets_strike_sense therefore
+stop at their first wrong run. The pair deck has its own verdict and runs to
+its end, because two of its faults must fail the forward-pair row through the
+pairs that no longer upset, and it takes seconds a corner.
 
 Shared scripts
 --------------
@@ -309,8 +457,8 @@ Shared scripts
 The verdict of one strike (benches/strike/run.ctl), the bisection with its
 optional grid (search.ctl), the single-node strikes at the test charge
 (single.ctl), the strike window (window.ctl), the search over every net
-(nets.ctl, with nets_verdict.ctl) and the fixed cases (fixed.ctl) are written
-once, and each deck sources them from ``$ROOT``, which signoff replaces with
+(nets.ctl, with nets_verdict.ctl), the fixed cases (fixed.ctl) and the held
+start (held.ctl, with clamp.ctl) are written once, and each deck sources them from ``$ROOT``, which signoff replaces with
 the project's root. A deck names its strike sources by entry number and lists,
 for each entry, the net (``nets``) and whether it sits at the complement of
 the stored value (``inverted``), so data nets can be struck beside the
@@ -328,9 +476,12 @@ the scripts on a made-up cell of sources, with cases just past each limit.
 Results
 -------
 
-From ``signoff run signoff/purlin.toml`` at commit "dice_lat_1 with one data
-net per access device and a C-element output, chosen by a variant study that
-strikes every net":
+From ``signoff run signoff/purlin.toml`` at commit "Strike runs after a held
+write keep the circuit and set their sources with alter, read back from the
+deck's own sources; the reference's least case is searched first", beside the
+run at commit "dice_lat_1 with one data net per access device and a C-element
+output, chosen by a variant study that strikes every net", before the benches
+were cut to the CI budget:
 
 .. list-table::
    :header-rows: 1
@@ -338,70 +489,123 @@ strikes every net":
    * - Figure
      - tt
      - ss
+     - tt before
+     - ss before
    * - ref_lat_1 least critical charge (fC)
+     - 12.9
+     - 11.1
      - 12.9
      - 11.1
    * - test charge (fC)
      - 129
      - 111
+     - 129
+     - 111
    * - dice_lat_1 single-node flips at the test charge (of 8)
+     - 0
+     - 0
      - 0
      - 0
    * - dice_lat_1 critical charge, every node and stored value
      - no flip up to 500 fC
      - no flip up to 500 fC
-   * - dice_lat_1 flips on the charge grid (of 72 strikes)
+     - no flip up to 500 fC
+     - no flip up to 500 fC
+   * - dice_lat_1 grid flips (8 strikes at 500 fC now, 72 on the whole grid
+       before)
+     - 0
+     - 0
      - 0
      - 0
    * - dice_lat_1 two-node flips at the test charge (of 8)
      - 8
      - 8
+     - 8
+     - 8
    * - worst Q glitch at the test charge (ps)
+     - 0
+     - 0
      - 0
      - 0
    * - strike window across GATE's fall, widest case (ps)
      - 0
      - 0
+     - 0
+     - 0
    * - pair strikes, forward / reverse / same-value flips (of 4 each)
+     - 4 / 0 / 4
+     - 4 / 0 / 4
      - 4 / 0 / 4
      - 4 / 0 / 4
    * - least critical charge over every net (fC)
      - 570
+     - 570
+     - 570
      - 562.5
    * - net cases that flipped (of 128)
      - 9
+     - 13
+     - 9
      - 11
    * - net runs undecided after a good write
+     - 28
+     - 25
      - 28
      - 21
    * - fixed strikes that upset (of 24)
      - 0
      - 0
+     - 0
+     - 0
    * - worst charge error, strike_dice_lat_1 (%)
+     - 0.404
+     - 0.404
      - 0.446
      - 0.436
+   * - worst charge error, qcrit_dice_lat_1 (%)
+     - 0.446
+     - 0.436
+     - n/a
+     - n/a
    * - worst charge error, strike_window_dice_lat_1 (%)
+     - 0.404
+     - 0.404
      - 0.526
      - 0.522
    * - worst charge error, pair_strike_dice_lat_1 (%)
+     - 0.404
+     - 0.404
      - 0.017
      - 0.017
    * - worst charge error, strike_nets_dice_lat_1 (%)
+     - 0.36
+     - 0.29
      - 0.50
      - 0.45
 
-No strike time of the window grid upset the cell at either corner. The first
+No strike time of the window upset the cell at either corner. The first
 dice_lat_1 had a window of 375 ps at tt and 425 ps at ss (``signoff run`` at
 commit "Strike window across GATE's fall, Q glitch width, charge grid before
 each DICE bisection, and make test holds the datasheet to the last runs").
 
 Over every net the least critical charge is on a storage node at 0 pushed up
 by a 50 ps pulse, with 1 stored and D at 0. It is 570 fC at tt, on n1 and on
-n3 alike, and 562.5 fC at ss, on n3. That clears the floor of 400 fC but not
-the 2000 fC goal of the stretch row. With a 200 ps fall, n1 and n3 need 1188
+n3 alike, and 570 fC at ss, on n3. That clears the floor of 400 fC but not
+the 2000 fC goal of the stretch row. With a 200 ps fall, n1 and n3 need 1203
 to 1266 fC. The only net other than a storage node that flipped the cell is D
 pushed up, at 1719 fC at tt and 1688 fC at ss, so no data net or stack node
 flipped it up to 2000 fC. No struck net moved the wrong way first.
+
+At tt every case charge is the same as before. At ss four cases of n1 and n3
+pushed up moved by one bisection step (7.8 fC with a 50 ps fall, 15.6 fC with
+200 ps), the least among them from 562.5 fC to 570 fC, and two more cases
+flip at 2000 fC but at no halving below it, so 13 cases count as flipped
+where 11 did. Those runs now start from a write of the stored value from the
+opposite one (Held start). The worst charge error of strike_dice_lat_1 came
+from the critical-charge search, which is now qcrit_dice_lat_1 with the same
+figures. The pair deck's error grew with its step, from 1 ps to 5 ps, and
+stays a fifth of the row's 2 %. The window deck's fell from 0.526 % to 0.404 %,
+and we did not look for the cause.
 
 On its schematic, without the extracted wiring capacitance, ref_lat_1 needs
 about half these charges: 6.96 fC at tt and 5.74 fC at ss (``signoff sim

@@ -78,9 +78,10 @@ Critical charge (fC)
 
 One storage node is struck while the cell holds, at tt (25 C, 1.8 V) and ss
 (100 C, 1.6 V), and the least charge that flips the bit is found by bisection
-from 0 to 500 fC in 12 steps, after strikes at 1, 2, 5, 10, 20, 50, 100, 200
-and 500 fC on each case of dice_lat_1. Whether a case held at every charge is
-decided by the bench's flag for each case (flipped_NODE_storedVALUE).
+from 0 to 500 fC in 12 steps, in dice_lat_1 only for a case that flips at 500
+fC and after strikes at 1, 2, 5, 10, 20, 50, 100, 200 and 500 fC. Whether a
+case held at every charge is decided by the bench's flag for each case
+(flipped_NODE_storedVALUE).
 
 +-------+---------+----------------------+----------------------+----------------+----------------+
 | Node  | Stored  | dice_lat_1, tt       | dice_lat_1, ss       | ref_lat_1, tt  | ref_lat_1, ss  |
@@ -109,10 +110,11 @@ from one node and a flip of every pair of nodes that can upset the cell. The Q
 glitch is the time that Q (from a C-element of n1 and n3) spends past mid-rail
 on the wrong side after a single-node strike, the worse of both stored values
 (no limit). The deck strike_window_dice_lat_1 strikes n0, n1, n2, n3, db1,
-db3, d0, d2 and de every 25 ps from 575 ps before to 75 ps after the 50 %
-point of GATE's fall, and the window spans the strike times after which the
-cell did not hold. The other figures hold outside this window, with a clean
-GATE.
+db3, d0, d2 and de every 100 ps from 575 ps before to 75 ps after the 50 %
+point of GATE's fall, then every 25 ps within 75 ps of an upset, and the
+window spans the strike times after which the cell did not hold. A window
+under 100 ps can go unseen. The other figures hold outside this window, with a
+clean GATE.
 
 +---------+--------------+--------------+--------+--------+----------------------+-------------+---------+-------------+----------+
 | Corner  | Test charge  | Single-node  | Pair   | Grid   | Q glitch at          | Q glitch,   | Window  | Latest      | Upset    |
@@ -126,20 +128,20 @@ GATE.
 The deck strike_nets_dice_lat_1 strikes n0, n1, n2, n3, db1, db3, d0, d2, de,
 qn and d while the cell holds, with falls of 50 and 200 ps, up to 2000 fC with
 6 halvings. The fixed strikes are those that upset the first dice_lat_1.
-Undecided runs count as upsets (28 at tt and 21 at ss).
+Undecided runs count as upsets (28 at tt and 25 at ss).
 
 +---------+--------------------+------+---------+----+---------+------------+----------------+---------------------------+
 | Corner  | Least charge (fC)  | Net  | Stored  | D  | Pushed  | Fall (ps)  | Cases flipped  | Fixed strikes that upset  |
 +=========+====================+======+=========+====+=========+============+================+===========================+
 | tt      | 570                | n1   | 1       | 0  | up      | 50         | 9 of 128       | 0 of 24                   |
 +---------+--------------------+------+---------+----+---------+------------+----------------+---------------------------+
-| ss      | 562                | n3   | 1       | 0  | up      | 50         | 11 of 128      | 0 of 24                   |
+| ss      | 570                | n3   | 1       | 0  | up      | 50         | 13 of 128      | 0 of 24                   |
 +---------+--------------------+------+---------+----+---------+------------+----------------+---------------------------+
 
 Runs: ``signoff run signoff/purlin.toml`` (signoff 1.6c, OPEN), ``make
 leakage-hot`` (ff and the kit's netlist), ``$PYTHON_EXE
 tools/pair_separation.py build/gds/dice_lat_1.gds dice_lat_1`` and the Liberty
 files purlin_guard__tt_025C_1v80.lib, purlin_guard__ss_100C_1v60.lib and the
-kit's sky130_fd_sc_hd__tt_025C_1v80.lib, at the commit "dice_lat_1 with one
-data net per access device and a C-element output, chosen by a variant study
-that strikes every net".
+kit's sky130_fd_sc_hd__tt_025C_1v80.lib, at the commit "Strike runs after a
+held write keep the circuit and set their sources with alter, read back from
+the deck's own sources; the reference's least case is searched first".
