@@ -1,151 +1,237 @@
 CI time
 =======
 
-CI must finish within 60 minutes on a two-core machine. Each step is timed
-when it lands, on two cores and on all eight cores of the machine it was
-measured on, from a clean clone with ``build/`` removed. A step that grows
-past its share is cut down before more work lands on it.
+CI must finish within 60 minutes on a two-core machine, for the whole library
+and the slice. Every step has a limit on two cores, and a step that grows past
+its limit is cut down before more work lands on it. The library as it stands
+(dice_lat_1 and ref_lat_1) must finish within 25 minutes, so that dice_latr_1,
+dice_df_1, the logic cells and the slice fit in the rest.
 
-Two cores are taken with ``taskset -c 0,1`` in front of each command, and all
-cores with ``taskset -c 0-7``. signoff and make read the core count from the
-affinity, so they run two or eight jobs.
+The figures below come from one run of ``.ci/run`` in a clean clone at commit
+"Strike notes, review rows and datasheet from the run at the kept-circuit
+commit; the datasheet test removes its case folders when every case passes",
+under a path with capitals (``CapsRun/Work``, with the shared folder beside
+it), started as ``env -i PATH=$PATH HOME= CI=true taskset -c 0,1 bash
+.ci/run`` with the other six cores idle. It ended with "937 passed, 0 failed",
+SIGNOFF PASS for the sweep and SIGNOFF OPEN for the library, and exit 0, in
+594 s. Step times are the gaps between the time stamps of the lines that CI
+printed; the checks of signoff are the seconds it printed.
+
+Budget
+------
 
 .. list-table::
    :header-rows: 1
 
    * - Step
-     - Command
-     - 2 cores (s)
-     - 8 cores (s)
-   * - layouts and LEF of dice_lat_1 and ref_lat_1
-     - ``make layouts``
-     - 1.1
-     - 1.1
-   * - 78 sweep cases and their CDL
-     - ``make sweep``
-     - 1.2
-     - 1.1
-   * - extraction of both cells
-     - ``make extract``
-     - 3.3
-     - 2.4
-   * - characterisation of both cells at tt and ss
-     - ``make char``
-     - 242
+     - Limit in the plan
+     - Limit today
+     - Measured (s)
+   * - layouts, LEF, extraction and the 78 sweep cases (``make``)
+     - 2 min
+     - 1 min
+     - 5
+   * - characterisation of both cells at tt and ss, and Verilog
+     - 12 min
+     - 5 min
+     - 185
+   * - own tests and GDS audits (``tclsh tests/run.tcl``, first part)
+     - 3 min
+     - 3 min
+     - 151
+   * - signoff of the PCell sweep with its faults
+     - 3 min
+     - 2 min
+     - 72
+   * - signoff of the library, its checks of the views and models (lock to
+       arcs, logic and rebuilt)
+     - 20 min
+     - 3 min
+     - 111 as printed (below)
+   * - signoff of the library, benches and faults of dice_lat_1
+     - 3 min
+     - 3 min
+     - 148 (295 s of simulation, below)
+   * - signoff of the library, strike_ref_lat_1 and the view faults
+     - (none)
+     - 0.5 min
+     - 10 (20 s of simulation, below)
+   * - leakage check, datasheet checks and the pending list
+     - (none)
+     - 1 min
+     - 14
+   * - whole CI
+     - 60 min
+     - 25 min
+     - 594
+
+The limits add up to 18.5 minutes. The library's signoff run took 167 s in
+all. In it signoff printed 74 s for arcs, 23 s for logic, 6 s for drc, 2 s or
+less for each other check of the views, 122 s for spec and 44 s for faults.
+The checks overlap, so these add up to more than the run. signoff runs two
+simulations at a time on two cores, so a bench or fault of n seconds of
+simulation takes about n/2 of the run.
+
+Benches and faults of dice_lat_1
+--------------------------------
+
+Each bench and fault is sized as its runs (ngspice analyses) times the
+seconds of one run, from the start and end times of its folders under
+build/signoff/purlin. A run is one analysis of ngspice, so the leakage bench's
+two are its transient and its operating point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt: runs x s = s
+     - ss: runs x s = s
+     - Limit, both corners (s)
+   * - leak_dice_lat_1
+     - 2 x 1.35 = 3
+     - 2 x 1.68 = 3
+     - 8
+   * - strike_dice_lat_1
+     - 28 x 0.48 = 13
+     - 28 x 0.65 = 18
+     - 36
+   * - qcrit_dice_lat_1
+     - 8 x 0.45 = 4
+     - 8 x 0.42 = 3
+     - 8
+   * - strike_window_dice_lat_1
+     - 158 x 0.24 = 37
+     - 158 x 0.23 = 36
      - 80
-   * - Verilog of both cells
-     - ``make verilog``
-     - 0.1
-     - 0.1
-   * - own tests, GDS audits and planted layout faults
-     - ``for f in tests/*.test; do tclsh $f; done``
-     - 120.9
-     - 118.0
-   * - PCell tests in Magic
-     - ``MAGIC_SCRIPT=tests/magic/pcell_params.test magic -dnull -noconsole
-       -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
-       tools/magic_run.tcl``
-     - 1.1
-     - 1.4
-   * - signoff, PCell sweep with its faults
-     - ``signoff run signoff/pcells.toml``
-     - 66.7
-     - 45.9
-   * - signoff, library with its benches and faults
-     - ``signoff run signoff/purlin.toml``
-     - 355.2
-     - 233.8
-   * - leakage runs (nine) against doc/leakage.rst
-     - ``make -s leakage-check``
-     - 35.1
-     - 12.6
-   * - datasheet against the last runs
-     - ``make -s datasheets-check``
-     - 1.5
-     - 1.0
-   * - datasheet on one page
-     - ``make -s datasheets-pages``
-     - 0.7
-     - 0.6
-   * - whole CI, HOME empty
-     - ``env -i PATH=$PATH HOME= CI=true bash .ci/run``
-     - 2568.9
-     - 1654.3
+   * - strike_nets_dice_lat_1
+     - 309 x 0.13 = 40
+     - 373 x 0.13 = 47
+     - 100
+   * - pair_strike_dice_lat_1
+     - 12 x 0.31 = 4
+     - 12 x 0.27 = 3
+     - 8
+   * - timing_dice_lat_1 (tt only)
+     - 30 x 0.26 = 8
+     - not run
+     - 10
+   * - write_dice_lat_1
+     - 1 x 0.81 = 1
+     - 1 x 0.86 = 1
+     - 4
 
-Every row comes from one run of each command, in a clean clone with each
-step after the ones above it, at commit "Bench figures, datasheet and review
-of the benches from the runs at the strike-window commit" on an eight-core
-machine. The rows of the own tests, the leakage runs and both datasheet
-checks were timed again in the working checkout, after a full build, at
-commit ".ci/run stops at once under a path with a space ...". The leakage
-check now makes nine ngspice runs where it made one (the kit cell from its
-netlist and from its bare extraction at every corner), and the own tests
-grew with the datasheet and leakage runner tests. The own tests run one file at a time, so they take about the same
-time on two cores as on eight; tests/datasheet.test and
-tests/strike_scripts.test are most of their growth since the last issue. The
-two-core figures of this set came out about 1.5 times those of the same steps
-timed at commit "dice_lat_1 datasheet, strike notes and hot-corner figures
-from the runs at the strike-bench commit", where the characterisation (the
-same work) took 147 s and the PCell signoff 40 s, so the machine's speed
-varied between the two runs.
+.. list-table::
+   :header-rows: 1
 
-Of the library's signoff run, the faults check takes about 240 s on two
-cores. Three of its nine faults (dice_rewired, strike_double and
-strike_sense) run the DICE strike bench again at both corners, about 41 s a
-corner each, and the strike window bench adds about 59 s a corner to the spec
-check. The characterisation runs 32 ngspice sessions (eight per cell and
-corner) with as many workers as there are cores. The planted fault
-pair_rows_adjacent rebuilds the layouts only (``make -B layouts``), because a
-whole ``make`` would characterise its copy again while the audit it runs
-reads the GDS alone.
+   * - Fault
+     - Runs, both corners
+     - Measured (s)
+     - Limit (s)
+   * - dice_rewired (strike_dice_lat_1 on the rewired cell)
+     - 56
+     - 27
+     - 32
+   * - strike_sense (stops at the first strike on dice_lat_1)
+     - 26
+     - 13
+     - 16
+   * - strike_double (stops at the first strike)
+     - 2
+     - 3
+     - 4
+   * - nets_strike_sense (stops at the first strike on db1)
+     - 16
+     - 4
+     - 6
+   * - nets_not_below_ground (tests/strike_scripts.test, case nets-9)
+     - 0
+     - 0.4
+     - 2
+   * - pair_strike_sense
+     - 24
+     - 7
+     - 8
+   * - pair_strike_double
+     - 24
+     - 6
+     - 8
+   * - pair_strike_one_source
+     - 24
+     - 6
+     - 8
+   * - pair_strike_one_source_forward
+     - 24
+     - 6
+     - 8
+   * - access_shared (tests/layout_rules.test)
+     - 0
+     - 0.4
+     - 2
+   * - pair_rows_adjacent (layouts and tests/layout_rules.test)
+     - 0
+     - 1
+     - 2
 
-The rows of the characterisation, the own tests, the library's signoff run
-and the whole CI were timed again at commit "Leakage figures and datasheet
-from the runs at the doc-figures commit ...", in two clean clones under
-scratch folders, one under ``taskset -c 0,1`` and one under ``taskset -c
-0-7``. The characterisation rows are the times that ``make char`` printed
-inside those whole-CI runs (whole seconds). The own tests and the signoff run
-were timed in the same clones after CI had finished. Both whole-CI runs ended
-with "747 passed, 0 failed", SIGNOFF PASS for the sweep and SIGNOFF OPEN for
-the library.
+The benches took 222 s of simulation and the faults 73 s, 295 s in all, so
+about 148 s of the run on two cores against the 3 minutes (360 s of
+simulation) that the limits add up to. The command faults count their clean
+run as well. Outside dice_lat_1, strike_ref_lat_1 took 36 runs at tt and ss
+(9 s and 7 s, limit 20 s for both), and the view faults stale_lef,
+stale_liberty and pin_not_port 1 s, 1 s and 2 s (limit 5 s each).
 
-At commit "Datasheet in plain ASCII (n/a for a figure a column lacks) ...",
-whole runs from clean clones under ``PurlinCaps/Work`` (eight cores) and
-``plain/work`` (two cores) had taken 348.9 s and 575.8 s and ended with "688
-passed, 0 failed". The work added since then is small (two planted faults
-and two rows on the pair-strike bench, and 59 test cases), and the signoff
-run alone is no slower than before. The two-core whole run of 883.8 s is
-close to the sum of the steps timed now, while the earlier one was shorter
-than the sum of its own step rows, so the machine's speed has varied again.
-Both stay inside the 60 minutes.
+A test holds the shape of the nets search without timing it: on the made-up
+cell of tests/strike_scripts.test with every net holding, a case costs one
+strike and each stored value and level of D one write (case ci-1).
 
-The storage circuit change (doc/dice_lat_1.rst, Variants) added the bench
-that strikes every net of dice_lat_1, which runs a few minutes a corner as one
-ngspice process, and the write and timing benches. Whole runs from clean
-clones took 1654.3 s under ``taskset -c 0-7`` at commit "Variant study
-fixtures as .txt, which the ignore list does not hide" and 2568.9 s under
-``taskset -c 0,1`` at commit "Below-ground fault caught by the nets search on
-the made-up cell ...". Both ended with "855 passed, 0 failed", SIGNOFF PASS for
-the sweep and SIGNOFF OPEN for the library. In them signoff's library checks
-printed 419 s and 755 s for the spec check and 842 s and 1124 s for the faults
-check (eight and two cores), against about 240 s for the faults on two cores
-before. The spec check runs the new bench at both corners, and the fault
-nets_strike_sense runs it again. The eight-core run still had the fault
-nets_not_below_ground on that bench, which now runs the made-up cell of
-tests/strike_scripts.test instead. The own tests took 144.7 s at the first of
-those commits, timed in its clone after CI under ``taskset -c 2-7`` while the
-two-core run used cores 0 and 1. The other rows of the table were not timed
-again. The two-core whole run stays inside the 60 minutes, with about 17
-minutes to spare.
+What was cut
+------------
 
-The characterisation was cut afterwards without easing any table, corner or
-resolution (doc/characterisation.rst, Models and Constraints).
-``taskset -c 0,1 make -B char`` took 297 to 378 s in three runs at main
-ce4a9b9 and 182 to 188 s in two runs at commit "Constraint searches start
-from a bracket around a predicted value", with other users' runs on some of
-the other cores. ``tclsh tools/leakage_hot.tcl -check``, the body of ``make
--s leakage-check``, took 56.7 s at main ce4a9b9 and 11.8 s at the later
-commit under ``taskset -c 6,7``. The rows of the table were not timed again.
+Our last clean-clone run before this change took 2568.9 s on two cores, at
+commit "Below-ground fault caught by the nets search on the made-up cell ...".
+At main ce4a9b9, single runs of ``signoff sim`` on one core each took 308 s
+for the nets bench at tt (1490 runs), 203 s and 235 s for the window bench at
+tt and ss (534 runs a corner), and 79 s and 127 s for the DICE bench (232
+runs a corner). Nothing was eased: every spec row keeps its
+corners and limits, every case count stays, and every planted fault is still
+caught (doc/strike.rst, Results, gives the figures beside those of before).
+
+- The nets and window benches write once for each held state and start every
+  strike from that state, with every net clamped, and set the strike sources
+  with ``alter`` instead of reading the model library again for each run
+  (doc/strike.rst, Held start).
+- The nets and critical-charge searches strike the top of their grid first,
+  and the rest of the grid only where that upsets (doc/strike.rst, Search
+  shortcuts). The nets bench went from 1490 and 1502 runs to 309 and 373.
+- The critical charge of dice_lat_1 moved from strike_dice_lat_1 to a deck of
+  its own, qcrit_dice_lat_1, so dice_rewired, strike_sense and strike_double
+  run only the reference and the strikes at the test charge.
+- The DICE and window decks search the reference for its least charge alone,
+  its least case first, and every reference search starts with a strike at
+  31.25 fC. The reference bench went from 48 runs a corner to 36.
+- The window strikes every 100 ps first and every 25 ps only near an upset,
+  144 strikes of dice_lat_1 a corner in place of 486, and its runs end 2.5 ns
+  after the strike.
+- A bench stops at its first strike that moves the wrong way or is 10 % off
+  its charge, which cuts the faults on the strike sources to seconds.
+- The pair deck steps at 5 ps instead of 1 ps, with the same verdict in every
+  case.
+- The faults pin_not_port and nets_not_below_ground run only the cases of
+  their tests that the patch touches, and tests/datasheet.test removes its
+  60 MB of case folders when it passes, which the copy of the project that
+  each fault runs in would take along.
+- The characteriser, the leakage runner and the length study load only the
+  kit's FET model files, and the constraint searches start from a bracket
+  around a predicted value (doc/characterisation.rst). ``taskset -c 0,1 make
+  -B char`` took 297 to 378 s in three runs at main ce4a9b9 and 182 to 188 s
+  in two runs at commit "Constraint searches start from a bracket around a
+  predicted value". ``tclsh tools/leakage_hot.tcl -check`` took 56.7 s and
+  11.8 s under ``taskset -c 6,7`` at the same two commits.
+
+ref_lat_1 stays a cell of signoff/purlin.toml with its Liberty and Verilog.
+The locked row ref_lat_1_flips and the DICE and window decks need it as a
+cell of the library's configuration, and a library cell without a Liberty
+would leave signoff's liberty and logic items for it failing. Its share of
+arcs and logic is part of the 97 s those two checks took.
 
 Checkout paths
 --------------
