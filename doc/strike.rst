@@ -177,8 +177,8 @@ window of 375 ps at tt and 425 ps at ss. Window runs end 2.5 ns after the
 strike, as the grid runs of the critical-charge search do. A run still
 undecided then counts as an upset and widens the window. With runs ending
 1.5 ns after the strike, 22 runs at ss were still undecided and made a window
-of 325 ps that the cell does not have (``signoff sim`` at ss, at the commit
-that brought the coarse strike times).
+of 325 ps that the cell does not have (``signoff sim`` at ss of a copy at
+commit "Strike benches within the CI budget ..." with that settle).
 
 A strike time belongs to the window when the cell did not hold: it flipped, or
 it was left undecided after a good write. A strike at the closing edge can
@@ -375,7 +375,9 @@ took about 0.05 s, as long as a short run. Before the first strike of a held
 state each source is read back with a push up at 1 fC, and every strike keeps
 the sign, scale and time constants the deck gives that source, so a source
 the deck reverses or doubles is still caught by the sense and charge rows.
-The nets bench at tt gave the same 128 charges with and without it.
+The nets bench at tt gave the same 128 charges with it (``signoff sim`` at
+commit "Strike runs after a held write keep the circuit ...") as without it
+(at commit "Strike benches within the CI budget ...").
 
 Every net is clamped because the C-element's stack nodes float in the held
 state (qn with 1 stored, qp with 0), and their level at the strike, set by
@@ -383,11 +385,12 @@ the write, moves the critical charge of n1 and n3. Before the clamp each run
 took its own operating point, whose floating node depended on the runs before
 it. Struck in another order (the top of the grid first), the same extracted
 cell at tt gave 495 fC in place of 570 fC for n1 and n3 at 0 pushed up, with
-every parameter of the run the same; the operating point had put qp 0.2 V
-lower at the strike (``signoff sim`` of copies of the deck at the commit
-before the held start). With the clamp the order no longer matters: with the
-two pulse falls taken in the other order, all 128 case charges at tt came
-out the same.
+every parameter of the run the same, and the operating point had put qp
+0.2 V lower at the strike. That was ngspice on signoff's tt deck of main
+ce4a9b9, with a copy of nets.ctl that struck the top of the grid first. With
+the clamp the order no longer matters: with the two pulse falls taken in the
+other order, all 128 case charges at tt came out the same (``signoff sim``
+of a copy of the deck at commit "Strike benches within the CI budget ...").
 
 Search shortcuts
 ----------------
@@ -399,8 +402,8 @@ of the two decks that strikes every point of the grid in every case, on the
 extracted dice_lat_1 and on the schematic of the first dice_lat_1 (variant
 shared_db, where a strike on db upsets the cell at low charge), at tt and ss
 (``signoff sim`` of signoff/purlin.toml and of
-signoff/dice_lat_1_variants.toml with ``--schematic``, at the commit that
-brought the held start):
+signoff/dice_lat_1_variants.toml with ``--schematic``, of copies of the
+decks and scripts at commit "Strike benches within the CI budget ..."):
 
 .. list-table::
    :header-rows: 1
