@@ -25,31 +25,29 @@ if $?held_ready
     let fall_now = source_fall[$each]
     alter @i$tag{$each}[exp] = [ 0 0 $&run_at $&rise_now $&run_at $&fall_now ]
   end
-  foreach each $struck
-    let word = $each + 1
-    let push = 1 - 2*abs($inverted[$&word] - $stored)
-    if $?push_given
-      let push = $push_given
-    end
-    let level_now = push*source_unit[$each]*strike_charge
-    let rise_now = source_rise[$each]
-    let fall_now = source_fall[$each]
-    alter @i$tag{$each}[exp] = [ 0 $&level_now $&run_at $&rise_now $&run_at $&fall_now ]
-  end
 else
   alterparam stored = $stored
   alterparam charge = $&strike_charge
   foreach each $nodes
     alterparam push_$tag$each = 0
   end
-  foreach each $struck
-    let word = $each + 1
-    let push = 1 - 2*abs($inverted[$&word] - $stored)
-    if $?push_given
-      let push = $push_given
-    end
+end
+foreach each $struck
+  let word = $each + 1
+  let push = 1 - 2*abs($inverted[$&word] - $stored)
+  if $?push_given
+    let push = $push_given
+  end
+  if $?held_ready
+    let level_now = push*source_unit[$each]*strike_charge
+    let rise_now = source_rise[$each]
+    let fall_now = source_fall[$each]
+    alter @i$tag{$each}[exp] = [ 0 $&level_now $&run_at $&rise_now $&run_at $&fall_now ]
+  else
     alterparam push_$tag$each = $&push
   end
+end
+if $?held_ready eq 0
   reset
   let run_at = strike_at
   let run_stop = stop_at

@@ -23,9 +23,7 @@ let search_step = search_limit/2^search_halvings
 let cases_searched = 0
 set search_stored = ( 0 1 )
 if $?search_first_stored
-  if $search_first_stored eq 0
-    set search_stored = ( 0 1 )
-  else
+  if $search_first_stored eq 1
     set search_stored = ( 1 0 )
   end
 end
