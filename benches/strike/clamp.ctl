@@ -5,7 +5,7 @@
 * (of nodes where checked is not set) and the output at the level the other stored value
 * gives them, every other net at 0. The caller sets tag, nodes, probes, inverted and stored,
 * and the deck clamps the net of entry k of probes to ic_TAGk and the output to ic_out, and
-* has supply.
+* has supply. held_checked, the entries it set at their levels, is left for held.ctl.
 * Every net is clamped, because a net that floats in the held state (the C-element's stack
 * nodes) otherwise takes the operating point's value, which changes with the runs before it.
 

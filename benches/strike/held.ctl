@@ -59,15 +59,10 @@ if $?strike_by_alter
   end
   alterparam charge = 1f
   reset
-  let entries = 1
-  foreach each $nodes
-    if $each ge entries
-      let entries = $each + 1
-    end
-  end
-  let source_unit = vector(entries + 1)*0
-  let source_rise = vector(entries + 1)*0
-  let source_fall = vector(entries + 1)*0
+  * Entry k of nodes is entry k of probes, so a vector one longer than probes holds them all.
+  let source_unit = vector($#probes + 1)*0
+  let source_rise = vector($#probes + 1)*0
+  let source_fall = vector($#probes + 1)*0
   foreach each $nodes
     let shape = @i$tag{$each}[exp]
     let source_unit[$each] = shape[1]/1f
