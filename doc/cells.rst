@@ -33,7 +33,8 @@ signoff/pending.
    * - ref_lat_1
      - unhardened reference latch, storage devices sized as in dice_lat_1
      - D, GATE, Q, VPWR, VGND
-     - drawn, every check passes
+     - drawn, every check passes; strike reference only (Cells, Reference
+       latch)
    * - inv_1, inv_4, buf_2, tie_hilo
      - logic and tie cells of the slice
      - see the slice notes
@@ -51,7 +52,14 @@ Reference latch
 ---------------
 
 ref_lat_1 is the unhardened latch that the strike benches measure the DICE
-cells against. Its two storage nodes n0 (at the level of D) and n1 are a plain
+cells against. It is meant only as the strike reference, not for use in a
+design. D reaches n0 through its access device, so while GATE is high the
+driver of D fights the storage loop. From the kit's buf_1 a rise of D while
+GATE is high is not written at ss, 1.6 V and 25 C, and at tt it is written
+later than the Liberty gives. Its views hold for D from a stiff source, as in
+the strike benches.
+
+Its two storage nodes n0 (at the level of D) and n1 are a plain
 cross-coupled pair with the storage devices of dice_lat_1: pull-ups
 pfet_01v8_hvt W 0.42 L 0.35, pull-downs and NMOS access devices nfet_01v8
 W 0.42 L 0.18. Its data and output stages are those of the first dice_lat_1,
@@ -63,6 +71,22 @@ strips, against fourteen for dice_lat_1. Its Liberty area is 79.764 um2,
 against 201.756 um2 for dice_lat_1 (lib/purlin_guard__tt_025C_1v80.lib) and
 15.01 um2 for the kit's dlxtp_1. Neither latch is drawn at library density
 yet.
+
+The write figures come from a transient of the extracted ref_lat_1 at main
+f22e702, outside the benches. D and GATE each came from the kit's buf_1 on
+0.1 ns ramps, and Q drove 0.5 fF and the kit's inv_1. The cell took 16 writes,
+each a 10 ns GATE pulse with D moved 3 ns into it, five of them rises of D.
+
+- At ss, 1.6 V and 25 C, each rise of D stopped at 0.67 V and left Q at 0.
+  With 12.2 fF on Q, and at -40 C for ss at 1.6 V and ff at 1.8 V, the same
+  five writes failed. All 16 were written behind the kit's buf_2, and also
+  behind the buf_1 with D moved before GATE rose.
+- At tt, 1.8 V and 25 C all 16 were written. A rise took 1.45 ns from the
+  buf_1's input to the inv_1's output, where OpenSTA's arc delays from the
+  shipped tt Liberty and the kit's add up to 0.57 ns. Most of it is in the
+  buf_1, whose output rose in 1.18 ns (20 % to 80 %) where its table gives
+  0.17 ns for the 13.9 fF of D. A fall took 0.58 ns against 0.61 ns.
+- At ss, 1.6 V and 100 C, and at ff, 1.8 V and 125 C, all 16 were written.
 
 Rules for cells not drawn yet
 -----------------------------

@@ -198,11 +198,12 @@ points.
 
 The capacitance of D is the larger of its values with GATE low and with GATE
 high. In ref_lat_1, D also drives a storage node through its access device
-while GATE is high, so a driver of D sees the larger load while the latch is
-transparent. In the first dice_lat_1, where D fed two access devices, that
-state gave 27 fF at tt against 7 fF with GATE low (``make char`` at commit
-"Characteriser, Liberty at tt and ss, Verilog for dice_lat_1"). dice_lat_1
-now takes D only on the gates of its three data drivers.
+while GATE is high, so while the latch is transparent a driver of D fights the
+storage loop, which no capacitance describes (Cells, Reference latch). In
+the first dice_lat_1, where D fed two access devices, that state gave 27 fF
+at tt against 7 fF with GATE low (``make char`` at commit "Characteriser,
+Liberty at tt and ss, Verilog for dice_lat_1"). dice_lat_1 now takes D only
+on the gates of its three data drivers.
 
 Constraints
 -----------

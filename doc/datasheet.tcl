@@ -114,7 +114,8 @@ namespace eval datasheet {
     # leakage bench and hold states with the kit's Liberty state for each. A
     # storage cell adds its strike bench, its critical-charge bench (search),
     # storage nodes, output stage and reference, the window keys where it has a
-    # window bench and the every-net bench where it has one. A timing figure
+    # window bench and the every-net bench where it has one, and a note on the
+    # drivers of its inputs in the strike decks. A timing figure
     # with "kit none" has no arc in the kit cell. Where several tables are
     # named, the worst is given.
     variable cells {
@@ -148,6 +149,8 @@ namespace eval datasheet {
             window_edge {GATE fall}
             nets strike_nets_dice_lat_1
             output {a C-element of n1 and n3}
+            drivers {GATE is ideal in every strike deck. Behind the kit's buf_1 on GATE and D, n1
+                upsets the cell at 463 fC at tt and 443 fC at ss (doc/strike.rst).}
             columns {D Q}
             states {
                 d0_q0 {0 0 !D&!GATE&!Q}
@@ -1891,7 +1894,6 @@ proc datasheet::charge_section {cell data} {
     set reference_runs [dict get $data reference_runs]
     set window_runs [dict get $data window_runs]
     set corners [dict keys $signoff_corners]
-    set strike_corners [lmap corner $corners {corner_named $corner [dict get $signoff_corners $corner]}]
     set search_limit [dict get $data search limit]
     set grid [lmap charge [dict get $data search grid] {format %g $charge}]
 
@@ -1903,16 +1905,16 @@ proc datasheet::charge_section {cell data} {
         }
     }
     set limit_text "[number::figure $search_limit] fC"
-    set text "One storage node is struck while the cell holds, at [join_words $strike_corners], and the
+    set text "One storage node is struck while the cell holds, at [join_words $corners], and the
         least charge that flips the bit is found by bisection from 0 to $limit_text in
         [dict get $data search halvings] steps, in $cell only for a case that flips at $limit_text and
         after strikes at [join_words $grid] fC."
+    # Where every bench flags each case the page is silent on how a case was
+    # decided; it says so only where a charge at the search limit stands in.
     set flag [name case_flipped NODE NODE VALUE VALUE]
     set held " Whether a case held at every charge is decided by"
     switch -- [lsort -unique $methods] {
-        flag {
-            append text "$held the bench's flag for each case ($flag)."
-        }
+        flag {}
         limit {
             append text "$held a charge printed at the search limit, because the benches print no
                 flag for each case."
@@ -1968,7 +1970,11 @@ proc datasheet::charge_section {cell data} {
         }
     }
     lappend rows $entry
-    set out [list [heading "Critical charge (fC)" -] [paragraph $text] [grid "Critical charge (fC)" $header $rows]]
+    set out [list [heading "Critical charge (fC)" -] [paragraph $text]]
+    if {[dict exists $facts drivers]} {
+        lappend out [paragraph [dict get $facts drivers]]
+    }
+    lappend out [grid "Critical charge (fC)" $header $rows]
 
     # the test charge, the Q glitch and the strike window
     set text "At the test charge, $test_factor times the least of $reference, signoff requires no flip

@@ -531,7 +531,8 @@ described devices, and not on our extracted cells.
 Found in use
 ------------
 
-A clean clone run as a new user would run it found these.
+A clean clone run as a new user would run it found U1 and U2. U3 came from
+driving the cells from kit cells.
 
 .. list-table::
    :header-rows: 1
@@ -558,6 +559,12 @@ A clean clone run as a new user would run it found these.
      - None in the project, since the fault lies in the tools. .ci/run
        refuses such a path at once with the reason.
      - doc/ci.rst, Checkout paths; pending row plan:check:space_in_path.
+   * - U3
+     - Behind the kit's buf_1, n1 upsets dice_lat_1 below 500 fC, and
+       ref_lat_1 misses a rise of D while GATE is high at ss, 1.6 V, 25 C.
+     - low
+     - None; the documents state both.
+     - Runs named in doc/strike.rst and doc/cells.rst.
 
 Code review of main 330a8e2
 ---------------------------

@@ -208,9 +208,11 @@ charge over every net. In signoff's run at commit "dice_lat_1 with one data
 net per access device and a C-element output, chosen by a variant study that
 strikes every net" the worst hold state leaks 0.514 times dlxtp_1's worst in
 the same deck at tt and 0.990 times at ss 100 C, no single storage node
-flipped up to 500 fC while the latch holds, no strike time across GATE's fall
-upset the cell at the test charge, and Q did not cross mid-rail after any
-single-node strike at the test charge. Over every net of the cell the least
+flipped up to 500 fC while the latch holds with GATE from an ideal source
+(behind the kit's buf_1, n1 upsets it at 463 fC at tt and 443 fC at ss,
+doc/strike.rst), no strike time across GATE's fall upset the cell at the test
+charge, and Q did not cross mid-rail after any single-node strike at the test
+charge. Over every net of the cell the least
 critical charge is 570 fC at tt and 562.5 fC at ss, both on a storage node at
 0 pushed up by a 50 ps pulse. No data net flipped the cell up to 2 pC, D
 itself only at 1.69 pC pushed up, and none of the 24 fixed strikes that upset

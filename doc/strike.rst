@@ -7,6 +7,7 @@ double-exponential current pulse (rise 5 ps, fall 50 ps) between a net and
 VGND. A node at 1 is pulled toward VGND and a node at 0 toward VPWR, which are
 the two ways a particle strike on a drain can push it. signoff runs the
 benches on the extracted netlists at tt (1.8 V, 25 C) and ss (1.6 V, 100 C).
+GATE comes from an ideal source in every deck.
 
 A run of the reference, DICE and critical-charge decks writes the bit with
 one GATE pulse, high from 0.12 to 1.12 ns with its fall done at 1.14 ns, then
@@ -626,6 +627,44 @@ single-node flips at the test charge at tt and at ss (least critical charge
 strike_dice_lat_1`` at commit "Strike benches of ref_lat_1 and dice_lat_1,
 datasheet generator, and the DICE rewire fault". The patch now applies to
 the current CDL and to row B2 of cells/dice_lat_1/layout.tcl.
+
+GATE from a real driver
+-----------------------
+
+The extracted dice_lat_1 couples n1 to GATE by 2.4 fF (Cw21). A strike on n1
+lifts GATE through the output resistance of a real driver, which opens the
+four access devices, and the data nets then write the opposite value. No
+bench figure shows this, because every deck drives GATE from an ideal source.
+
+We ran it in a transient of the extracted cell at main f22e702, outside the
+benches. The cell holds 1 (n1 at 0) with GATE low and D at 0, GATE and D
+each come from the kit's buf_1 on 0.1 ns ramps, and n1 is pushed up by the
+benches' pulse (rise 5 ps, fall 50 ps) 2.2 ns after GATE's source has
+fallen. The charge was bisected 10 times below 2 pC. A run still undecided at
+30 ns was run to 400 ns, after which none was undecided.
+
+.. list-table::
+   :header-rows: 1
+
+   * - GATE and D
+     - tt, upsets at (fC)
+     - tt, holds at (fC)
+     - ss, upsets at (fC)
+     - ss, holds at (fC)
+   * - both from the kit's buf_1
+     - 463
+     - 461
+     - 443
+     - 441
+   * - GATE ideal, D through 5 kOhm
+     - 568
+     - 566
+     - 586
+     - 584
+
+At 463 fC at tt GATE rose to 1.55 V. The second row drives the cell as the
+nets deck does, and that deck gives 570 fC at tt and 578 fC at ss for the
+same case, so the transient agrees with the bench within 1.5 %.
 
 Limits
 ------

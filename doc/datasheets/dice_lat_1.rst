@@ -76,12 +76,13 @@ ff at 125 C. Bold marks the worst state of each column.
 Critical charge (fC)
 --------------------
 
-One storage node is struck while the cell holds, at tt (25 C, 1.8 V) and ss
-(100 C, 1.6 V), and the least charge that flips the bit is found by bisection
-from 0 to 500 fC in 12 steps, in dice_lat_1 only for a case that flips at 500
-fC and after strikes at 1, 2, 5, 10, 20, 50, 100, 200 and 500 fC. Whether a
-case held at every charge is decided by the bench's flag for each case
-(flipped_NODE_storedVALUE).
+One storage node is struck while the cell holds, at tt and ss, and the least
+charge that flips the bit is found by bisection from 0 to 500 fC in 12 steps,
+in dice_lat_1 only for a case that flips at 500 fC and after strikes at 1, 2,
+5, 10, 20, 50, 100, 200 and 500 fC.
+
+GATE is ideal in every strike deck. Behind the kit's buf_1 on GATE and D, n1
+upsets the cell at 463 fC at tt and 443 fC at ss (doc/strike.rst).
 
 +-------+---------+----------------------+----------------------+----------------+----------------+
 | Node  | Stored  | dice_lat_1, tt       | dice_lat_1, ss       | ref_lat_1, tt  | ref_lat_1, ss  |
@@ -142,6 +143,6 @@ Runs: ``signoff run signoff/purlin.toml`` (signoff 1.6c, OPEN), ``make
 leakage-hot`` (ff and the kit's netlist), ``$PYTHON_EXE
 tools/pair_separation.py build/gds/dice_lat_1.gds dice_lat_1`` and the Liberty
 files purlin_guard__tt_025C_1v80.lib, purlin_guard__ss_100C_1v60.lib and the
-kit's sky130_fd_sc_hd__tt_025C_1v80.lib, at the commit "Strike runs after a
-held write keep the circuit and set their sources with alter, read back from
-the deck's own sources; the reference's least case is searched first".
+kit's sky130_fd_sc_hd__tt_025C_1v80.lib, at the commit "held.ctl sizes its
+source tallies from probes instead of a second max-entry loop; clamp.ctl names
+the variable it leaves for held.ctl".
